@@ -1,0 +1,43 @@
+lavco band and vtune range, both modes, band code stepped every 30 ns
+.param mode_level=1 vtune_v=0.2
+.include lavco_bench.inc
+.options method=gear reltol=1e-4
+
+* band code 0 to 7, one step every 30 ns from 70 ns
+.param tstep=30n tfirst=70n
+vband2 band2_src 0 pwl(0 0 {tfirst+4*tstep} 0 {tfirst+4*tstep+0.1n} {vlogic})
+vband1 band1_src 0 pwl(0 0 {tfirst+2*tstep} 0 {tfirst+2*tstep+0.1n} {vlogic}
++ {tfirst+4*tstep} {vlogic} {tfirst+4*tstep+0.1n} 0 {tfirst+6*tstep} 0 {tfirst+6*tstep+0.1n} {vlogic})
+vband0 band0_src 0 pwl(0 0 {tfirst+tstep} 0 {tfirst+tstep+0.1n} {vlogic}
++ {tfirst+2*tstep} {vlogic} {tfirst+2*tstep+0.1n} 0 {tfirst+3*tstep} 0 {tfirst+3*tstep+0.1n} {vlogic}
++ {tfirst+4*tstep} {vlogic} {tfirst+4*tstep+0.1n} 0 {tfirst+5*tstep} 0 {tfirst+5*tstep+0.1n} {vlogic}
++ {tfirst+6*tstep} {vlogic} {tfirst+6*tstep+0.1n} 0 {tfirst+7*tstep} 0 {tfirst+7*tstep+0.1n} {vlogic})
+.save v(xvco.dp) v(xvco.dn)
+
+.control
+alterparam mode_level=1
+alterparam vtune_v=0.2
+reset
+tran 2p 310n 0 5p
+wrdata tune_ln_lo.txt v(xvco.dp) v(xvco.dn)
+destroy all
+
+alterparam vtune_v=0.9
+reset
+tran 2p 310n 0 5p
+wrdata tune_ln_hi.txt v(xvco.dp) v(xvco.dn)
+destroy all
+
+alterparam mode_level=0
+alterparam vtune_v=0.2
+reset
+tran 2p 310n 0 5p
+wrdata tune_lp_lo.txt v(xvco.dp) v(xvco.dn)
+destroy all
+
+alterparam vtune_v=0.9
+reset
+tran 2p 310n 0 5p
+wrdata tune_lp_hi.txt v(xvco.dp) v(xvco.dn)
+.endc
+.end

@@ -1,0 +1,56 @@
+.subckt lavco_tune vdd vss dp dn vtune vbias band2 band1 band0
+
+* varactor pair
+xcvp dp varp cap_cmim w=50u l=50u $ 3.75 pF, six times the varactor so the swing reaches it
+xcvn dn varn cap_cmim w=50u l=50u $ 3.75 pF, six times the varactor so the swing reaches it
+xrvp vbias varp vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
+xrvn vbias varn vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
+xvarp vtune varp vtune vss sg13_hv_nmos w=160u l=0.45u ng=32 $ about 0.55 pF in inversion, 1.6 steps of span at the ln swing
+xvarn vtune varn vtune vss sg13_hv_nmos w=160u l=0.45u ng=32 $ about 0.55 pF in inversion, 1.6 steps of span at the ln swing
+
+* fixed trim
+xtrim dp dn cap_cmim w=15.4u l=15.4u $ 0.36 pF across, centres band 4 near 2.45 GHz
+
+* bit drivers
+xi0p gate0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 150 um of switch gate within 1 ns
+xi0n gate0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives 150 um of switch gate within 1 ns
+xo0p hold0 gate0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
+xo0n hold0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
+xi1p gate1 band1 vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice bit 0
+xi1n gate1 band1 vss vss sg13_lv_nmos w=2u l=0.13u $ twice bit 0
+xo1p hold1 gate1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
+xo1n hold1 gate1 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
+xi2p gate2 band2 vdd vdd sg13_lv_pmos w=8u l=0.13u $ four times bit 0
+xi2n gate2 band2 vss vss sg13_lv_nmos w=4u l=0.13u $ four times bit 0
+xo2p hold2 gate2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
+xo2n hold2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
+
+* switched bank
+* a set bit opens its switch, so a higher code gives a higher frequency
+xc0p dp bank0p cap_cmim w=9.9u l=9.9u $ 0.15 pF, one 0.11 pF step beside the open switch
+xc0n dn bank0n cap_cmim w=9.9u l=9.9u $ 0.15 pF, one 0.11 pF step beside the open switch
+xs0 bank0p gate0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ about 30 ohm at 1.2 V gate drive, switched Q near 20
+xr0p hold0 bank0p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+xr0n hold0 bank0n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+
+xc1pa dp bank1p cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
+xc1pb dp bank1p cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
+xc1na dn bank1n cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
+xc1nb dn bank1n cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
+xs1 bank1p gate1 bank1n vss sg13_hv_nmos w=300u l=0.45u ng=30 $ twice bit 0
+xr1p hold1 bank1p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+xr1n hold1 bank1n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+
+xc2pa dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2pb dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2pc dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2pd dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2na dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2nb dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2nc dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2nd dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xs2 bank2p gate2 bank2n vss sg13_hv_nmos w=600u l=0.45u ng=60 $ four times bit 0
+xr2p hold2 bank2p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+xr2n hold2 bank2n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+
+.ends lavco_tune

@@ -39,6 +39,11 @@ EDGE = 0.1 * NS
 MAXIMUM_STEP = 5e-12
 BANDS = (0, 7)
 
+# a band change while running, up and back down, in ln
+STEPPED = (0, 7)
+STEP_UP = 70 * NS
+STEP_DOWN = 200 * NS
+
 
 class StressError(Exception):
     pass
@@ -274,16 +279,24 @@ def pulse_line(name, node, levels):
     return [f"v{name} {node}_drive 0 pwl({' '.join(points)})", f"r{name} {node}_drive {node} 1k"]
 
 
-def build_deck(header, netlist, top_text, subcircuits, band, nets):
-    bits = [(band >> k) & 1 for k in (2, 1, 0)]
-    lines = [f"* lavco stress at band {band}", f'.include "{header}"', f'.include "{netlist}"',
+def band_bits(band):
+    return ["{vdd}" if (band >> k) & 1 else "0" for k in (2, 1, 0)]
+
+
+def build_deck(header, netlist, top_text, subcircuits, band, nets, stepped=None):
+    title = f"band {band}" if stepped is None else f"band {stepped[0]} stepped to {stepped[1]} and back"
+    lines = [f"* lavco stress at {title}", f'.include "{header}"', f'.include "{netlist}"',
              top_text, "vsupply supply 0 {vdd}", "rsupply supply vdd 0.2", "vdivider divider_supply 0 {vdd}",
              "rdivider divider_supply divider_vdd 0.2"]
 
     lines += pulse_line("en", "en", [(0, "0"), (ENABLE, "{vdd}"), (DISABLE, "0")])
     lines += pulse_line("mode", "mode", [(0, "{vdd}"), (TO_LOW_POWER, "0"), (TO_LOW_NOISE, "{vdd}")])
-    for bit, value in zip(("band2", "band1", "band0"), bits):
-        lines += pulse_line(bit, bit, [(0, "{vdd}" if value else "0")])
+    if stepped is None:
+        for bit, level in zip(("band2", "band1", "band0"), band_bits(band)):
+            lines += pulse_line(bit, bit, [(0, level)])
+    else:
+        for bit, first, second in zip(("band2", "band1", "band0"), band_bits(stepped[0]), band_bits(stepped[1])):
+            lines += pulse_line(bit, bit, [(0, first), (STEP_UP, second), (STEP_DOWN, first)])
     lines += ["vvtune vtune_drive 0 0.55", "rvtune vtune_drive vtune 10k", "cvtune vtune 0 10p"]
     for pin in ("iref", "divider_iref", "load_iref"):
         lines += [f"i{pin} 0 {pin} 50u", f"r{pin} {pin} 0 1meg"]
@@ -366,8 +379,10 @@ def main(arguments=None):
         nets.add("iref")
 
         worst, deepest, iref_disabled, amplitudes = {}, (0.0, None, "", 0), 0.0, []
-        for band in BANDS:
-            vectors = simulate(folder, f"stress_band{band}", build_deck(header, netlist, top_text, subcircuits, band, nets))
+        runs = [(f"band {band}", f"stress_band{band}", band, None) for band in BANDS]
+        runs.append((f"band {STEPPED[0]} to {STEPPED[1]}", "stress_step", STEPPED[1], STEPPED))
+        for band, name, settled_band, stepped in runs:
+            vectors = simulate(folder, name, build_deck(header, netlist, top_text, subcircuits, settled_band, nets, stepped))
             time = vectors["time"]
 
             def voltage(net):
@@ -397,14 +412,14 @@ def main(arguments=None):
     lv_count = sum(device.kind == "lv" for device in devices)
     print(f"devices: {lv_count} lv and {len(devices) - lv_count} hv")
     for band, amplitude, frequency in amplitudes:
-        print(f"band {band} in ln: {amplitude * 1e3:.0f} mV per side at {frequency / 1e9:.4f} GHz")
+        print(f"{band} in ln: {amplitude * 1e3:.0f} mV per side at {frequency / 1e9:.4f} GHz")
     for kind in ("lv", "hv"):
         volts, device, pair, when, band = worst[kind]
         print(f"{kind}_max_v = {volts:.4g}")
-        print(f"worst {kind} device: {device.path} ({device.model}) {pair} at {when / NS:.2f} ns, band {band}")
+        print(f"worst {kind} device: {device.path} ({device.model}) {pair} at {when / NS:.2f} ns, {band}")
     print(f"below_substrate_v = {deepest[0]:.4g}")
     if deepest[1] is not None:
-        print(f"deepest nmos terminal: {deepest[1].path} {deepest[2]} at {deepest[3] / NS:.2f} ns, band {deepest[4]}")
+        print(f"deepest nmos terminal: {deepest[1].path} {deepest[2]} at {deepest[3] / NS:.2f} ns, {deepest[4]}")
     print(f"iref_disabled_v = {iref_disabled:.4g}")
     return 0
 

@@ -12,7 +12,7 @@ SETTLE_LIMIT = 0.01
 SAMPLES_PER_PERIOD = 100
 MINIMUM_CYCLES = 8
 
-STARTUP_COLUMNS = ["v(dp)", "v(dn)", "v(outp)", "v(outn)", "v(d1p)", "v(d1n)", "i(vsupply)"]
+STARTUP_COLUMNS = ["v(dp)", "v(dn)", "v(outp)", "v(outn)", "v(d1p)", "v(d1n)", "i(vsupply)", "v(iref)"]
 TUNE_COLUMNS = ["v(dp)", "v(dn)"]
 PUSHING_COLUMNS = ["v(dp)", "v(dn)"]
 TUNE_FILES = {("ln", "lo"): "tune_ln_lo.txt", ("ln", "hi"): "tune_ln_hi.txt",
@@ -189,7 +189,7 @@ class Oscillation:
 # benches
 
 def measure_startup(folder, vdd, enable, iref):
-    time, (dp, dn, outp, outn, d1p, d1n, supply) = read_waveforms(Path(folder) / "startup.txt", len(STARTUP_COLUMNS))
+    time, (dp, dn, outp, outn, d1p, d1n, supply, iref_pin) = read_waveforms(Path(folder) / "startup.txt", len(STARTUP_COLUMNS))
     end = time[-1]
     if end - enable < 2 * WINDOW:
         raise MeasureError(f"the record ends {(end - enable) / NS:g} ns after enable, too short for its windows")
@@ -201,6 +201,7 @@ def measure_startup(folder, vdd, enable, iref):
         raise MeasureError("the supply column must be i() of the vdd source, which is negative while it delivers")
     figures["power_mw"] = vdd * (current + iref) * 1e3
     figures["supply_ma"] = current * 1e3
+    figures["iref_v"] = float(np.max(iref_pin[last]))
 
     carrier = Oscillation(time, dp - dn, end, start=time[0])
     if not carrier.valid:

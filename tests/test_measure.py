@@ -29,7 +29,8 @@ def logistic_t90(final, start, tau):
     return -tau / 2 * math.log((1 / 0.81 - 1) / k)
 
 
-def startup_record(folder, side=0.45, tau=8 * NS, enable=5 * NS, supply=-5e-3, output_pp=0.6, amplitude=None, length=205 * NS):
+def startup_record(folder, side=0.45, tau=8 * NS, enable=5 * NS, supply=-5e-3, output_pp=0.6, amplitude=None, length=205 * NS,
+                   iref_pin=0.5):
     time = np.arange(0, length, STEP)
     if amplitude is None:
         amplitude = logistic(time, side, 1e-4, tau, enable)
@@ -41,7 +42,8 @@ def startup_record(folder, side=0.45, tau=8 * NS, enable=5 * NS, supply=-5e-3, o
     outn = 0.8 - scale * amplitude * np.sin(phase - 0.3)
     divided = 0.3 * np.tanh(4 * np.sin(np.pi * CARRIER * time + 0.2))
     current = np.full_like(time, supply)
-    write_wrdata(folder / "startup.txt", time, [dp, dn, outp, outn, 0.9 + divided, 0.9 - divided, current])
+    pin = iref_pin + 0.01 * np.sin(phase)
+    write_wrdata(folder / "startup.txt", time, [dp, dn, outp, outn, 0.9 + divided, 0.9 - divided, current, pin])
     return time, amplitude
 
 
@@ -145,6 +147,7 @@ def test_startup_figures(tmp_path, capsys):
     assert found["f_ghz"] == pytest.approx(CARRIER / 1e9, rel=1e-4)
     assert found["div_ratio"] == pytest.approx(2.0, abs=2e-3)
     assert found["power_mw"] == pytest.approx(VDD * (5e-3 + 50e-6) * 1e3, rel=1e-6)
+    assert found["iref_v"] == pytest.approx(0.51, abs=1e-3)
 
 
 def test_startup_enable_time_is_subtracted(tmp_path, capsys):
@@ -194,7 +197,7 @@ def test_startup_fails_on_a_garbled_file(tmp_path, capsys):
 
 def test_startup_fails_on_a_missing_column(tmp_path, capsys):
     time = np.arange(0, 50 * NS, STEP)
-    write_wrdata(tmp_path / "startup.txt", time, [np.sin(time)] * 6)
+    write_wrdata(tmp_path / "startup.txt", time, [np.sin(time)] * 7)
     assert measure.main(["startup", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
 
 

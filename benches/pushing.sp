@@ -2,7 +2,7 @@ lavco frequency pushing, ln mode, band 4, vtune 0.55 V, supply 50 mV either side
 .param mode_level=1 band_code=4 vtune_v=0.55
 .include lavco_bench.inc
 .include band_fixed.inc
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .save v(xvco.dp) v(xvco.dn)
 
 * the logic levels follow the supply, so only the supply moves

@@ -1,7 +1,7 @@
 lavco band and vtune range, both modes, band code stepped every 30 ns
 .param mode_level=1 vtune_v=0.2
 .include lavco_bench.inc
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * band code 0 to 7, one step every 30 ns from 70 ns
 .param tstep=30n tfirst=70n

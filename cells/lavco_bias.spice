@@ -10,6 +10,13 @@ xmoln mode_low mode vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are
 xmohp mode_high mode_low vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
 xmohn mode_high mode_low vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
 
+* an input edge couples through an inverter's gate-drain capacitance and lifts its
+* output above vdd, so every buffer output carries a small load
+xcenl en_low vss cap_cmim w=6u l=6u $ 55 fF
+xcenh en_high vss cap_cmim w=6u l=6u $ 55 fF
+xcmol mode_low vss cap_cmim w=6u l=6u $ 55 fF
+xcmoh mode_high vss cap_cmim w=6u l=6u $ 55 fF
+
 * gate bias
 xrtop vdd vbias vss rppd w=1u l=21u $ 5.6 kohm, 25 uA at typical
 xgen vbias vbias generator_source vss sg13_hv_nmos w=4u l=0.45u $ 25 uA at the pair's ln density

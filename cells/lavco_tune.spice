@@ -25,11 +25,28 @@ xi2n gate2 band2 vss vss sg13_lv_nmos w=4u l=0.13u $ four times bit 0
 xo2p hold2 gate2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
 xo2n hold2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
 
+* edge loads
+* an input edge couples through a driver's gate-drain capacitance and lifts its output
+* above vdd, so every driver output carries a small load
+xcg0 gate0 vss cap_cmim w=6u l=6u $ 55 fF
+xcg1 gate1 vss cap_cmim w=6u l=6u $ 55 fF
+xcg2 gate2 vss cap_cmim w=6u l=6u $ 55 fF
+xch0 hold0 vss cap_cmim w=6u l=6u $ 55 fF
+xch1 hold1 vss cap_cmim w=6u l=6u $ 55 fF
+xch2 hold2 vss cap_cmim w=6u l=6u $ 55 fF
+
+* switch gate lines
+* a switch opens about 6 ns after its hold resistors start to lift the bank nodes, so a
+* node that was at 0 V while shorted is already off the substrate when it starts to swing
+xg0 gate0 switch0 vss rppd w=0.5u l=80u $ 40 kohm on 0.15 pF of gate
+xg1 gate1 switch1 vss rppd w=0.5u l=40u $ 20 kohm on 0.3 pF of gate
+xg2 gate2 switch2 vss rppd w=0.5u l=20u $ 10 kohm on 0.6 pF of gate
+
 * switched bank
 * a set bit opens its switch, so a higher code gives a higher frequency
 xc0p dp bank0p cap_cmim w=9.9u l=9.9u $ 0.15 pF, one 0.11 pF step beside the open switch
 xc0n dn bank0n cap_cmim w=9.9u l=9.9u $ 0.15 pF, one 0.11 pF step beside the open switch
-xs0 bank0p gate0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ about 30 ohm at 1.2 V gate drive, switched Q near 20
+xs0 bank0p switch0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ about 30 ohm at 1.2 V gate drive, switched Q near 20
 xr0p hold0 bank0p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr0n hold0 bank0n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 
@@ -37,7 +54,7 @@ xc1pa dp bank1p cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
 xc1pb dp bank1p cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
 xc1na dn bank1n cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
 xc1nb dn bank1n cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
-xs1 bank1p gate1 bank1n vss sg13_hv_nmos w=300u l=0.45u ng=30 $ twice bit 0
+xs1 bank1p switch1 bank1n vss sg13_hv_nmos w=300u l=0.45u ng=30 $ twice bit 0
 xr1p hold1 bank1p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr1n hold1 bank1n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 
@@ -49,7 +66,7 @@ xc2na dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
 xc2nb dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
 xc2nc dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
 xc2nd dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xs2 bank2p gate2 bank2n vss sg13_hv_nmos w=600u l=0.45u ng=60 $ four times bit 0
+xs2 bank2p switch2 bank2n vss sg13_hv_nmos w=600u l=0.45u ng=60 $ four times bit 0
 xr2p hold2 bank2p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr2n hold2 bank2n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 

@@ -1,12 +1,20 @@
 .subckt lavco_bias vdd vss en mode iref ct gp gn dp dn vbias nbuf
 
+* pin filters
+* a 100 ps pin edge kicks every buffer output past the rails, so each pin reaches its
+* buffer through about 1 ns of RC
+xfen en en_slow vss rppd w=0.5u l=20u $ 10 kohm
+xfmo mode mode_slow vss rppd w=0.5u l=20u $ 10 kohm
+xcfen en_slow vss cap_cmim w=8.5u l=8.5u $ 110 fF
+xcfmo mode_slow vss cap_cmim w=8.5u l=8.5u $ 110 fF
+
 * control buffers
-xenlp en_low en vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
-xenln en_low en vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
+xenlp en_low en_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
+xenln en_low en_slow vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
 xenhp en_high en_low vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
 xenhn en_high en_low vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
-xmolp mode_low mode vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
-xmoln mode_low mode vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
+xmolp mode_low mode_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
+xmoln mode_low mode_slow vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
 xmohp mode_high mode_low vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
 xmohn mode_high mode_low vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
 
@@ -28,8 +36,9 @@ xcbias vbias vss cap_cmim w=26u l=26u $ 1 pF, quiets the gate and varactor bias
 * sees the tail's own drain voltage and the ratio holds even in triode
 xreplica iref vbias replica_source vss sg13_hv_nmos w=8u l=0.45u $ 50 uA at the pair's ln density
 xreplica_low iref replica_low_gate replica_source vss sg13_hv_nmos w=7.61u l=0.45u $ adds width for the pair's lp density, 640u over 41 units
-xlowp vbias mode replica_low_gate vdd sg13_lv_pmos w=2u l=0.13u $ static switch, no current
-xlown replica_low_gate mode vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, no current
+xlowp vbias mode_high replica_low_gate vdd sg13_lv_pmos w=2u l=0.13u $ static switch, no current
+xlown replica_low_gate mode_high vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, no current
+xcrl replica_low_gate vss cap_cmim w=12u l=12u $ 220 fF, holds the switch node inside the rails at enable and mode edges
 xunit replica_source iref vss vss sg13_lv_nmos w=4u l=0.3u $ tail unit, 50 uA at 0.2 V drain
 
 * tail sink

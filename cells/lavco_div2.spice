@@ -18,6 +18,10 @@ xwcn clkn vss cparasitic c=3f $ estimated clock route
 xrtop vdd rail vss rppd w=4u l=3.7u $ 260 ohm, 90 mV drop at rest
 xctop rail vss cap_cmim w=20u l=20u $ 0.6 pF, holds the rail through the clock cycle
 
+* when the clock stops, the latch current falls and the outputs kick about 15 mV above the
+* rail, so a standing current keeps the rail below vdd in every state
+xbleed rail iref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ 100 uA, 26 mV under vdd
+
 * master latch, tracks with clkp high
 xmct mtrack clkp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ two diode fingers, 85 uA at rest
 xmch mhold clkn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ as xmct

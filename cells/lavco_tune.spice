@@ -11,17 +11,27 @@ xvarn vtune varn vtune vss sg13_hv_nmos w=160u l=0.45u ng=32 $ about 0.55 pF in 
 * fixed trim
 xtrim dp dn cap_cmim w=15.4u l=15.4u $ 0.36 pF across, centres band 4 near 2.45 GHz
 
+* pin filters
+* a 100 ps pin edge kicks every driver output past the rails through its gate-drain
+* capacitance, so each pin reaches its driver through about 0.5 ns of RC
+xfb0 band0 band0_slow vss rppd w=0.5u l=20u $ 10 kohm
+xfb1 band1 band1_slow vss rppd w=0.5u l=20u $ 10 kohm
+xfb2 band2 band2_slow vss rppd w=0.5u l=20u $ 10 kohm
+xcf0 band0_slow vss cap_cmim w=6u l=6u $ 55 fF
+xcf1 band1_slow vss cap_cmim w=6u l=6u $ 55 fF
+xcf2 band2_slow vss cap_cmim w=6u l=6u $ 55 fF
+
 * bit drivers
-xi0p gate0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 150 um of switch gate within 1 ns
-xi0n gate0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives 150 um of switch gate within 1 ns
+xi0p gate0 band0_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 150 um of switch gate within 1 ns
+xi0n gate0 band0_slow vss vss sg13_lv_nmos w=1u l=0.13u $ drives 150 um of switch gate within 1 ns
 xo0p hold0 gate0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
 xo0n hold0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
-xi1p gate1 band1 vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice bit 0
-xi1n gate1 band1 vss vss sg13_lv_nmos w=2u l=0.13u $ twice bit 0
+xi1p gate1 band1_slow vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice bit 0
+xi1n gate1 band1_slow vss vss sg13_lv_nmos w=2u l=0.13u $ twice bit 0
 xo1p hold1 gate1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
 xo1n hold1 gate1 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
-xi2p gate2 band2 vdd vdd sg13_lv_pmos w=8u l=0.13u $ four times bit 0
-xi2n gate2 band2 vss vss sg13_lv_nmos w=4u l=0.13u $ four times bit 0
+xi2p gate2 band2_slow vdd vdd sg13_lv_pmos w=8u l=0.13u $ four times bit 0
+xi2n gate2 band2_slow vss vss sg13_lv_nmos w=4u l=0.13u $ four times bit 0
 xo2p hold2 gate2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
 xo2n hold2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
 
@@ -29,8 +39,8 @@ xo2n hold2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resist
 * an input edge couples through a driver's gate-drain capacitance and lifts its output
 * above vdd, so every driver output carries a small load
 xcg0 gate0 vss cap_cmim w=6u l=6u $ 55 fF
-xcg1 gate1 vss cap_cmim w=6u l=6u $ 55 fF
-xcg2 gate2 vss cap_cmim w=6u l=6u $ 55 fF
+xcg1 gate1 vss cap_cmim w=8.5u l=8.5u $ 110 fF, twice bit 0 for twice the driver
+xcg2 gate2 vss cap_cmim w=12u l=12u $ 220 fF, four times bit 0 for four times the driver
 xch0 hold0 vss cap_cmim w=6u l=6u $ 55 fF
 xch1 hold1 vss cap_cmim w=6u l=6u $ 55 fF
 xch2 hold2 vss cap_cmim w=6u l=6u $ 55 fF

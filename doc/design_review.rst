@@ -67,3 +67,18 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
      - minor
      - Method and step chosen against a 1 ps reference run.
      - README, integration section.
+   * - Pair gate bias needs more than vdd at slow_cold
+     - A replica whose gate is developed by iref would need about 1.15 V at slow_cold, which the ideal 50 uA source of the bench supplies and a real reference on 1.08 V cannot.
+     - blocks a row
+     - The pair's gate bias comes from vdd through an rppd divider and an hv diode (0.99 V at slow_cold), and iref only sets the tail through an lv diode. The iref pin sits at 0.49 V at typical and 0.61 V at slow_cold in ln.
+     - Rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml (pin at most 0.8 V at every corner).
+   * - Band change while running drives bank switch sources below the substrate
+     - Band 0 stepped to 7 in ln at fast_hot put the bit-2 switch source 0.569 V below the substrate, and no stress run stepped the band.
+     - blocks a row
+     - Each switch gate is fed through rppd, so the hold resistors lift the bank nodes before the channel closes (0.033 V in the same run).
+     - The stress bench's band-step run (0 to 7 at 70 ns, back to 0 at 200 ns, in ln).
+   * - Centre tap rises in oscillation and the pair enters triode
+     - ct sits at 0.46 V in ln at typical and 0.39 V at slow_cold while the core oscillates, against 0.60 V before enable. The smallest drain-to-source voltage of the pair is 0.31 V at typical but 0.11 V at slow_cold, under the 0.2 V margin of the plan, so the pair is in triode near each trough.
+     - costs margin
+     - None yet. The tail sets the current, so power and the start-up rows hold, but the model's current-limited amplitude will not match at slow_cold until the ln current or the gate bias is lowered.
+     - Read from a probe run of startup_ln at typical and slow_cold with ct and sp saved. The model rows are not built yet.

@@ -11,3 +11,22 @@ The first lp core ran 1.8 mA in the tail. At typical its carrier settled at 160 
 Attempt 1 halved the varactor to w=160u l=0.45u ng=32 and raised the fixed trim capacitor to 0.36 pF to keep band 4 centred. The lp carrier at typical rose to 203 mV per side and the tune bench found a carrier in every band in both modes (run `signoff sim signoff/lavco.toml tune --corner typical`, overlap 9.9 MHz in ln). At slow_hot the lp carrier still settled at only 103 mV per side after a 145 ns rise, and at fast_hot at 127 mV, so startup_lp printed no figure there. With the core enabled, an .ac sweep at slow_hot showed a net differential conductance of only -0.57 mS against -2.34 mS at typical. The coil loss grows by 30% at 105 C while the pair's gm falls from 11.0 to 9.2 mS.
 
 Attempt 2 raised the lp tail from 36 to 41 units (2.05 mA) and moved the replica's lp width to 7.61 um, keeping ln at 80 units. The lp carrier is 245 mV per side at typical, 160 mV at slow_hot (t90 75 ns) and 170 mV at fast_hot (t90 44 ns), and the lp power at typical is 3.58 mW against the 3.6 mW limit (runs in build/sim_a2b, each corner of startup_lp). The slow_hot margin is thin, and no power is left at typical for a further step. A temperature-rising tail current is the next step if mismatch samples fail.
+
+Bank switch sources below the substrate on an upward band step
+--------------------------------------------------------------
+
+A bank switch that was closed holds its two nodes at 0 V. When the code steps up while the core runs, the switch opened within about 100 ps, and its nodes then followed the tank through their cap_cmim around a DC level that the 20 kohm hold resistors lift only over several nanoseconds. In a stress run that steps band 0 to band 7 in ln at fast_hot, the source of the bit-2 switch went 0.569 V below the substrate against the 0.3 V limit (run build/sim_stress, `signoff sim signoff/lavco.toml stress --corner fast_hot`). The runs at a fixed band never showed it.
+
+The fix feeds each switch gate through rppd (40, 20 and 10 kohm for bits 0, 1 and 2, about 6 ns with the gate), so the hold resistors lift the nodes before the channel closes. The same run then gave 0.033 V. The tune bench still finds every band in the last 15 ns of its 30 ns slot (overlap 12.1 MHz in ln at typical, run build/sim_tune2).
+
+Control nodes kicked past the rails
+-----------------------------------
+
+The stress_lv row is the 1.32 V supply itself, so any node that a fast edge lifts a few millivolts above vdd or below vss fails it. The first stress run gave 1.355 V across the second mode buffer, whose output the first buffer's edge lifted through the gate-drain capacitance.
+
+Attempt 1 put 55 fF on every buffer and bit-driver output and moved the lp replica switch from the mode pin to the buffered mode. The worst pair fell to 1.337 V and moved to the bit-2 driver at the band step (run build/sim_stress4).
+
+Attempt 2 reached every pin (en, mode, band2 to band0) through 10 kohm and 55 fF, and scaled the bit-driver loads with the driver (55, 110 and 220 fF). The core's worst pair fell to 1.332 V, at the lp replica switch node at enable, and the worst of the whole bench was 1.335 V inside the divider used as the bench's load, whose latch outputs kick about 15 mV above the rail when the clock stops at disable (run build/sim_stress5).
+
+Attempt 3 raised the en and mode filter capacitors to 110 fF and the replica switch node's capacitor to 220 fF, and added a 100 uA standing current on the divider's latch rail, which keeps the rail 26 mV under vdd when the clock stops.
+The worst pair fell to 1.327 V, at the lp replica switch node, which the tail's enable edge pulls 7 mV below vss (run build/sim_stress6). After three attempts stress_lv stays on the pending list with this figure. The next step is a stronger hold device on that node and on the tail gate discharge.

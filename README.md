@@ -1,0 +1,99 @@
+# LAVCO
+
+LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 4.0 mA in the low-noise mode (ln) and 2.05 mA in the low-power mode (lp), from a 50 uA reference. A varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
+
+This is a first cut. Every cell is a transistor-level schematic, the coils are a lumped model, and the core is not drawn yet. The phase-noise model, the layout and the datasheet are not built yet; signoff/pending lists them with every row that is not met.
+
+## Block diagram
+
+```
+              vdd
+               |
+        +------+------+            lavco_coils: LD = 1 nH, LS = 0.16 nH, Q = 10
+        LD1  k=-0.77  LD2
+        |             |
+   dp --+--+-------+--+-- dn ----> lavco_buffer ----> outp/outn ----> lavco_div2
+        |  | tune  |  |            (cap divider,                     (CML latch pair)
+        |  varactors, 3-bit bank    rppd loads)
+        |             |
+   M1 gate <-- Cc -- dn            M2 gate <-- Cc -- dp
+        |             |
+   sp --+             +-- sn       k = -0.71 from each drain spiral to its own source spiral
+        LS1          LS2
+        +------+------+
+               ct ---- cap_cmim to vss
+               |
+           tail sink, 41 units in lp, 80 in ln (lavco_bias)
+               |
+              vss
+
+   iref --> replica (pair device on one tail unit) --> tail mirror, buffer tail
+   vdd --> rppd divider and hv diode --> vbias --> rppd feeds --> M1, M2 gates, varactor bias
+```
+
+| Cell | Contents |
+|---|---|
+| lavco | Top level: core, coils and buffer |
+| lavco_core | Pair, tuning and bias, with estimated wire loads (cparasitic) |
+| lavco_pair | M1, M2, sg13_hv_nmos w=320u l=0.45u |
+| lavco_tune | hv MOS varactor pair through 3.75 pF cap_cmim, 0.36 pF trim, 3-bit bank with hv NMOS switches, their drivers and hold resistors |
+| lavco_bias | Replica, segmented tail with mode and enable switches, centre-tap capacitor, gate bias, cross-coupling capacitors, buffer tail reference |
+| lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
+| lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
+| lavco_div2 | CML divide-by-2 with its own 50 uA reference |
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | Core, bias and buffer supply |
+| vss | ground | 0 V | Ground and substrate |
+| en | input | CMOS | Enable, active high |
+| mode | input | CMOS | 1 selects ln, 0 selects lp |
+| band2, band1, band0 | input | CMOS | Band code, band2 the MSB; a higher code gives a higher frequency |
+| vtune | input | 0.2 to 0.9 V | Varactor control from the loop filter; a higher voltage gives a higher frequency |
+| iref | input | 50 uA into the pin, pin at most 0.8 V | Bias reference, sunk in every state of en and mode |
+| outp, outn | output | at least 300 mVpp differential | Buffer output into lavco_div2 |
+
+The iref pin sits at one lv gate-source voltage (0.49 V at typical, 0.61 V at slow_cold in run `signoff sim signoff/lavco.toml startup_ln`), so a PMOS current source on a 1.08 V supply keeps its headroom. The pair's gate bias comes from vdd through an rppd divider and an hv diode, not from iref. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin below 0.8 V at every corner.
+
+A band change takes about 10 ns. The bank switch gates are fed through rppd, so a switch opens only after its hold resistors have lifted the bank nodes off 0 V, which keeps the switch sources above the substrate when the code steps up while the core is running.
+
+## Use
+
+The project needs ngspice, GNU make, Python 3 with venv, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. Two commands on a fresh clone do all the set-up:
+
+```
+make sim              # ln at typical: enable to steady state, plot in build/sim/
+make sim MODE=lp CORNER=slow_hot
+make test             # pytest, then signoff run signoff/lavco.toml, then the pending list
+```
+
+`make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise`, `make layout` and `make datasheet` are not built yet and exit with an error.
+
+`signoff run` is the sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdict.
+
+## Benches
+
+Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_div2 as that stage's load. vdd comes through 0.2 ohm, en, mode and the band bits through 1 kohm with 100 ps edges, vtune through 10 kohm with 10 pF, and iref and each divider's reference as 50 uA with 1 Mohm in parallel. en rises at 5 ns, and a 0.2 V differential step reaches dp and dn through 10 kohm and 10 fF at the same moment.
+
+| Bench | Form | Figures |
+|---|---|---|
+| startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v |
+| tune | four 310 ns transients (ln and lp, vtune 0.2 and 0.9 V), band code stepped 0 to 7 every 30 ns from 70 ns | f_low_ghz, f_high_ghz, overlap_mhz, worst of both modes |
+| stress | command at fast_hot: enable, ln, lp, ln, disable at band 0 and band 7, and a run that steps band 0 to 7 and back in ln | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
+| pushing | carrier at vdd - 50 mV and vdd + 50 mV | mhz_per_v |
+
+lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails.
+
+## Simulation settings
+
+SETTINGS_TEXT
+
+## Layout
+
+Not built yet. The core will be drawn with the kit's PCells and extracted. Until then every row is judged on the schematic with estimated wire loads.

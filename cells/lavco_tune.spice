@@ -5,8 +5,8 @@ xcvp dp varp cap_cmim w=50u l=50u $ 3.75 pF, six times the varactor so the swing
 xcvn dn varn cap_cmim w=50u l=50u $ 3.75 pF, six times the varactor so the swing reaches it
 xrvp vbias varp vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
 xrvn vbias varn vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
-xvarp vtune varp vtune vss sg13_hv_nmos w=160u l=0.45u ng=32 $ about 0.55 pF in inversion, 1.6 steps of span at the ln swing
-xvarn vtune varn vtune vss sg13_hv_nmos w=160u l=0.45u ng=32 $ about 0.55 pF in inversion, 1.6 steps of span at the ln swing
+xvarp vtune varp vtune vss sg13_hv_nmos w=184u l=0.45u ng=32 $ about 0.63 pF in inversion, 1.25 bank steps of span at slow_cold
+xvarn vtune varn vtune vss sg13_hv_nmos w=184u l=0.45u ng=32 $ about 0.63 pF in inversion, 1.25 bank steps of span at slow_cold
 
 * fixed trim
 xtrim dp dn cap_cmim w=15.4u l=15.4u $ 0.36 pF across, centres band 4 near 2.45 GHz
@@ -47,37 +47,49 @@ xch2 hold2 vss cap_cmim w=6u l=6u $ 55 fF
 
 * switch gate lines
 * a switch opens about 6 ns after its hold resistors start to lift the bank nodes, so a
-* node that was at 0 V while shorted is already off the substrate when it starts to swing
+* node that was at 0 V while shorted is already off the substrate when it starts to swing.
+* it closes through a pull-up that the hold driver turns on, within about 1 ns
 xg0 gate0 switch0 vss rppd w=0.5u l=80u $ 40 kohm on 0.15 pF of gate
 xg1 gate1 switch1 vss rppd w=0.5u l=40u $ 20 kohm on 0.3 pF of gate
 xg2 gate2 switch2 vss rppd w=0.5u l=20u $ 10 kohm on 0.6 pF of gate
+xu0 switch0 hold0 vdd vdd sg13_hv_pmos w=2u l=0.45u $ about 5 kohm on 0.15 pF; hv, since an open switch's gate follows the tank by about 30 mV
+xu1 switch1 hold1 vdd vdd sg13_hv_pmos w=4u l=0.45u $ twice bit 0
+xu2 switch2 hold2 vdd vdd sg13_hv_pmos w=8u l=0.45u $ four times bit 0
 
 * switched bank
 * a set bit opens its switch, so a higher code gives a higher frequency
-xc0p dp bank0p cap_cmim w=9.9u l=9.9u $ 0.15 pF, one 0.11 pF step beside the open switch
-xc0n dn bank0n cap_cmim w=9.9u l=9.9u $ 0.15 pF, one 0.11 pF step beside the open switch
+xc0p dp bank0p cap_cmim w=8.85u l=8.85u $ 0.12 pF, a step 0.8 of the varactor span at slow_cold
+xc0n dn bank0n cap_cmim w=8.85u l=8.85u $ 0.12 pF, a step 0.8 of the varactor span at slow_cold
 xs0 bank0p switch0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ about 30 ohm at 1.2 V gate drive, switched Q near 20
 xr0p hold0 bank0p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr0n hold0 bank0n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+* a closing switch conducts only once its nodes fall from vdd, so each node has its own
+* pull-down on the switch gate, which settles the bank within about 2 ns
+xd0p bank0p switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ about 3 kohm on 0.3 pF at slow_cold
+xd0n bank0n switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ about 3 kohm on 0.3 pF at slow_cold
 
-xc1pa dp bank1p cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
-xc1pb dp bank1p cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
-xc1na dn bank1n cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
-xc1nb dn bank1n cap_cmim w=9.9u l=9.9u $ two units, 0.3 pF
+xc1pa dp bank1p cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
+xc1pb dp bank1p cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
+xc1na dn bank1n cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
+xc1nb dn bank1n cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
 xs1 bank1p switch1 bank1n vss sg13_hv_nmos w=300u l=0.45u ng=30 $ twice bit 0
 xr1p hold1 bank1p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr1n hold1 bank1n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+xd1p bank1p switch1 vss vss sg13_hv_nmos w=4u l=0.45u $ twice bit 0
+xd1n bank1n switch1 vss vss sg13_hv_nmos w=4u l=0.45u $ twice bit 0
 
-xc2pa dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2pb dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2pc dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2pd dp bank2p cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2na dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2nb dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2nc dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
-xc2nd dn bank2n cap_cmim w=9.9u l=9.9u $ four units, 0.6 pF
+xc2pa dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2pb dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2pc dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2pd dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2na dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2nb dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2nc dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
+xc2nd dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
 xs2 bank2p switch2 bank2n vss sg13_hv_nmos w=600u l=0.45u ng=60 $ four times bit 0
 xr2p hold2 bank2p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr2n hold2 bank2n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
+xd2p bank2p switch2 vss vss sg13_hv_nmos w=8u l=0.45u $ four times bit 0
+xd2n bank2n switch2 vss vss sg13_hv_nmos w=8u l=0.45u $ four times bit 0
 
 .ends lavco_tune

@@ -35,7 +35,7 @@ xcbias vbias vss cap_cmim w=26u l=26u $ 1 pF, quiets the gate and varactor bias
 * the replica is a cascode whose source follows the centre tap, so the tail unit
 * sees the tail's own drain voltage and the ratio holds even in triode
 xreplica iref vbias replica_source vss sg13_hv_nmos w=8u l=0.45u $ 50 uA at the pair's ln density
-xreplica_low iref replica_low_gate replica_source vss sg13_hv_nmos w=7.61u l=0.45u $ adds width for the pair's lp density, 640u over 41 units
+xreplica_low iref replica_low_gate replica_source vss sg13_hv_nmos w=8.41u l=0.45u $ adds width for the pair's lp density, 640u over 39 units
 xlowp vbias mode_high replica_low_gate vdd sg13_lv_pmos w=2u l=0.13u $ static switch, no current
 xlown replica_low_gate mode_high vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, no current
 xcrl replica_low_gate vss cap_cmim w=12u l=12u $ 220 fF, holds the switch node inside the rails at enable and mode edges
@@ -47,8 +47,8 @@ xdowna tail_gate_a en_low vss vss sg13_lv_nmos w=2u l=0.13u $ discharges the tai
 xpassb tail_gate_a mode_high tail_gate_b vss sg13_lv_nmos w=4u l=0.13u $ about 1 kohm into the tail gate
 xdownb tail_gate_b mode_low vss vss sg13_lv_nmos w=2u l=0.13u $ discharges the tail gate within 1 ns
 xdownc tail_gate_b en_low vss vss sg13_lv_nmos w=2u l=0.13u $ discharges the tail gate within 1 ns
-xtaila ct tail_gate_a vss vss sg13_lv_nmos w=164u l=0.3u ng=41 $ 41 units, 2.05 mA
-xtailb ct tail_gate_b vss vss sg13_lv_nmos w=156u l=0.3u ng=39 $ 39 units, 1.95 mA more in ln
+xtaila ct tail_gate_a vss vss sg13_lv_nmos w=156u l=0.3u ng=39 $ 39 units, 1.95 mA
+xtailb ct tail_gate_b vss vss sg13_lv_nmos w=164u l=0.3u ng=41 $ 41 units, 2.05 mA more in ln
 xctp ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground
 xctn ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground
 

@@ -9,7 +9,7 @@ xvarp vtune varp vtune vss sg13_hv_nmos w=184u l=0.45u ng=32 $ about 0.63 pF in 
 xvarn vtune varn vtune vss sg13_hv_nmos w=184u l=0.45u ng=32 $ about 0.63 pF in inversion, 1.25 bank steps of span at slow_cold
 
 * fixed trim
-xtrim dp dn cap_cmim w=15.4u l=15.4u $ 0.36 pF across, centres band 4 near 2.45 GHz
+xtrim dp dn cap_cmim w=15.4u l=15.4u $ 0.36 pF across, puts band 4 near 2.49 GHz at typical
 
 * pin filters
 * a 100 ps pin edge kicks every driver output past the rails through its gate-drain

@@ -1,0 +1,107 @@
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
+
+
+def load_rows(config):
+    """Every [[spec]] row of the configuration and the files it includes, in order."""
+    rows = []
+    data = tomllib.loads(Path(config).read_text())
+    include = data.get("include")
+    if include:
+        rows += load_rows(include)
+    rows += data.get("spec", [])
+    return rows
+
+
+def load_values(path):
+    """{row: {corner: [(value, netlist)]}} from signoff's values.csv; a sample's place starts with its corner."""
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = next((name for name in CORNERS if record["where"].startswith(name)), record["where"])
+            found.setdefault(record["row"], {}).setdefault(corner, []).append((float(record["value"]), record["netlist"]))
+    return found
+
+
+def worst(row, values):
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    centre = (row["min"] + row["max"]) / 2
+    return max(values, key=lambda value: abs(value - centre))
+
+
+def met(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def table(rows, values, pending):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Met | Source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        name = row["name"]
+        measured = values.get(name, {})
+        corners = row.get("corners", CORNERS)
+        cells, verdicts, sources = [], [], set()
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+                continue
+            found = measured.get(corner)
+            if not found:
+                cells.append("no figure")
+                verdicts.append(False)
+                continue
+            value = worst(row, [value for value, _ in found])
+            sources.update(netlist for _, netlist in found)
+            count = f" ({len(found)} samples)" if len(found) > 1 else ""
+            cells.append(f"{value:.4g}{count}" + ("" if met(row, value) else " ✗"))
+            verdicts.append(met(row, value))
+        label = name + (" (stretch)" if row.get("stretch") else "")
+        if not measured and name in pending:
+            lines.append(f"| {label} | {limit_text(row)} | " + " | ".join("" for _ in CORNERS) + f" | no | pending: {pending[name]} |")
+            continue
+        verdict = "yes" if verdicts and all(verdicts) else "no"
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} | {', '.join(sorted(sources)) or 'none'} |")
+    return "\n".join(lines)
+
+
+def pending_rows(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key.startswith("lavco:spec:"):
+            found[key.split(":")[2]] = reason.strip()
+    return found
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lavco.results")
+    parser.add_argument("--config", default="signoff/lavco.toml")
+    parser.add_argument("--values", default="build/signoff/lavco/spec/values.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    options = parser.parse_args(arguments)
+    if not Path(options.values).is_file():
+        print(f"results: {options.values} is missing; run make test first", file=sys.stderr)
+        return 1
+    print(table(load_rows(options.config), load_values(options.values), pending_rows(options.pending)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

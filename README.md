@@ -92,7 +92,19 @@ lavco/measure.py turns the waveforms into figures. The final amplitude is the me
 
 ## Simulation settings
 
-SETTINGS_TEXT
+The start-up, tune and pushing decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step, which gave a carrier of 2.43351 GHz. The candidates, each the same deck with only the method and step changed, gave:
+
+| Method and maximum step | Carrier | Against the reference | CPU time |
+|---|---|---|---|
+| Gear, 1 ps (reference) | 2.43351 GHz | 0 | 383 s |
+| Gear, 5 ps | 2.42935 GHz | -4.2 MHz | 110 s |
+| Gear, 3 ps | 2.43196 GHz | -1.6 MHz | 153 s |
+| Gear, 2 ps | 2.43293 GHz | -0.6 MHz | 223 s |
+| trapezoidal, 5 ps (chosen) | 2.43252 GHz | -1.0 MHz | 103 s |
+
+The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
+
+CPU times are user time from `/usr/bin/time` on this machine while other runs shared it. One 205 ns start-up run (S) takes 103 s, which is over the plan's 90 s. The tune run (four 310 ns transients) takes 869 s, or 8.4 S. The whole CI run, `.ci/run` on a fresh clone, took CI_WALL of wall time on 8 cores.
 
 ## Layout
 

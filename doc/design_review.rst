@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
    * - Tail-less pair has no current control
      - With a fixed gate bias the amplitude grows until Vds collapses, and lp drew 2.22 mA from a 0.96 mA bias (3.62 mW before the buffer).
      - blocks a row
-     - Segmented sg13_lv_nmos tail sink at the centre tap, 4.0 mA in ln and 1.8 mA in lp, set by the mode pin.
+     - Segmented sg13_lv_nmos tail sink at the centre tap, 4.0 mA in ln and 1.95 mA in lp, set by the mode pin.
      - startup_ln and startup_lp power at typical (power_ln, power_lp). The model's mode check is not built yet.
    * - Model tank form differs from the coil file
      - The parallel-resistor tank of the reference gives 105 ohm where the coil file gives 313 to 316 ohm, 1.8 to 3 times off in amplitude.
@@ -45,7 +45,7 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
    * - Band edges without corner margin
      - 2.25 to 2.65 GHz at typical gives 2.372 GHz at the low edge with cap_cmim over 85% of the tank at ss with wcs passives.
      - costs margin
-     - 2.20 to 2.68 GHz at typical, cap_cmim at most 80% of the tank, varactor sized at the ln amplitude, worst of both modes.
+     - 2.26 to 2.66 GHz at typical over both modes, with 0.12 pF bank units and a 184 um varactor so that each band spans more than a step at slow_cold.
      - tune bench at every corner. The crossings outside CI are not built yet.
    * - Tune bench far over its run budget
      - Sixteen oscillating states from enable cost about 9 start-up runs.

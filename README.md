@@ -1,6 +1,6 @@
 # LAVCO
 
-LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 4.0 mA in the low-noise mode (ln) and 2.05 mA in the low-power mode (lp), from a 50 uA reference. A varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
+LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 4.0 mA in the low-noise mode (ln) and 1.95 mA in the low-power mode (lp), from a 50 uA reference. A varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
 
 This is a first cut. Every cell is a transistor-level schematic, the coils are a lumped model, and the core is not drawn yet. The phase-noise model, the layout and the datasheet are not built yet; signoff/pending lists them with every row that is not met.
 
@@ -23,7 +23,7 @@ This is a first cut. Every cell is a transistor-level schematic, the coils are a
         +------+------+
                ct ---- cap_cmim to vss
                |
-           tail sink, 41 units in lp, 80 in ln (lavco_bias)
+           tail sink, 39 units in lp, 80 in ln (lavco_bias)
                |
               vss
 
@@ -35,8 +35,8 @@ This is a first cut. Every cell is a transistor-level schematic, the coils are a
 |---|---|
 | lavco | Top level: core, coils and buffer |
 | lavco_core | Pair, tuning and bias, with estimated wire loads (cparasitic) |
-| lavco_pair | M1, M2, sg13_hv_nmos w=320u l=0.45u |
-| lavco_tune | hv MOS varactor pair through 3.75 pF cap_cmim, 0.36 pF trim, 3-bit bank with hv NMOS switches, their drivers and hold resistors |
+| lavco_pair | M1, M2, sg13_hv_nmos w=320u l=0.45u in 128 fingers |
+| lavco_tune | hv MOS varactor pair through 3.75 pF cap_cmim, 0.36 pF trim, 3-bit bank of 0.12 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
 | lavco_bias | Replica, segmented tail with mode and enable switches, centre-tap capacitor, gate bias, cross-coupling capacitors, buffer tail reference |
 | lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |

@@ -39,3 +39,8 @@ Bands read out of order at the slow corners
 In the first whole CI run the tune bench found band 4 above band 5 at slow_cold and slow_hot, so no overlap was printed. On the step from band 3 to band 4 the bit-0 and bit-1 switches close, but a closing switch conducts only once its hold resistors have pulled its nodes down from vdd, and with 20 kohm at wcs and a 1.08 V gate drive that took most of the 30 ns slot. The gate-line rppd added for the substrate case slowed the gate too.
 
 The switch gates now rise through an hv PMOS pull-up that the hold driver turns on, and each bank node has an hv NMOS pull-down on the switch gate, so a closing bank settles within a few nanoseconds while an opening one still waits for its hold resistors.
+
+Bands without overlap at slow_cold
+----------------------------------
+
+Once the bands read in order, the tune bench at slow_cold gave overlaps of -14.7 MHz in ln and -20.4 MHz in lp (run build/sim_tune4). The varactor halved for the lp carrier spanned 34 to 55 MHz per band there, against bank steps of 40 to 62 MHz. The bank unit went from 0.15 to 0.12 pF and the varactor from 160 to 184 um, which gave 8.2 MHz in ln and 4.7 MHz in lp at slow_cold, 11.1 MHz in ln at slow_hot and 35 MHz at typical, with band 4 at 2.495 GHz in ln at typical (runs build/sim_tune5 and build/sim_a5). At slow_hot and fast_hot the lp carrier at vtune 0.2 V stays under 150 mV per side, so the tune rows still print no figure there.

@@ -28,6 +28,22 @@ def load_values(path):
     return found
 
 
+def printed(folder, row, corner):
+    """Figures that a post script printed for one corner, when signoff recorded none for the row."""
+    bench, _, figure = row["figure"].partition(".")
+    log = Path(folder) / bench / corner / "post.log"
+    if not log.is_file():
+        return None, {}
+    found = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name.strip()] = float(value)
+    stem, _, unit = figure.rpartition("_")
+    per_mode = {mode: found[f"{stem}_{mode}_{unit}"] for mode in ("ln", "lp") if f"{stem}_{mode}_{unit}" in found}
+    return found.get(figure), per_mode
+
+
 def worst(row, values):
     if "max" in row and "min" not in row:
         return max(values)
@@ -50,13 +66,13 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def table(rows, values, pending):
+def table(rows, values, pending, folder):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Met | Source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
         name = row["name"]
         measured = values.get(name, {})
-        corners = row.get("corners", CORNERS)
+        corners = ["typical"] if row.get("samples") else row.get("corners", CORNERS)
         cells, verdicts, sources = [], [], set()
         for corner in CORNERS:
             if corner not in corners:
@@ -64,8 +80,15 @@ def table(rows, values, pending):
                 continue
             found = measured.get(corner)
             if not found:
-                cells.append("no figure")
-                verdicts.append(False)
+                value, per_mode = printed(folder, row, corner)
+                if value is not None:
+                    cells.append(f"{value:.4g}" + ("" if met(row, value) else " ✗"))
+                    verdicts.append(met(row, value))
+                    sources.add("schematic")
+                else:
+                    modes = ", ".join(f"{mode} {figure:.4g}" for mode, figure in per_mode.items())
+                    cells.append("no figure" + (f" ({modes} only)" if modes else ""))
+                    verdicts.append(False)
                 continue
             value = worst(row, [value for value, _ in found])
             sources.update(netlist for _, netlist in found)
@@ -99,7 +122,8 @@ def main(arguments=None):
     if not Path(options.values).is_file():
         print(f"results: {options.values} is missing; run make test first", file=sys.stderr)
         return 1
-    print(table(load_rows(options.config), load_values(options.values), pending_rows(options.pending)))
+    folder = Path(options.values).parent
+    print(table(load_rows(options.config), load_values(options.values), pending_rows(options.pending), folder))
     return 0
 
 

@@ -96,8 +96,10 @@ def table(rows, values, pending, folder):
             cells.append(f"{value:.4g}{count}" + ("" if met(row, value) else " ✗"))
             verdicts.append(met(row, value))
         label = name + (" (stretch)" if row.get("stretch") else "")
-        if not measured and name in pending:
-            lines.append(f"| {label} | {limit_text(row)} | " + " | ".join("" for _ in CORNERS) + f" | no | pending: {pending[name]} |")
+        bench = row["figure"].partition(".")[0]
+        if not measured and (name in pending or not (Path(folder) / bench).is_dir()):
+            reason = pending.get(name, f"not built yet: there is no {bench} bench")
+            lines.append(f"| {label} | {limit_text(row)} | " + " | ".join("" for _ in CORNERS) + f" | no | pending: {reason} |")
             continue
         verdict = "yes" if verdicts and all(verdicts) else "no"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} | {', '.join(sorted(sources)) or 'none'} |")

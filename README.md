@@ -75,6 +75,10 @@ Every figure below comes from the CI run of 2026-12-22 on a fresh clone of commi
 
 The verdict of that run was SIGNOFF FAIL only because signoff/pending did not yet list the tune and stress_lv rows; with them listed, every failing item is pending.
 
+![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
+
+The plot is the start-up in ln at typical from `make sim` (2026-12-22): the tank, the buffer output and the first divider's output. The divider free-runs until the carrier reaches it.
+
 ## Ports
 
 | Port | Direction | Level | Function |

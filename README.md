@@ -44,7 +44,7 @@ This is a first cut. Every cell is a transistor-level schematic, the coils are a
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-22 on a fresh clone of commit 3b3ae71 (`.ci/run`, which calls `make test`), whose circuits and benches are those of this commit. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. Source names the netlist that made the figure: every figure so far is from the schematic, since the core is not drawn and the phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv and post logs, and signoff/pending gives the reason for every row that is not met.
+Every figure below comes from the CI run of 2026-12-22 on a fresh clone of commit a48cbfd (`.ci/run`, which calls `make test`), whose circuits and benches are those of this commit. Its verdict was SIGNOFF OPEN: every item that failed is on signoff/pending. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. Source names the netlist that made the figure: every figure so far is from the schematic, since the core is not drawn and the phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv and post logs, and signoff/pending gives the reason for every row that is not met.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
@@ -72,8 +72,6 @@ Every figure below comes from the CI run of 2026-12-22 on a fresh clone of commi
 | pushing_stretch (stretch) | ≤ 20 MHz/V | 6.156 | 413.9 ✗ | 382.1 ✗ | 85.11 ✗ | no | schematic |
 | iref_pin_ln | ≤ 0.8 V | 0.4869 | 0.6078 | 0.5859 | 0.3967 | yes | schematic |
 | iref_pin_lp | ≤ 0.8 V | 0.4785 | 0.5691 | 0.524 | 0.3897 | yes | schematic |
-
-The verdict of that run was SIGNOFF FAIL only because signoff/pending did not yet list the tune and stress_lv rows; with them listed, every failing item is pending.
 
 ![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
 
@@ -135,9 +133,9 @@ The start-up, tune and pushing decks integrate with the trapezoidal method at a 
 | Gear, 2 ps | 2.43293 GHz | -0.6 MHz | 223 s |
 | trapezoidal, 5 ps (chosen) | 2.43252 GHz | -1.0 MHz | 103 s |
 
-The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
+These five runs, and the CPU times below, were made on the circuit as it stood before the pin filters, the bank settling changes and the 128-finger pair recorded in doc/failures.rst, and were not repeated since. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
-CPU times are user time from `/usr/bin/time` on this machine while other runs shared it. One 205 ns start-up run (S) takes 103 s, which is over the plan's 90 s. The tune run (four 310 ns transients) takes 869 s, or 8.4 S. The whole CI run, `.ci/run` on a fresh clone, took 659 s of wall time on 8 cores (the first whole run, before the last tune and fault changes, took 784 s).
+CPU times are user time from `/usr/bin/time` on this machine while other runs shared it. One 205 ns start-up run (S) takes 103 s, which is over the plan's 90 s. The tune run (four 310 ns transients) takes 869 s, or 8.4 S, against the 6.25 S a run that the plan budgets, so both stand on signoff/pending until the benches are shortened. The whole CI run, `.ci/run` on a fresh clone, took 758 s of wall time on 8 cores, of which the specification rows took 647 s and the circuit fault 83 s.
 
 ## Layout
 

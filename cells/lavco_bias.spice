@@ -1,8 +1,9 @@
 .subckt lavco_bias vdd vss en mode iref ct gp gn dp dn vbias nbuf
 
-* pin filters
-* a 100 ps pin edge kicks every buffer output past the rails, so each pin reaches its
-* buffer through about 1 ns of RC
+* pin filters and edge loads
+* an input edge couples through an inverter's gate-drain capacitance and lifts its output
+* past the rails, so each pin reaches its buffer through about 1 ns of RC and every
+* buffer output carries a small load
 xfen en en_slow vss rppd w=0.5u l=20u $ 10 kohm
 xfmo mode mode_slow vss rppd w=0.5u l=20u $ 10 kohm
 xcfen en_slow vss cap_cmim w=8.5u l=8.5u $ 110 fF
@@ -18,8 +19,6 @@ xmoln mode_low mode_slow vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, load
 xmohp mode_high mode_low vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
 xmohn mode_high mode_low vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
 
-* an input edge couples through an inverter's gate-drain capacitance and lifts its
-* output above vdd, so every buffer output carries a small load
 xcenl en_low vss cap_cmim w=6u l=6u $ 55 fF
 xcenh en_high vss cap_cmim w=6u l=6u $ 55 fF
 xcmol mode_low vss cap_cmim w=6u l=6u $ 55 fF
@@ -38,7 +37,7 @@ xreplica iref vbias replica_source vss sg13_hv_nmos w=8u l=0.45u $ 50 uA at the 
 xreplica_low iref replica_low_gate replica_source vss sg13_hv_nmos w=8.41u l=0.45u $ adds width for the pair's lp density, 640u over 39 units
 xlowp vbias mode_high replica_low_gate vdd sg13_lv_pmos w=2u l=0.13u $ static switch, no current
 xlown replica_low_gate mode_high vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, no current
-xcrl replica_low_gate vss cap_cmim w=12u l=12u $ 220 fF, holds the switch node inside the rails at enable and mode edges
+xcrl replica_low_gate vss cap_cmim w=12u l=12u $ 220 fF, damps the kick from the replica at enable and mode edges
 xunit replica_source iref vss vss sg13_lv_nmos w=4u l=0.3u $ tail unit, 50 uA at 0.2 V drain
 
 * tail sink
@@ -62,8 +61,8 @@ xpassn buffer_ref en_high nbuf vss sg13_lv_nmos w=2u l=0.13u $ static switch, ga
 xdownn nbuf en_low vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, gate load only
 
 * cross coupling
-xccp dn gp cap_cmim w=36u l=36u $ 1.9 pF, about twice the pair's gate capacitance
-xccn dp gn cap_cmim w=36u l=36u $ 1.9 pF, about twice the pair's gate capacitance
+xccp dn gp cap_cmim w=36u l=36u $ 1.9 pF, six times the pair's 0.3 pF gate, so about 0.8 of the drain swing reaches it
+xccn dp gn cap_cmim w=36u l=36u $ 1.9 pF, as xccp
 xfeedp vbias gp vss rppd w=0.5u l=20u $ 10 kohm, light load on the gate
 xfeedn vbias gn vss rppd w=0.5u l=20u $ 10 kohm, light load on the gate
 

@@ -15,7 +15,7 @@ xwcn clkn vss cparasitic c=3f $ estimated clock route
 * the output peaks under vdd when a large clock drives the latch.
 
 * latch rail
-xrtop vdd rail vss rppd w=4u l=3.7u $ 260 ohm, 90 mV drop at rest
+xrtop vdd rail vss rppd w=4u l=3.7u $ 260 ohm, 116 mV drop at rest with the bleed
 xctop rail vss cap_cmim w=20u l=20u $ 0.6 pF, holds the rail through the clock cycle
 
 * when the clock stops, the latch current falls and the outputs kick about 15 mV above the

@@ -22,8 +22,8 @@ xcf1 band1_slow vss cap_cmim w=6u l=6u $ 55 fF
 xcf2 band2_slow vss cap_cmim w=6u l=6u $ 55 fF
 
 * bit drivers
-xi0p gate0 band0_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 150 um of switch gate within 1 ns
-xi0n gate0 band0_slow vss vss sg13_lv_nmos w=1u l=0.13u $ drives 150 um of switch gate within 1 ns
+xi0p gate0 band0_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the gate line, the hold driver and the edge load
+xi0n gate0 band0_slow vss vss sg13_lv_nmos w=1u l=0.13u $ drives the gate line, the hold driver and the edge load
 xo0p hold0 gate0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
 xo0n hold0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
 xi1p gate1 band1_slow vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice bit 0
@@ -52,7 +52,7 @@ xch2 hold2 vss cap_cmim w=6u l=6u $ 55 fF
 xg0 gate0 switch0 vss rppd w=0.5u l=80u $ 40 kohm on 0.15 pF of gate
 xg1 gate1 switch1 vss rppd w=0.5u l=40u $ 20 kohm on 0.3 pF of gate
 xg2 gate2 switch2 vss rppd w=0.5u l=20u $ 10 kohm on 0.6 pF of gate
-xu0 switch0 hold0 vdd vdd sg13_hv_pmos w=2u l=0.45u $ about 5 kohm on 0.15 pF; hv, since an open switch's gate follows the tank by about 30 mV
+xu0 switch0 hold0 vdd vdd sg13_hv_pmos w=2u l=0.45u $ 8 kohm near vdd at typical, 12 kohm at slow_cold; hv, since an open switch's gate follows the tank by about 30 mV
 xu1 switch1 hold1 vdd vdd sg13_hv_pmos w=4u l=0.45u $ twice bit 0
 xu2 switch2 hold2 vdd vdd sg13_hv_pmos w=8u l=0.45u $ four times bit 0
 
@@ -60,13 +60,13 @@ xu2 switch2 hold2 vdd vdd sg13_hv_pmos w=8u l=0.45u $ four times bit 0
 * a set bit opens its switch, so a higher code gives a higher frequency
 xc0p dp bank0p cap_cmim w=8.85u l=8.85u $ 0.12 pF, a step 0.8 of the varactor span at slow_cold
 xc0n dn bank0n cap_cmim w=8.85u l=8.85u $ 0.12 pF, a step 0.8 of the varactor span at slow_cold
-xs0 bank0p switch0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ about 30 ohm at 1.2 V gate drive, switched Q near 20
+xs0 bank0p switch0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ 31 ohm at 1.2 V gate drive, switched Q near 35
 xr0p hold0 bank0p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr0n hold0 bank0n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 * a closing switch conducts only once its nodes fall from vdd, so each node has its own
 * pull-down on the switch gate, which settles the bank within about 2 ns
-xd0p bank0p switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ about 3 kohm on 0.3 pF at slow_cold
-xd0n bank0n switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ about 3 kohm on 0.3 pF at slow_cold
+xd0p bank0p switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ 2.2 kohm at typical, 2.5 kohm at slow_cold
+xd0n bank0n switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ 2.2 kohm at typical, 2.5 kohm at slow_cold
 
 xc1pa dp bank1p cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
 xc1pb dp bank1p cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF

@@ -1,29 +1,17 @@
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
-CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
+from lavco.config import CONFIG, entries
 
 
-def load_rows(config):
-    """Every [[spec]] row of the configuration and the files it includes, in order."""
-    rows = []
-    data = tomllib.loads(Path(config).read_text())
-    include = data.get("include")
-    if include:
-        rows += load_rows(include)
-    rows += data.get("spec", [])
-    return rows
-
-
-def load_values(path):
+def load_values(path, corners):
     """{row: {corner: [(value, netlist)]}} from signoff's values.csv; a sample's place starts with its corner."""
     found = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = next((name for name in CORNERS if record["where"].startswith(name)), record["where"])
+            corner = next((name for name in corners if record["where"].startswith(name)), record["where"])
             found.setdefault(record["row"], {}).setdefault(corner, []).append((float(record["value"]), record["netlist"]))
     return found
 
@@ -66,16 +54,16 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def table(rows, values, pending, folder):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Met | Source |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+def table(rows, values, pending, folder, corners):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Met | Source |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         name = row["name"]
         measured = values.get(name, {})
-        corners = ["typical"] if row.get("samples") else row.get("corners", CORNERS)
+        judged = ["typical"] if row.get("samples") else row.get("corners", corners)
         cells, verdicts, sources = [], [], set()
-        for corner in CORNERS:
-            if corner not in corners:
+        for corner in corners:
+            if corner not in judged:
                 cells.append("")
                 continue
             found = measured.get(corner)
@@ -99,7 +87,7 @@ def table(rows, values, pending, folder):
         bench = row["figure"].partition(".")[0]
         if not measured and (name in pending or not (Path(folder) / bench).is_dir()):
             reason = pending.get(name, f"not built yet: there is no {bench} bench")
-            lines.append(f"| {label} | {limit_text(row)} | " + " | ".join("" for _ in CORNERS) + f" | no | pending: {reason} |")
+            lines.append(f"| {label} | {limit_text(row)} | " + " | ".join("" for _ in corners) + f" | no | pending: {reason} |")
             continue
         verdict = "yes" if verdicts and all(verdicts) else "no"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} | {', '.join(sorted(sources)) or 'none'} |")
@@ -117,7 +105,7 @@ def pending_rows(path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m lavco.results")
-    parser.add_argument("--config", default="signoff/lavco.toml")
+    parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--values", default="build/signoff/lavco/spec/values.csv")
     parser.add_argument("--pending", default="signoff/pending")
     options = parser.parse_args(arguments)
@@ -125,7 +113,9 @@ def main(arguments=None):
         print(f"results: {options.values} is missing; run make test first", file=sys.stderr)
         return 1
     folder = Path(options.values).parent
-    print(table(load_rows(options.config), load_values(options.values), pending_rows(options.pending), folder))
+    corners = [corner["name"] for corner in entries("corner", options.config)]
+    rows = entries("spec", options.config)
+    print(table(rows, load_values(options.values, corners), pending_rows(options.pending), folder, corners))
     return 0
 
 

@@ -8,12 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = {
-    "typical": ("tt", 27, 1.2),
-    "slow_cold": ("ss", -40, 1.08),
-    "slow_hot": ("ss", 105, 1.08),
-    "fast_hot": ("ff", 105, 1.32),
-}
+from lavco.config import entries
+
+CORNERS = {corner["name"]: (corner["process"], corner["temp"], corner["vdd"]) for corner in entries("corner")}
 DEVICES = {
     "sg13_lv_nmos": ("MOSlv", +1, [0.13, 0.5, 1.0]),
     "sg13_lv_pmos": ("MOSlv", -1, [0.13, 0.5, 1.0]),

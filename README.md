@@ -90,9 +90,9 @@ The plot is the start-up in ln at typical from `make sim` (2026-12-22): the tank
 | iref | input | 50 uA into the pin, pin at most 0.8 V | Bias reference, sunk in every state of en and mode |
 | outp, outn | output | at least 300 mVpp differential | Buffer output into lavco_div2 |
 
-The iref pin sits at one lv gate-source voltage (0.49 V at typical, 0.61 V at slow_cold in run `signoff sim signoff/lavco.toml startup_ln`), so a PMOS current source on a 1.08 V supply keeps its headroom. The pair's gate bias comes from vdd through an rppd divider and an hv diode, not from iref. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin below 0.8 V at every corner.
+The iref pin sits at one lv gate-source voltage (0.49 V at typical and 0.61 V at slow_cold in ln, in the CI run of the results table), so a PMOS current source on a 1.08 V supply keeps its headroom. The pair's gate bias comes from vdd through an rppd divider and an hv diode, not from iref. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin below 0.8 V at every corner.
 
-A band change takes about 10 ns. The bank switch gates are fed through rppd, so a switch opens only after its hold resistors have lifted the bank nodes off 0 V, which keeps the switch sources above the substrate when the code steps up while the core is running.
+In the tune bench, which reads each band in the second half of its 30 ns slot, the ln bands come out in order with even steps at every corner. A closing switch gets its gate from an hv PMOS pull-up and its nodes from hv NMOS pull-downs within a few nanoseconds. An opening switch's gate falls through rppd, so the switch opens only after its hold resistors have lifted the bank nodes off 0 V. With the band stepped from 0 to 7 in ln at fast_hot, no switch source goes more than 0.03 V below the substrate.
 
 ## Use
 

@@ -1,10 +1,14 @@
 MODE ?= ln
 CORNER ?= typical
+CASES ?=
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/lavco.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_CELLS := lavco_core lavco_pair lavco_tune lavco_bias
 
-.PHONY: tables sim test pending noise layout datasheet
+.PHONY: tables sim test pending crossings noise gds layout datasheet
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -19,15 +23,32 @@ sim: $(PYTHON)
 	$(PYTHON) -m lavco.plot build/signoff/lavco.sim.startup_$(MODE)/spec/startup_$(MODE)/$(CORNER)/startup.txt \
 	  build/sim/startup_$(MODE)_$(CORNER).png
 
-# the pending list is printed whatever the verdict
-test: $(PYTHON)
+# every configuration runs and the pending list is printed whatever the verdicts
+test: $(PYTHON) gds
 	$(PYTHON) -m pytest -q tests
-	status=0; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG) || status=$$?; \
-	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=$$?; \
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending
 
-noise layout datasheet:
+# outside CI: the corner crossings, two simulations at a time, into doc/crossings.rst
+crossings: $(PYTHON)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m lavco.crossings -j 2 $(if $(CASES),--cases $(CASES))
+
+# the drawn core, and its netlist without the estimated wire loads for LVS
+gds:
+	mkdir -p build/lvs
+	for cell in $(CORE_CELLS); do grep -v cparasitic cells/$$cell.spice > build/lvs/$$cell.spice; done
+	$(KLAYOUT) -r layout/lavco_core.py
+
+# layout/render.py draws doc/plots/lavco_core_layout.png from the GDS
+layout: gds
+	signoff extract signoff/lavco_core.toml lavco_core
+	$(KLAYOUT) -r layout/render.py
+
+noise datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2
 	@exit 1

@@ -1,5 +1,5 @@
 * whole vco with its divider and the divider's load, as every bench drives it
-* the deck gives mode_level and vtune_v, and drives band2_src to band0_src
+* the deck gives vtune_v and drives mode_src and band2_src to band0_src
 .include ../cells/lavco.spice
 .include ../cells/lavco_div2.spice
 
@@ -15,7 +15,6 @@ rdivsupply divsupply_src vdd_div 0.2
 * control pins through 1 kohm, 100 ps edges
 ven en_src 0 pwl(0 0 5n 0 5.1n {vlogic})
 ren en_src en 1k
-vmode mode_src 0 dc {mode_level*vlogic}
 rmode mode_src mode 1k
 rband2 band2_src band2 1k
 rband1 band1_src band1 1k

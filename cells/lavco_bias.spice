@@ -1,4 +1,4 @@
-.subckt lavco_bias vdd vss en mode iref ct gp gn dp dn vbias nbuf
+.subckt lavco_bias vdd vss en mode iref ct gp gn dp dn vvar nbuf
 
 * pin filters and edge loads
 * an input edge couples through an inverter's gate-drain capacitance and lifts its output
@@ -10,60 +10,78 @@ xcfen en_slow vss cap_cmim w=8.5u l=8.5u $ 110 fF
 xcfmo mode_slow vss cap_cmim w=8.5u l=8.5u $ 110 fF
 
 * control buffers
-xenlp en_low en_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
-xenln en_low en_slow vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
-xenhp en_high en_low vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
-xenhn en_high en_low vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
-xmolp mode_low mode_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
-xmoln mode_low mode_slow vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
-xmohp mode_high mode_low vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum drive, loads are a few switch gates
-xmohn mode_high mode_low vss vss sg13_lv_nmos w=1u l=0.13u $ minimum drive, loads are a few switch gates
+xenlp en_low en_slow vdd vdd sg13_lv_pmos w=2u l=0.13u
+xenln en_low en_slow vss vss sg13_lv_nmos w=1u l=0.13u
+xenhp en_high en_low vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives the lp switch gate, 0.3 pF
+xenhn en_high en_low vss vss sg13_lv_nmos w=4u l=0.13u
+
+* ln enable
+xlnap ln_off en_high vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlnbp ln_off mode_slow vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlnan ln_off en_high ln_stack vss sg13_lv_nmos w=2u l=0.13u
+xlnbn ln_stack mode_slow vss vss sg13_lv_nmos w=2u l=0.13u
+xlnhp ln_on ln_off vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives the ln switch gate, 0.2 pF
+xlnhn ln_on ln_off vss vss sg13_lv_nmos w=4u l=0.13u
 
 xcenl en_low vss cap_cmim w=6u l=6u $ 55 fF
-xcenh en_high vss cap_cmim w=6u l=6u $ 55 fF
-xcmol mode_low vss cap_cmim w=6u l=6u $ 55 fF
-xcmoh mode_high vss cap_cmim w=6u l=6u $ 55 fF
+* the tail switches' gate-drain capacitance couples the centre tap's step at start-up
+* into their gate lines, so those lines carry 0.3 pF each
+xcenh en_high vss cap_cmim w=14u l=14u $ 0.3 pF
+xclno ln_off vss cap_cmim w=6u l=6u $ 55 fF
+xclnh ln_on vss cap_cmim w=14u l=14u $ 0.3 pF
 
-* gate bias
-xrtop vdd vbias vss rppd w=1u l=21u $ 5.6 kohm, 25 uA at typical
-xgen vbias vbias generator_source vss sg13_hv_nmos w=4u l=0.45u $ 25 uA at the pair's ln density
-xrbot generator_source vss vss rppd w=1u l=30u $ 8 kohm, sets the replica source near 0.2 V
-xcbias vbias vss cap_cmim w=26u l=26u $ 1 pF, quiets the gate and varactor bias
-
-* replica of one pair device on one tail unit
-* the replica is a cascode whose source follows the centre tap, so the tail unit
-* sees the tail's own drain voltage and the ratio holds even in triode
-xreplica iref vbias replica_source vss sg13_hv_nmos w=8u l=0.45u $ 50 uA at the pair's ln density
-xreplica_low iref replica_low_gate replica_source vss sg13_hv_nmos w=8.41u l=0.45u $ adds width for the pair's lp density, 640u over 39 units
-xlowp vbias mode_high replica_low_gate vdd sg13_lv_pmos w=2u l=0.13u $ static switch, no current
-xlown replica_low_gate mode_high vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, no current
-xcrl replica_low_gate vss cap_cmim w=12u l=12u $ 220 fF, damps the kick from the replica at enable and mode edges
-xunit replica_source iref vss vss sg13_lv_nmos w=4u l=0.3u $ tail unit, 50 uA at 0.2 V drain
+* reference
+xref iref iref vss vss sg13_lv_nmos w=20u l=2u ng=2 $ tail unit, 50 uA at 2.5 uA/um
+* each drain switch's edge couples through the segments' gate-drain capacitance into the
+* 30 pF of segment gates, which the diode recovers over about 30 ns. A larger capacitor
+* here cuts the step but slows the recovery
+xcref iref vss cap_cmim w=26u l=26u $ 1 pF
 
 * tail sink
-xpassa iref en_high tail_gate_a vss sg13_lv_nmos w=4u l=0.13u $ about 1 kohm into the tail gate
-xdowna tail_gate_a en_low vss vss sg13_lv_nmos w=2u l=0.13u $ discharges the tail gate within 1 ns
-xpassb tail_gate_a mode_high tail_gate_b vss sg13_lv_nmos w=4u l=0.13u $ about 1 kohm into the tail gate
-xdownb tail_gate_b mode_low vss vss sg13_lv_nmos w=2u l=0.13u $ discharges the tail gate within 1 ns
-xdownc tail_gate_b en_low vss vss sg13_lv_nmos w=2u l=0.13u $ discharges the tail gate within 1 ns
-xtaila ct tail_gate_a vss vss sg13_lv_nmos w=156u l=0.3u ng=39 $ 39 units, 1.95 mA
-xtailb ct tail_gate_b vss vss sg13_lv_nmos w=164u l=0.3u ng=41 $ 41 units, 2.05 mA more in ln
+* the segment gates stay on the reference in every state and the segments switch in
+* their drains, so no mode or enable edge moves charge off iref. At 2.5 uA/um and 2 um
+* a segment carries 93% of its unit at 0.2 V of drain and 107% at 0.6 V
+xtaillp tail_lp iref vss vss sg13_lv_nmos w=840u l=2u ng=84 $ 42 units, 2.1 mA
+xtailln tail_ln iref vss vss sg13_lv_nmos w=360u l=2u ng=36 $ 18 units, 0.9 mA more in ln
+xswlp ct en_high tail_lp vss sg13_lv_nmos w=180u l=0.13u ng=36 $ 10 mV at 2.1 mA
+xswln ct ln_on tail_ln vss sg13_lv_nmos w=80u l=0.13u ng=16 $ 10 mV at 0.9 mA
 xctp ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground
 xctn ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground
 
+* pair gate bias
+* one pair finger group at the lp density sits on a resistor drop, fed from a PMOS copy
+* of iref, so ct starts near 0.3 V at typical whatever vdd does. At the slow corners on
+* 1.08 V the PMOS leaves saturation and vbias stops 80 mV under vdd. The level is the
+* same in both modes, because a step in it at a mode change settles over 40 ns
+xcopy pref iref vss vss sg13_lv_nmos w=10u l=2u ng=1 $ half a unit, 25 uA
+xpref pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA near weak inversion
+* the gate nets hang on vbias through their feeds, so its source resistance sets how fast
+* the carrier settles after enable, and the branch runs at 50 uA
+xpbias vbias pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 50 uA into the replica
+xreplica vbias vbias replica_source vss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=6 $ 3.3 uA/um, the pair's lp density
+xrsource replica_source vss vss rppd w=1u l=24.5u $ 6.4 kohm, 0.32 V
+xcbias vbias vss cap_cmim w=18u l=18u $ 0.5 pF
+
+* varactor bias
+* vvar sits a fixed drop above an lv threshold, so the varactor's C-V curve keeps its
+* place on the vtune range over process and temperature
+xpvar vvar pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA
+xvref vvar vvar var_source vss sg13_lv_nmos w=10u l=1u ng=2 $ near threshold at 2.5 uA/um
+xrvar var_source vss vss rppd w=1u l=64u $ 16.5 kohm, 0.41 V
+xcvar vvar vss cap_cmim w=18u l=18u $ 0.5 pF, 8 ns with the replica and its resistor
+
 * buffer tail reference
-xcopy copy_drain vbias copy_source vss sg13_hv_nmos w=4u l=0.45u $ half the replica, 25 uA
-xcopy_unit copy_source iref vss vss sg13_lv_nmos w=2u l=0.3u $ half a tail unit, 25 uA
-xmirror copy_drain copy_drain vdd vdd sg13_lv_pmos w=5u l=0.5u $ 25 uA near 0.6 V gate drive
-xsource buffer_ref copy_drain vdd vdd sg13_lv_pmos w=12u l=0.5u $ 50 uA into the unit, trimmed for its drain voltage
-xbuffer_unit buffer_ref buffer_ref vss vss sg13_lv_nmos w=2u l=0.5u $ the buffer's unit at 50 uA
+xpbuffer buffer_ref pref vdd vdd sg13_lv_pmos w=24u l=1u ng=5 $ 30 uA in lp
+xpbuffer_ln buffer_ln pref vdd vdd sg13_lv_pmos w=16u l=1u ng=3 $ 20 uA more in ln
+xpbuffer_sw buffer_ref ln_off buffer_ln vdd sg13_lv_pmos w=2u l=0.13u $ static switch
+xbuffer_unit buffer_ref buffer_ref vss vss sg13_lv_nmos w=2u l=0.5u $ the buffer's unit
 xpassn buffer_ref en_high nbuf vss sg13_lv_nmos w=2u l=0.13u $ static switch, gate load only
 xdownn nbuf en_low vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, gate load only
 
 * cross coupling
-xccp dn gp cap_cmim w=36u l=36u $ 1.9 pF, six times the pair's 0.3 pF gate, so about 0.8 of the drain swing reaches it
-xccn dp gn cap_cmim w=36u l=36u $ 1.9 pF, as xccp
-xfeedp vbias gp vss rppd w=0.5u l=20u $ 10 kohm, light load on the gate
-xfeedn vbias gn vss rppd w=0.5u l=20u $ 10 kohm, light load on the gate
+xccp dn gp cap_cmim w=31.6u l=31.6u $ 1.5 pF, 0.75 of the drain swing on the gate with its wiring
+xccn dp gn cap_cmim w=31.6u l=31.6u $ 1.5 pF, as xccp
+xfeedp vbias gp vss rppd w=0.5u l=10u $ 5 kohm
+xfeedn vbias gn vss rppd w=0.5u l=10u $ 5 kohm, as xfeedp
 
 .ends lavco_bias

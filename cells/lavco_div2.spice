@@ -15,12 +15,14 @@ xwcn clkn vss cparasitic c=3f $ estimated clock route
 * the output peaks under vdd when a large clock drives the latch.
 
 * latch rail
-xrtop vdd rail vss rppd w=4u l=3.7u $ 260 ohm, 116 mV drop at rest with the bleed
-xctop rail vss cap_cmim w=20u l=20u $ 0.6 pF, holds the rail through the clock cycle
+xrtop vdd rail vss rppd w=4u l=3.7u $ 260 ohm, 141 mV drop at rest with the bleed
+xctop rail vss cap_cmim w=40u l=40u $ 2.4 pF, holds the rail through a common-mode step at its clock
 
-* when the clock stops, the latch current falls and the outputs kick about 15 mV above the
-* rail, so a standing current keeps the rail below vdd in every state
-xbleed rail iref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ 100 uA, 26 mV under vdd
+* When the buffer is disabled its outputs rise by about 0.3 V together. The first divider draws
+* more and its outputs fall together, so the clock devices of the next divider nearly cut off, the
+* rail rises and the latch nodes overshoot it by about 60 mV. The standing current and the larger
+* rail capacitor keep those nodes under vdd.
+xbleed rail iref vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ 200 uA, 52 mV under vdd with the clock stopped
 
 * master latch, tracks with clkp high
 xmct mtrack clkp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ two diode fingers, 85 uA at rest

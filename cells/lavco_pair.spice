@@ -1,6 +1,10 @@
 .subckt lavco_pair dp dn sp sn gp gn vss
 
-xm1 dp gp sp vss sg13_hv_nmos w=320u l=0.45u ng=128 $ 6 uA/um in ln, 3.0 uA/um in lp; 2.5 um fingers keep the gate resistance off the tank
-xm2 dn gn sn vss sg13_hv_nmos w=320u l=0.45u ng=128 $ 6 uA/um in ln, 3.0 uA/um in lp; 2.5 um fingers keep the gate resistance off the tank
+* the kit's hv NMOS model charges a gate resistance that grows with ng, which gives a
+* 320 um device in 128 fingers a gate Q near 5 at 2.4 GHz. The layout extracts one device
+* per finger, so each side is written as 128 single fingers through the kit's m, which
+* also scales the mismatch with the whole area
+xm1 dp gp sp vss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=128 $ 3.6 uA/um in lp, 5.6 uA/um in ln
+xm2 dn gn sn vss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=128 $ as xm1
 
 .ends lavco_pair

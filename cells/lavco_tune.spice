@@ -1,15 +1,17 @@
-.subckt lavco_tune vdd vss dp dn vtune vbias band2 band1 band0
+.subckt lavco_tune vdd vss dp dn vtune vvar band2 band1 band0
 
 * varactor pair
-xcvp dp varp cap_cmim w=50u l=50u $ 3.75 pF, six times the varactor so the swing reaches it
-xcvn dn varn cap_cmim w=50u l=50u $ 3.75 pF, six times the varactor so the swing reaches it
-xrvp vbias varp vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
-xrvn vbias varn vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
-xvarp vtune varp vtune vss sg13_hv_nmos w=184u l=0.45u ng=32 $ about 0.63 pF in inversion, 1.25 bank steps of span at slow_cold
-xvarn vtune varn vtune vss sg13_hv_nmos w=184u l=0.45u ng=32 $ about 0.63 pF in inversion, 1.25 bank steps of span at slow_cold
-
-* fixed trim
-xtrim dp dn cap_cmim w=15.4u l=15.4u $ 0.36 pF across, puts band 4 near 2.49 GHz at typical
+* lv varactors, because the kit's hv NMOS model gives a Q near 5 at 2.4 GHz in every
+* region. The coupling capacitor and the gate load pass 0.42 to 0.65 of the drain swing,
+* which keeps the gate within 1.32 V of the substrate
+xcvp dp varp cap_cmim w=27u l=27u $ 1.1 pF
+xcvn dn varn cap_cmim w=27u l=27u $ 1.1 pF
+xclp varp vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
+xcln varn vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
+xrvp vvar varp vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
+xrvn vvar varn vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
+xvarp vtune varp vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
+xvarn vtune varn vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
 
 * pin filters
 * a 100 ps pin edge kicks every driver output past the rails through its gate-drain
@@ -58,9 +60,9 @@ xu2 switch2 hold2 vdd vdd sg13_hv_pmos w=8u l=0.45u $ four times bit 0
 
 * switched bank
 * a set bit opens its switch, so a higher code gives a higher frequency
-xc0p dp bank0p cap_cmim w=8.85u l=8.85u $ 0.12 pF, a step 0.8 of the varactor span at slow_cold
-xc0n dn bank0n cap_cmim w=8.85u l=8.85u $ 0.12 pF, a step 0.8 of the varactor span at slow_cold
-xs0 bank0p switch0 bank0n vss sg13_hv_nmos w=150u l=0.45u ng=15 $ 31 ohm at 1.2 V gate drive, switched Q near 35
+xc0p dp bank0p cap_cmim w=10.16u l=10.16u $ 0.155 pF
+xc0n dn bank0n cap_cmim w=10.16u l=10.16u $ 0.155 pF
+xs0 bank0p switch0 bank0n vss sg13_hv_nmos w=10u l=0.45u ng=1 m=15 $ 31 ohm at 1.2 V gate drive, single fingers as drawn
 xr0p hold0 bank0p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr0n hold0 bank0n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 * a closing switch conducts only once its nodes fall from vdd, so each node has its own
@@ -68,28 +70,39 @@ xr0n hold0 bank0n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xd0p bank0p switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ 2.2 kohm at typical, 2.5 kohm at slow_cold
 xd0n bank0n switch0 vss vss sg13_hv_nmos w=2u l=0.45u $ 2.2 kohm at typical, 2.5 kohm at slow_cold
 
-xc1pa dp bank1p cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
-xc1pb dp bank1p cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
-xc1na dn bank1n cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
-xc1nb dn bank1n cap_cmim w=8.85u l=8.85u $ two units, 0.24 pF
-xs1 bank1p switch1 bank1n vss sg13_hv_nmos w=300u l=0.45u ng=30 $ twice bit 0
+xc1pa dp bank1p cap_cmim w=10.16u l=10.16u $ two units
+xc1pb dp bank1p cap_cmim w=10.16u l=10.16u $ two units
+xc1na dn bank1n cap_cmim w=10.16u l=10.16u $ two units
+xc1nb dn bank1n cap_cmim w=10.16u l=10.16u $ two units
+xs1 bank1p switch1 bank1n vss sg13_hv_nmos w=10u l=0.45u ng=1 m=30 $ twice bit 0
 xr1p hold1 bank1p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr1n hold1 bank1n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xd1p bank1p switch1 vss vss sg13_hv_nmos w=4u l=0.45u $ twice bit 0
 xd1n bank1n switch1 vss vss sg13_hv_nmos w=4u l=0.45u $ twice bit 0
 
-xc2pa dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2pb dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2pc dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2pd dp bank2p cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2na dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2nb dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2nc dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xc2nd dn bank2n cap_cmim w=8.85u l=8.85u $ four units, 0.48 pF
-xs2 bank2p switch2 bank2n vss sg13_hv_nmos w=600u l=0.45u ng=60 $ four times bit 0
+xc2pa dp bank2p cap_cmim w=10.16u l=10.16u $ four units
+xc2pb dp bank2p cap_cmim w=10.16u l=10.16u $ four units
+xc2pc dp bank2p cap_cmim w=10.16u l=10.16u $ four units
+xc2pd dp bank2p cap_cmim w=10.16u l=10.16u $ four units
+xc2na dn bank2n cap_cmim w=10.16u l=10.16u $ four units
+xc2nb dn bank2n cap_cmim w=10.16u l=10.16u $ four units
+xc2nc dn bank2n cap_cmim w=10.16u l=10.16u $ four units
+xc2nd dn bank2n cap_cmim w=10.16u l=10.16u $ four units
+xs2 bank2p switch2 bank2n vss sg13_hv_nmos w=10u l=0.45u ng=1 m=60 $ four times bit 0
 xr2p hold2 bank2p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr2n hold2 bank2n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xd2p bank2p switch2 vss vss sg13_hv_nmos w=8u l=0.45u $ four times bit 0
 xd2n bank2n switch2 vss vss sg13_hv_nmos w=8u l=0.45u $ four times bit 0
+
+* wire loads
+* estimated bottom plates and routes until the core is drawn
+xwvarp varp vss cparasitic c=10f
+xwvarn varn vss cparasitic c=10f
+xwb0p bank0p vss cparasitic c=4f
+xwb0n bank0n vss cparasitic c=4f
+xwb1p bank1p vss cparasitic c=6f
+xwb1n bank1n vss cparasitic c=6f
+xwb2p bank2p vss cparasitic c=10f
+xwb2n bank2n vss cparasitic c=10f
 
 .ends lavco_tune

@@ -80,5 +80,57 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
    * - Centre tap rises in oscillation and the pair enters triode
      - ct sits at 0.46 V in ln at typical and 0.39 V at slow_cold while the core oscillates, against 0.60 V before enable. The smallest drain-to-source voltage of the pair is 0.31 V at typical but 0.11 V at slow_cold, under the 0.2 V margin of the plan, so the pair is in triode near each trough.
      - costs margin
-     - None yet. The tail sets the current, so power and the start-up rows hold, but the model's current-limited amplitude will not match at slow_cold until the ln current or the gate bias is lowered.
-     - Read from a probe run of startup_ln at typical and slow_cold with ct and sp saved. The model rows are not built yet.
+     - Taken up again as finding 16 below.
+     - See finding 16.
+
+The first landing was reviewed again after it landed, with probe runs at the corners and crossings. Each finding below gives its failing case as the review found it and what the design does now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 10 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11. Tail current follows the centre tap
+     - 0.3 um tail segments mirrored from a unit at 0.18 V of drain, while ct rose to 0.44 to 0.50 V in ln: about 5.0 mA of core current at typical against 4.0 mA, growing with the carrier.
+     - blocks a row
+     - 2 um tail segments at 2.5 uA/um on a diode reference, within 93 to 107% of the unit from 0.2 to 0.6 V of drain. The unit counts set 3.0 mA in ln and 2.1 mA in lp.
+     - Rows core_current_ln and core_current_lp (core_ma of the start-up benches, the drain spirals' current, within 10% at every corner).
+   * - 12. Enable and mode edges starve the tail
+     - The pass switches tied 1.5 pF of tail gate to the 50 uA iref node at each enable and lp to ln change: supply current down to 1.0 mA for about 4 ns and the carrier down from 357 to 201 mV per side at slow_cold.
+     - blocks a row
+     - The segment gates stay on iref in every state and lv switches in their drains select the mode, so no edge moves charge off iref. The buffer's reference is its own PMOS copy.
+     - Bench mode_change (lp, ln, lp while running, band 0, vtune 0.2 V) with rows mode_change_floor and mode_change_buffer at every corner. tail_delay_ns, the enable-to-core-current delay, is printed by the start-up benches.
+   * - 13. Start-up, buffer and power judged at one tuning state
+     - The tank resistance is 730 ohm at vtune 0.2 V against 1340 ohm at 0.9 V, and the lp carrier died in five of sixteen tune states at slow_hot while startup_lp at band 4 passed.
+     - blocks a row
+     - The tune bench prints t90 and the buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, and the smallest carrier over the sixteen states, in both modes.
+     - Rows startup_band0_ln and _lp, buffer_band0_ln and _lp, power_band7_ln and _lp (typical), carrier_floor_ln and _lp.
+   * - 14. High band edge without room for extraction
+     - Band 7 at vtune 0.9 V reached 2.547 GHz at slow_hot, 1.1% above 2.52 GHz, with 40 fF of estimated wiring on each drain.
+     - blocks a row
+     - The wire loads now carry the extraction of a first drawing of the core (120 fF on each drain, 150 fF on each gate, 70 fF on each source, 120 fF on ct, and the bank and varactor nodes' bottom plates). The fixed trim is gone and the bank unit and varactor were resized for 2% of margin at both edges.
+     - Rows tune_low, tune_high and tune_overlap at every corner. The extracted core is not simulated by these rows yet.
+   * - 15. Low-power carrier at the measurement floor
+     - lp carrier 176 mV per side at slow_hot band 4 and dead in five tune states.
+     - blocks a row
+     - The kit's hv NMOS model raises its gate resistance with ng, which gave the 128-finger pair and the varactor a Q near 5. The pair and bank switches are written as single fingers (as the layout extracts them), the varactor is lv NMOS, and the lp tail is 2.1 mA.
+     - Row carrier_floor_lp (tune.carrier_min_lp_mv, at least 150 mV). The aim of 225 mV is recorded in doc/failures.rst with its attempts.
+   * - 16. Low-noise pair in triode at each trough
+     - At slow_cold in ln the drain fell to 0.33 V with its source at 0.22 V: 0.10 V of drain to source.
+     - costs margin
+     - Part of the gate bias's drop is shorted in ln, and the cross-coupling was tried at 1.2 pF. With the pair simulated finger by finger the carrier spans about 3.5 to 1 over bands and temperatures, so one tail current per mode cannot hold both the lp floor and 0.2 V at slow_cold band 7.
+     - Rows triode_margin_ln, triode_margin_lp, triode_margin_tune_ln and triode_margin_tune_lp (at least 0.2 V), unmet and listed on signoff/pending with their best figures.
+   * - 17. Bias on a supply divider
+     - The pair's gate bias and the varactor bias came from an rppd divider on vdd: pushing 414 MHz/V at slow_cold against a tuning gain of 66 to 95 MHz/V.
+     - costs margin
+     - vbias is a pair-finger replica on a resistor drop and vvar an lv diode on a resistor drop, each fed by a PMOS copy of iref.
+     - Bench pushing (supply plus and minus 50 mV and vtune 0.2 and 0.9 V at band 4) with row pushing_below_kvco at every corner. The stretch row pushing_stretch is printed.
+   * - 18. Device stress at the cold fast crossing
+     - At ff, -40 C and 1.32 V: 1.335 V in the load divider's latch at disable and a bank switch source 0.133 V below the substrate on the band step.
+     - blocks a row
+     - The divider's latch rail carries 200 uA and 2.4 pF. The lp tail switch's gate line is still kicked above vdd at start-up (doc/failures.rst, Control nodes kicked past the rails).
+     - Rows stress_lv_fast_cold, stress_hv_fast_cold and stress_substrate_fast_cold (the stress command at fast_hot and -40 C). stress_lv and stress_lv_fast_cold are on signoff/pending.

@@ -30,8 +30,10 @@ Attempt 1 put 55 fF on every buffer and bit-driver output and moved the lp repli
 
 Attempt 2 reached every pin (en, mode, band2 to band0) through 10 kohm and 55 fF, and scaled the bit-driver loads with the driver (55, 110 and 220 fF). The core's worst pair fell to 1.332 V, at the lp replica switch node at enable, and the worst of the whole bench was 1.335 V inside the divider used as the bench's load, whose latch outputs kick about 15 mV above the rail when the clock stops at disable (run build/sim_stress5).
 
-Attempt 3 raised the en and mode filter capacitors to 110 fF and the replica switch node's capacitor to 220 fF, and added a 100 uA standing current on the divider's latch rail, which keeps the rail 26 mV under vdd when the clock stops.
+Attempt 3 raised the en and mode filter capacitors to 110 fF and the replica switch node's capacitor to 220 fF, and added a 100 uA standing current on the divider's latch rail, which kept the rail 26 mV under vdd when the clock stops (since raised to 200 uA, see below).
 The worst pair fell to 1.327 V, at the lp replica switch node, which the tail's enable edge pulls 7 mV below vss (run build/sim_stress6). After three attempts stress_lv stays on the pending list with this figure. The next step is a stronger hold device on that node and on the tail gate discharge.
+
+Attempt 4 came with the new bias block, which has no replica switch node. The tail segments now switch in their drains, and the stress command at fast_hot found the lp switch's gate line (en_high) 30 mV above vdd about 8 ns after enable, while the centre tap rises with the growing carrier and its step couples through the switch's channel into the gate line (1.350 V, `signoff sim signoff/lavco.toml stress --corner fast_hot`). Doubling the line's driver and raising its load from 55 fF to 0.3 pF left 1.350 V, because any overshoot fails a limit equal to the supply. The ways out are a gate line held below vdd, which needs its own regulated level, or hv switches, which need about 60 mV of drain at the slow corners where the tail has none to spare. Neither is built, so stress_lv stays on the pending list.
 
 Bands read out of order at the slow corners
 -------------------------------------------
@@ -44,3 +46,40 @@ Bands without overlap at slow_cold
 ----------------------------------
 
 Once the bands read in order, the tune bench at slow_cold gave overlaps of -14.7 MHz in ln and -20.4 MHz in lp (run build/sim_tune4). The varactor halved for the lp carrier spanned 34 to 55 MHz per band there, against bank steps of 40 to 62 MHz. The bank unit went from 0.15 to 0.12 pF and the varactor from 160 to 184 um, which gave 8.2 MHz in ln and 4.7 MHz in lp at slow_cold, 11.1 MHz in ln at slow_hot and 35 MHz at typical, with band 4 at 2.495 GHz in ln at typical (runs build/sim_tune5 and build/sim_a5). At slow_hot and fast_hot the lp carrier at vtune 0.2 V stays under 150 mV per side, so the tune rows still print no figure there.
+
+Divider latch over vdd at disable
+---------------------------------
+
+In a stress run at ff, -40 C and 1.32 V the worst lv pair was 1.335 V, drain to bulk of xmtn in the divider used as the bench's load, 1.4 ns after en falls. At disable the buffer's outputs rise together by about 0.3 V. The first divider's clock gates follow through the coupling capacitors, so it draws more current and its outputs fall together. That step pulls the load divider's clock gates down until its clock devices nearly cut off. Its rail then rises towards vdd, and the latch sources, left without current, rise by 0.4 V and lift the cross-coupled gates up to 130 mV above the rail. The same event gave 1.305 V at fast_hot.
+
+The rail's standing current was doubled to 200 uA and its capacitor raised from 0.6 to 2.4 pF. In a hand deck driving the buffer and both dividers with the core nodes of that stress run, each change alone gave 1.300 and 1.307 V, and both together 1.279 V. A 5 kohm clock bias lowered the peak to 1.255 V but loaded the buffer by 8% and lost division at fast_hot and 2.2 GHz. A tail on each latch's clock pair sat in triode with the clock biased at the reference diode, which halved the output swing and stopped the load divider at fast_hot. Neither was kept. The stress command then gave 1.280 V for the dividers' worst pair at ff, -40 C and 1.255 V at fast_hot, and both start-up benches still divided by 2.000 at every corner.
+
+Tail current followed the centre tap
+------------------------------------
+
+The first tail was 0.3 um sg13_lv_nmos segments whose gates were switched by en and mode. ct rose to 0.44 to 0.50 V in oscillation while the unit's drain sat near 0.18 V, so channel-length modulation set the current (5.0 mA in ln at typical against 4.0 mA), and each mode or enable edge pulled charge off iref through the pass switches.
+
+The tail is now made of 2 um segments at 2.5 uA/um whose gates stay on the iref diode in every state, with lv switches in their drains. A segment carries 93% of the unit's current at 0.2 V of drain and 107% at 0.6 V (a DC sweep at typical, slow_hot and fast_hot). A first version with 1 um segments at 10 uA/um moved by 8% over the same range. A version whose reference unit sat under a pair replica, so that its drain matched ct at start-up, set the start-up current well but raised the iref node by 0.1 V at slow_hot, and in oscillation the core then drew 3.2 mA against 2.2 mA. The plain diode reference was kept.
+
+Tail without headroom at the slow corners
+-----------------------------------------
+
+With the pair's gate bias fed from iref through a PMOS copy, vbias can come no closer to vdd than the PMOS's saturation voltage, about 0.1 V, and at 1.08 V the slow corners leave the tail 0.15 to 0.19 V of drain at start-up. The lp core then started with 70 to 88% of its tail current, and at slow_hot band 0 with vtune 0.2 V its carrier settled at 108 mV per side (hand run of startup_lp with the first bias block). The replica drop under vbias was raised to 0.32 V in lp, so that the PMOS leaves saturation at the slow corners and vbias sits 80 mV under vdd there, and part of the drop is shorted in ln, where the pair runs at a higher density.
+
+Low Q of the kit's multi-finger hv NMOS
+---------------------------------------
+
+An .ac sweep of the enabled core put the lp loop gain at slow_hot band 0 near 1.1 even with an lv varactor, and the pair delivered about 60% of the negative conductance that its DC gm predicts. The cause is the kit's hv NMOS model: its gate resistance grows with ng at a fixed width, so the 184 um varactor in 32 fingers had a Q of 5 at 2.4 GHz in every region, while 32 single-finger instances of the same total width gave 89, and ng=1 with m=32 gave the same 89 (.ac of the device behind a source at typical). The layout extracts one device per finger. The pair and the bank switches are now written as single fingers through the kit's m, which also scales their mismatch with the whole area, and the net conductance of the lp core at slow_hot band 0 went from 1.9 to 2.9 mS. The varactor had already moved to lv NMOS, whose C-V ratio is larger in less area, and it stays there.
+
+Triode margin and low-power floor
+---------------------------------
+
+Once the pair was simulated finger by finger, the tank resistance over the bands and temperatures spans about 3.5 to 1: the carrier per side with the same tail current is largest at slow_cold, band 7, vtune 0.9 V and smallest at slow_hot, band 0, vtune 0.2 V. The pair's smallest drain-to-source voltage falls under 0.2 V once the carrier passes about 0.6 V per side at 1.08 V, and the lp carrier must stay over 150 mV per side in every state for the band edges to be measured.
+
+Attempt 1 cut the cross-coupling capacitors from 2.8 to 1.2 pF to attenuate the gate swing. At slow_cold band 0 in ln the margin went from 0.09 to 0.13 V at 721 mV per side, and the lp carrier at slow_hot band 0 fell from 245 to 221 mV (hand runs of startup_ln and startup_lp, tagged V1).
+
+Attempt 2 lowered the lp gate bias to the ln level as well. At slow_cold band 7 in lp the margin stayed at 0.02 V, and the lp core at slow_hot band 0 lost tail current (1.99 mA) and carrier (195 mV) (tag V2).
+
+Attempt 3 cut the tails to 1.6 mA in lp and 1.85 mA in ln. The margin at slow_cold band 7 was still only 0.09 V in lp and 0.06 V in ln, and the lp core at slow_hot band 0 no longer reached 150 mV per side (tag J).
+
+With one tail current per mode the two ends cannot both be met. The tails were set for the band edges and the start-up rows: 2.2 mA in lp and 3.0 mA in ln. The triode rows stay on the pending list with their best figures. A tail current that rises with temperature, or with the lower band code, would narrow the spread and is the next step.

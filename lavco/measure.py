@@ -12,11 +12,18 @@ SETTLE_LIMIT = 0.01
 SAMPLES_PER_PERIOD = 100
 MINIMUM_CYCLES = 8
 
-STARTUP_COLUMNS = ["v(dp)", "v(dn)", "v(outp)", "v(outn)", "v(d1p)", "v(d1n)", "i(vsupply)", "v(iref)"]
-TUNE_COLUMNS = ["v(dp)", "v(dn)"]
+TAIL_WINDOW = 1 * NS
+FLOOR_WINDOW = 2 * NS
+
+STARTUP_COLUMNS = ["v(dp)", "v(dn)", "v(outp)", "v(outn)", "v(d1p)", "v(d1n)", "i(vsupply)", "v(iref)",
+                   "i(ld1)", "i(ld2)", "v(sp)", "v(sn)"]
+TUNE_COLUMNS = ["v(dp)", "v(dn)", "v(sp)", "v(sn)", "v(outp)", "v(outn)", "i(vsupply)"]
 PUSHING_COLUMNS = ["v(dp)", "v(dn)"]
+MODE_CHANGE_COLUMNS = ["v(dp)", "v(dn)", "v(outp)", "v(outn)", "i(vsupply)"]
 TUNE_FILES = {("ln", "lo"): "tune_ln_lo.txt", ("ln", "hi"): "tune_ln_hi.txt",
               ("lp", "lo"): "tune_lp_lo.txt", ("lp", "hi"): "tune_lp_hi.txt"}
+PUSHING_FILES = {"lo": "pushing_lo.txt", "hi": "pushing_hi.txt",
+                 "vtune_lo": "pushing_vtune_lo.txt", "vtune_hi": "pushing_vtune_hi.txt"}
 BANDS = 8
 
 
@@ -122,6 +129,70 @@ def final_amplitude(time, amplitude, end):
     return final, change
 
 
+def trailing_mean(time, signal, width):
+    """Mean over the `width` before each sample, from the first sample with a whole window behind it."""
+    area = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) * np.diff(time) / 2)])
+    keep = time >= time[0] + width * (1 - 1e-9)
+    if not np.any(keep):
+        raise MeasureError(f"the record is shorter than the {width / NS:g} ns averaging window")
+    return time[keep], (area[keep] - np.interp(time[keep] - width, time, area)) / width
+
+
+def first_reach(time, signal, level, start):
+    """Time from start until the signal first reaches the level (0 when it is there at start), or None."""
+    after = time >= start
+    if not np.any(after):
+        return None
+    if signal[after][0] >= level:
+        return 0.0
+    edges = crossings(time[after], signal[after], level)
+    return edges[0] - start if len(edges) else None
+
+
+def tail_delay(time, current, final, enable, fraction=0.9):
+    """Enable to the core current, averaged over the last 1 ns, first reaching fraction * final."""
+    smooth_time, smooth = trailing_mean(time, current, TAIL_WINDOW)
+    return first_reach(smooth_time, smooth, fraction * final, enable)
+
+
+def supply_current(time, supply, start, stop):
+    """Mean current that the vdd source delivers between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no supply samples between {start / NS:g} and {stop / NS:g} ns")
+    current = -time_mean(time[inside], supply[inside])
+    if current <= 0:
+        raise MeasureError("the supply column must be i() of the vdd source, which is negative while it delivers")
+    return current
+
+
+def core_current(time, drain1, drain2, supply, start, stop):
+    """Mean of the two drain spirals' currents, which must flow from vdd into the drains and stay under the supply current."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no coil samples between {start / NS:g} and {stop / NS:g} ns")
+    core = time_mean(time[inside], drain1[inside] + drain2[inside])
+    if not 0 < core < supply:
+        raise MeasureError(f"the drain spirals carry {core * 1e3:.4g} mA against {supply * 1e3:.4g} mA from the supply, "
+                           "so the coil columns are not i() of ld1 and ld2 from vdd towards the drains")
+    return core
+
+
+def smallest_vds(time, dp, sp, dn, sn, start, stop):
+    """The pair's smallest drain-to-source voltage between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no pair samples between {start / NS:g} and {stop / NS:g} ns")
+    return float(min(np.min(dp[inside] - sp[inside]), np.min(dn[inside] - sn[inside])))
+
+
+def smallest_after(time, values, start):
+    inside = time >= start
+    if not np.any(inside):
+        raise MeasureError(f"no samples after {start / NS:g} ns")
+    return float(np.min(values[inside]))
+
+
 def rise_time(time, amplitude, final, enable, fraction=0.9):
     """Time from enable to the last upward crossing of fraction * final by the envelope, or None."""
     after = time >= enable
@@ -147,6 +218,11 @@ def worst_high(values):
 
 
 def worst_overlap(values):
+    return min(values)
+
+
+def smallest_gain(values):
+    """The band with the least tuning gain limits the loop; a band that tunes backwards is the worst of all."""
     return min(values)
 
 
@@ -189,19 +265,28 @@ class Oscillation:
 # benches
 
 def measure_startup(folder, vdd, enable, iref):
-    time, (dp, dn, outp, outn, d1p, d1n, supply, iref_pin) = read_waveforms(Path(folder) / "startup.txt", len(STARTUP_COLUMNS))
+    path = Path(folder) / "startup.txt"
+    time, (dp, dn, outp, outn, d1p, d1n, supply, iref_pin, drain1, drain2, sp, sn) = read_waveforms(path, len(STARTUP_COLUMNS))
     end = time[-1]
     if end - enable < 2 * WINDOW:
         raise MeasureError(f"the record ends {(end - enable) / NS:g} ns after enable, too short for its windows")
     figures, notes = {}, []
 
-    last = time >= end - WINDOW
-    current = -time_mean(time[last], supply[last])
-    if current <= 0:
-        raise MeasureError("the supply column must be i() of the vdd source, which is negative while it delivers")
+    current = supply_current(time, supply, end - WINDOW, end)
     figures["power_mw"] = vdd * (current + iref) * 1e3
     figures["supply_ma"] = current * 1e3
+    last = time >= end - WINDOW
     figures["iref_v"] = float(np.max(iref_pin[last]))
+    core = core_current(time, drain1, drain2, current, end - WINDOW, end)
+    figures["core_ma"] = core * 1e3
+    figures["vds_min_v"] = smallest_vds(time, dp, sp, dn, sn, end - WINDOW, end)
+
+    # the core current, not the supply's, because the buffer's share grows with the carrier
+    delay = tail_delay(time, drain1 + drain2, core, enable)
+    if delay is None:
+        notes.append("startup: the core current never reaches 90% of its final mean after enable")
+    else:
+        figures["tail_delay_ns"] = delay / NS
 
     carrier = Oscillation(time, dp - dn, end, start=time[0])
     if not carrier.valid:
@@ -216,9 +301,7 @@ def measure_startup(folder, vdd, enable, iref):
     else:
         figures["t90_ns"] = t90 / NS
     figures["f_ghz"] = carrier.frequency / 1e9
-
-    output_time, output_pp = envelope(time, outp - outn, carrier.period)
-    figures["vpp_mv"] = window_mean(output_time, output_pp, end - WINDOW, end) * 1e3
+    figures["vpp_mv"] = buffer_swing(time, outp - outn, carrier.period, end) * 1e3
 
     divided = frequency(time, d1p - d1n, end - WINDOW, end)
     if divided is None:
@@ -228,16 +311,19 @@ def measure_startup(folder, vdd, enable, iref):
     return figures, notes
 
 
-def band_frequencies(time, differential, first_step, slot, bands=BANDS):
-    """Carrier in the last half of each band's slot, band k from first_step + k * slot, or None where it is not alive."""
+def buffer_swing(time, buffer, period, end):
+    """Mean differential peak-to-peak of the buffer output over the 20 ns before end."""
+    inside = (time >= end - WINDOW - 2 * period) & (time <= end)
+    output_time, output_pp = envelope(time[inside], buffer[inside], period)
+    return window_mean(output_time, output_pp, end - WINDOW, end)
+
+
+def band_carriers(time, differential, first_step, slot, bands=BANDS):
+    """Carrier in the last half of each band's slot, band k from first_step + k * slot."""
     if time[-1] < first_step + bands * slot - 1e-12:
         raise MeasureError(f"the record ends at {time[-1] / NS:g} ns, before the last band's slot ends")
-    found = []
-    for band in range(bands):
-        end = first_step + (band + 1) * slot
-        carrier = Oscillation(time, differential, end, window=slot / 2, settle=False)
-        found.append(carrier.frequency if carrier.valid else None)
-    return found
+    return [Oscillation(time, differential, first_step + (band + 1) * slot, window=slot / 2, settle=False)
+            for band in range(bands)]
 
 
 def tune_figures(low, high):
@@ -251,18 +337,60 @@ def tune_figures(low, high):
     return figures
 
 
-def measure_tune(folder, first_step, slot):
+def measure_tune(folder, first_step, slot, vdd, enable, iref, vtune_span):
     figures, notes, per_mode = {}, [], {}
     for mode in ("ln", "lp"):
-        edges = {}
+        edges, amplitudes, depths, dead = {}, [], [], []
         for end in ("lo", "hi"):
-            time, (dp, dn) = read_waveforms(Path(folder) / TUNE_FILES[mode, end], len(TUNE_COLUMNS))
-            edges[end] = band_frequencies(time, dp - dn, first_step, slot)
-            for band, value in enumerate(edges[end]):
-                if value is None:
-                    notes.append(f"tune: {mode} band {band} at vtune {end} has no carrier above 150 mV per side")
+            time, (dp, dn, sp, sn, outp, outn, supply) = read_waveforms(Path(folder) / TUNE_FILES[mode, end], len(TUNE_COLUMNS))
+            carriers = band_carriers(time, dp - dn, first_step, slot)
+            edges[end] = [carrier.frequency if carrier.valid else None for carrier in carriers]
+            for band, carrier in enumerate(carriers):
+                stop = first_step + (band + 1) * slot
+                depths.append(smallest_vds(time, dp, sp, dn, sn, stop - slot / 2, stop))
+                if carrier.valid:
+                    figures[f"f_{mode}_{end}_band{band}_ghz"] = carrier.frequency / 1e9
+                    amplitudes.append(carrier.amplitude)
                 else:
-                    figures[f"f_{mode}_{end}_band{band}_ghz"] = value / 1e9
+                    dead.append(f"band {band} at vtune {end}")
+                    notes.append(f"tune: {mode} band {band} at vtune {end} has no carrier above 150 mV per side ({carrier.reason})")
+
+            # band 0 runs from enable, so its end is a start-up at the lowest tank resistance
+            if end == "lo":
+                band_end = first_step + slot
+                carrier = Oscillation(time, dp - dn, band_end, start=time[0])
+                if not carrier.valid:
+                    notes.append(f"tune: {mode} band 0 at vtune lo, {carrier.reason}, so t90 and vpp are not given")
+                else:
+                    t90 = rise_time(carrier.time, carrier.envelope, carrier.amplitude, enable)
+                    if t90 is None:
+                        notes.append(f"tune: {mode} band 0 envelope never rises through 90% of its final value")
+                    else:
+                        figures[f"t90_{mode}_ns"] = t90 / NS
+                    figures[f"vpp_{mode}_mv"] = buffer_swing(time, outp - outn, carrier.period, band_end) * 1e3
+
+            # band 7 at the top of vtune swings most
+            else:
+                band_end = first_step + BANDS * slot
+                current = supply_current(time, supply, band_end - slot / 2, band_end)
+                figures[f"power_{mode}_mw"] = vdd * (current + iref) * 1e3
+
+        if dead:
+            notes.append(f"tune: carrier_min_{mode}_mv is not given, because {', '.join(dead)} has no carrier above 150 mV per side")
+        else:
+            figures[f"carrier_min_{mode}_mv"] = min(amplitudes) * 1e3
+        figures[f"vds_min_{mode}_v"] = min(depths)
+
+        if mode == "ln":
+            gains = {band: (high - low) / vtune_span for band, (low, high) in enumerate(zip(edges["lo"], edges["hi"]))
+                     if low is not None and high is not None}
+            for band, gain in gains.items():
+                figures[f"kvco_ln_band{band}_mhz_per_v"] = gain / 1e6
+            if len(gains) == BANDS:
+                figures["kvco_ln_mhz_per_v"] = smallest_gain(list(gains.values())) / 1e6
+            else:
+                notes.append("tune: kvco_ln_mhz_per_v is not given, because some ln bands have no carrier at one vtune end")
+
         if any(value is None for end in edges for value in edges[end]):
             continue
         mode_figures = tune_figures(edges["lo"], edges["hi"])
@@ -282,18 +410,58 @@ def measure_tune(folder, first_step, slot):
     return figures, notes
 
 
-def measure_pushing(folder, step):
+def measure_pushing(folder, step, vtune_span):
     found, notes = {}, []
-    for end in ("lo", "hi"):
-        time, (dp, dn) = read_waveforms(Path(folder) / f"pushing_{end}.txt", len(PUSHING_COLUMNS))
+    for run, name in PUSHING_FILES.items():
+        time, (dp, dn) = read_waveforms(Path(folder) / name, len(PUSHING_COLUMNS))
         carrier = Oscillation(time, dp - dn, time[-1])
         if not carrier.valid:
-            notes.append(f"pushing: {end} supply, {carrier.reason}")
+            notes.append(f"pushing: {run.replace('_', ' ')} run, {carrier.reason}")
             continue
-        found[end] = carrier.frequency
-    figures = {f"f_{end}_ghz": value / 1e9 for end, value in found.items()}
-    if len(found) == 2:
+        found[run] = carrier.frequency
+    figures = {f"f_{run}_ghz": value / 1e9 for run, value in found.items()}
+    if "lo" in found and "hi" in found:
         figures["mhz_per_v"] = abs(found["hi"] - found["lo"]) / (2 * step) / 1e6
+    if "vtune_lo" in found and "vtune_hi" in found:
+        figures["kvco_mhz_per_v"] = (found["vtune_hi"] - found["vtune_lo"]) / vtune_span / 1e6
+        if figures["kvco_mhz_per_v"] <= 0:
+            notes.append("pushing: the carrier does not rise with vtune, so pushing_ratio is not given")
+        elif "mhz_per_v" in figures:
+            figures["pushing_ratio"] = figures["mhz_per_v"] / figures["kvco_mhz_per_v"]
+    return figures, notes
+
+
+def measure_mode_change(folder, enable, to_ln, to_lp):
+    time, (dp, dn, outp, outn, supply) = read_waveforms(Path(folder) / "mode_change.txt", len(MODE_CHANGE_COLUMNS))
+    end = time[-1]
+    if min(to_ln - enable, to_lp - to_ln, end - to_lp) < 2 * WINDOW:
+        raise MeasureError(f"enable at {enable / NS:g} ns, the mode changes at {to_ln / NS:g} and {to_lp / NS:g} ns "
+                           f"and the end at {end / NS:g} ns leave a stage shorter than 40 ns")
+    figures, notes, carriers = {}, [], {}
+    differential = dp - dn
+
+    # lp from enable, ln, then lp again
+    for stage, start, stop in (("lp", time[0], to_ln), ("ln", to_ln, to_lp), ("lp_return", to_lp, end)):
+        figures[f"supply_{stage}_ma"] = supply_current(time, supply, stop - WINDOW, stop) * 1e3
+        carrier = Oscillation(time, differential, stop, start=start)
+        if carrier.valid:
+            figures[f"{stage}_mv"] = carrier.amplitude * 1e3
+            carriers[stage] = carrier
+        else:
+            notes.append(f"mode_change: {stage.replace('_', ' ')} before {stop / NS:g} ns, {carrier.reason}")
+    if len(carriers) < 3:
+        notes.append("mode_change: floor_ratio and vpp_min_mv need a settled carrier in all three stages, so they are not given")
+        return figures, notes
+
+    # the longest period keeps every sliding window over a whole cycle
+    period = max(carrier.period for carrier in carriers.values())
+    settled = to_ln - WINDOW
+    inside = time >= settled - FLOOR_WINDOW - 2 * period
+    envelope_time, pp = envelope(time[inside], differential[inside], period)
+    smooth_time, smooth = trailing_mean(envelope_time, side_amplitude(pp), FLOOR_WINDOW)
+    figures["floor_ratio"] = smallest_after(smooth_time, smooth, settled + FLOOR_WINDOW) / carriers["lp"].amplitude
+    output_time, output_pp = envelope(time[inside], (outp - outn)[inside], period)
+    figures["vpp_min_mv"] = smallest_after(output_time, output_pp, settled) * 1e3
     return figures, notes
 
 
@@ -301,27 +469,38 @@ def measure_pushing(folder, step):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m lavco.measure")
-    parser.add_argument("bench", choices=["startup", "tune", "pushing"])
+    parser.add_argument("bench", choices=["startup", "tune", "pushing", "mode_change"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=_float(os.environ.get("SIGNOFF_VDD")))
     parser.add_argument("--enable-ns", type=float, default=5.0)
     parser.add_argument("--iref-ua", type=float, default=50.0)
-    parser.add_argument("--first-step-ns", type=float, default=70.0)
+    parser.add_argument("--first-step-ns", type=float, default=140.0)
     parser.add_argument("--slot-ns", type=float, default=30.0)
     parser.add_argument("--step-mv", type=float, default=50.0)
+    parser.add_argument("--vtune-low", type=float, default=0.2)
+    parser.add_argument("--vtune-high", type=float, default=0.9)
+    parser.add_argument("--to-ln-ns", type=float, default=130.0)
+    parser.add_argument("--to-lp-ns", type=float, default=220.0)
     options = parser.parse_args(arguments)
 
     try:
         if not options.folder:
             raise MeasureError("no run folder: set SIGNOFF_DIR or give --folder")
+        if options.bench in ("startup", "tune") and options.vdd is None:
+            raise MeasureError("no supply voltage: set SIGNOFF_VDD or give --vdd")
+        if options.vtune_high <= options.vtune_low:
+            raise MeasureError("--vtune-high must be above --vtune-low")
+        span = options.vtune_high - options.vtune_low
         if options.bench == "startup":
-            if options.vdd is None:
-                raise MeasureError("no supply voltage: set SIGNOFF_VDD or give --vdd")
             figures, notes = measure_startup(options.folder, options.vdd, options.enable_ns * NS, options.iref_ua * 1e-6)
         elif options.bench == "tune":
-            figures, notes = measure_tune(options.folder, options.first_step_ns * NS, options.slot_ns * NS)
+            figures, notes = measure_tune(options.folder, options.first_step_ns * NS, options.slot_ns * NS, options.vdd,
+                                          options.enable_ns * NS, options.iref_ua * 1e-6, span)
+        elif options.bench == "pushing":
+            figures, notes = measure_pushing(options.folder, options.step_mv * 1e-3, span)
         else:
-            figures, notes = measure_pushing(options.folder, options.step_mv * 1e-3)
+            figures, notes = measure_mode_change(options.folder, options.enable_ns * NS, options.to_ln_ns * NS,
+                                                 options.to_lp_ns * NS)
     except MeasureError as error:
         print(f"measure {options.bench}: {error}", file=sys.stderr)
         return 1

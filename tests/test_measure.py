@@ -9,6 +9,8 @@ NS = 1e-9
 STEP = 10e-12
 VDD = 1.2
 CARRIER = 2.437e9
+FIRST_STEP = 140 * NS
+SLOT = 30 * NS
 
 
 def write_wrdata(path, time, vectors):
@@ -30,7 +32,7 @@ def logistic_t90(final, start, tau):
 
 
 def startup_record(folder, side=0.45, tau=8 * NS, enable=5 * NS, supply=-5e-3, output_pp=0.6, amplitude=None, length=205 * NS,
-                   iref_pin=0.5):
+                   iref_pin=0.5, core=4e-3, drain_sign=1.0, source_low=(0.30, 0.30), tail_step=None):
     time = np.arange(0, length, STEP)
     if amplitude is None:
         amplitude = logistic(time, side, 1e-4, tau, enable)
@@ -41,9 +43,26 @@ def startup_record(folder, side=0.45, tau=8 * NS, enable=5 * NS, supply=-5e-3, o
     outp = 0.8 + scale * amplitude * np.sin(phase - 0.3)
     outn = 0.8 - scale * amplitude * np.sin(phase - 0.3)
     divided = 0.3 * np.tanh(4 * np.sin(np.pi * CARRIER * time + 0.2))
-    current = np.full_like(time, supply)
+    if tail_step is None:
+        current = np.full_like(time, supply)
+    else:
+        current = np.where(time < tail_step, 0.1e-3, -supply) * np.sign(supply)
     pin = iref_pin + 0.01 * np.sin(phase)
-    write_wrdata(folder / "startup.txt", time, [dp, dn, outp, outn, 0.9 + divided, 0.9 - divided, current, pin])
+
+    # the tank current cancels between the spirals, the pair's second harmonic does not
+    tank = 0.03 * np.sin(phase)
+    harmonic = 0.5e-3 * np.cos(2 * phase)
+    tail = core if tail_step is None else np.where(time < tail_step, 0.05e-3, core)
+    drain1 = drain_sign * (tail / 2 + tank + harmonic)
+    drain2 = drain_sign * (tail / 2 - tank + harmonic)
+
+    # each source swings in phase with its own drain, at 0.28 of it, from its own low point
+    sp = 0.2 + 0.28 * amplitude * np.sin(phase)
+    sn = 0.2 - 0.28 * amplitude * np.sin(phase)
+    sp += VDD - 0.2 - 0.72 * side - source_low[0]
+    sn += VDD - 0.2 - 0.72 * side - source_low[1]
+    write_wrdata(folder / "startup.txt", time, [dp, dn, outp, outn, 0.9 + divided, 0.9 - divided, current, pin,
+                                                drain1, drain2, sp, sn])
     return time, amplitude
 
 
@@ -119,6 +138,23 @@ def test_settled_check_reads_the_last_two_windows():
     assert final == pytest.approx(0.4 * (1 + 0.003 * 10), rel=1e-3)
 
 
+def test_trailing_mean_of_a_step():
+    time = np.arange(0, 10 * NS, STEP)
+    step = np.where(time < 4 * NS, 0.0, 2.0)
+    smooth_time, smooth = measure.trailing_mean(time, step, 1 * NS)
+    assert smooth_time[0] == pytest.approx(1 * NS)
+    assert np.interp(4.25 * NS, smooth_time, smooth) == pytest.approx(0.5, abs=0.02)
+    assert np.interp(6 * NS, smooth_time, smooth) == pytest.approx(2.0)
+
+
+def test_first_reach():
+    time = np.arange(0, 10, 0.5)
+    ramp = time / 10
+    assert measure.first_reach(time, ramp, 0.42, 1.0) == pytest.approx(3.2)
+    assert measure.first_reach(time, ramp, 0.05, 1.0) == 0.0
+    assert measure.first_reach(time, ramp, 1.5, 1.0) is None
+
+
 @pytest.mark.parametrize("values", [[2.30, 2.34], [2.34, 2.30]])
 def test_worst_low_edge_is_the_highest(values):
     assert measure.worst_low(values) == 2.34
@@ -132,6 +168,15 @@ def test_worst_high_edge_is_the_lowest(values):
 @pytest.mark.parametrize("values", [[12e6, -3e6], [-3e6, 12e6]])
 def test_worst_overlap_is_the_smallest(values):
     assert measure.worst_overlap(values) == -3e6
+
+
+@pytest.mark.parametrize("values", [[80e6, 62e6], [62e6, 80e6]])
+def test_smallest_gain(values):
+    assert measure.smallest_gain(values) == 62e6
+
+
+def test_a_backward_band_is_the_smallest_gain():
+    assert measure.smallest_gain([70e6, -5e6, 90e6]) == -5e6
 
 
 # start-up bench
@@ -148,6 +193,35 @@ def test_startup_figures(tmp_path, capsys):
     assert found["div_ratio"] == pytest.approx(2.0, abs=2e-3)
     assert found["power_mw"] == pytest.approx(VDD * (5e-3 + 50e-6) * 1e3, rel=1e-6)
     assert found["iref_v"] == pytest.approx(0.51, abs=1e-3)
+    assert found["core_ma"] == pytest.approx(4.0, rel=2e-3)
+    assert found["vds_min_v"] == pytest.approx(0.30, abs=2e-3)
+
+
+@pytest.mark.parametrize("source_low", [(0.30, 0.25), (0.25, 0.30)])
+def test_startup_vds_takes_the_lower_side(tmp_path, capsys, source_low):
+    startup_record(tmp_path, source_low=source_low)
+    code, found = figures(capsys, ["startup", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert found["vds_min_v"] == pytest.approx(0.25, abs=2e-3)
+
+
+@pytest.mark.parametrize("step_ns", [7.0, 11.0])
+def test_startup_tail_delay_runs_from_enable_to_the_averaged_current(tmp_path, capsys, step_ns):
+    # a current step reaches 90% of itself in a trailing 1 ns mean 0.9 ns after the step
+    startup_record(tmp_path, tail_step=step_ns * NS)
+    code, found = figures(capsys, ["startup", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert found["tail_delay_ns"] == pytest.approx(step_ns - 5 + 0.9, abs=0.02)
+
+
+def test_startup_fails_on_drain_currents_of_the_wrong_sign(tmp_path, capsys):
+    startup_record(tmp_path, drain_sign=-1.0)
+    assert measure.main(["startup", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_startup_fails_on_a_core_current_over_the_supply(tmp_path, capsys):
+    startup_record(tmp_path, core=10e-3)
+    assert measure.main(["startup", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
+    assert capsys.readouterr().out == ""
 
 
 def test_startup_enable_time_is_subtracted(tmp_path, capsys):
@@ -197,7 +271,7 @@ def test_startup_fails_on_a_garbled_file(tmp_path, capsys):
 
 def test_startup_fails_on_a_missing_column(tmp_path, capsys):
     time = np.arange(0, 50 * NS, STEP)
-    write_wrdata(tmp_path / "startup.txt", time, [np.sin(time)] * 7)
+    write_wrdata(tmp_path / "startup.txt", time, [np.sin(time)] * 11)
     assert measure.main(["startup", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
 
 
@@ -216,12 +290,28 @@ def band_plan(base, step, span, falling):
     return low, high
 
 
-def tune_record(path, frequencies, first_step=70 * NS, slot=30 * NS, side=0.4):
+def tune_record(path, frequencies, sides=0.4, tau=6 * NS, currents=-3e-3, source_lows=0.3, buffer_gain=0.7,
+                first_step=FIRST_STEP, slot=SLOT):
+    """One tune run: band k from first_step + k * slot, band 0 also from time zero, the carrier growing from enable."""
     time = np.arange(0, first_step + 8 * slot + 1 * NS, STEP)
     band = np.clip(((time - first_step) // slot).astype(int), 0, 7)
     carrier = np.asarray(frequencies)[band]
     phase = 2 * np.pi * np.concatenate([[0], np.cumsum((carrier[1:] + carrier[:-1]) / 2 * np.diff(time))])
-    write_wrdata(path, time, [VDD + side * np.sin(phase), VDD - side * np.sin(phase)])
+    per_band = [np.broadcast_to(np.asarray(value, dtype=float), (8,))[band] for value in (sides, currents, source_lows)]
+    side, current, low = per_band
+    amplitude = side * logistic(time, 1.0, 1e-4, tau, 5 * NS)
+    swing = amplitude * np.sin(phase)
+    source = VDD - 0.72 * side - low
+    output = 2 * buffer_gain * amplitude * np.sin(phase - 0.3)
+    write_wrdata(path, time, [VDD + swing, VDD - swing, source + 0.28 * swing, source - 0.28 * swing,
+                              0.8 + output / 2, 0.8 - output / 2, current])
+
+
+def tune_folder(folder, plans, settings=None):
+    """plans: {mode: (low, high)}; settings: {(mode, end): keyword arguments of tune_record}."""
+    for mode, (low, high) in plans.items():
+        for end, frequencies in (("lo", low), ("hi", high)):
+            tune_record(folder / f"tune_{mode}_{end}.txt", frequencies, **(settings or {}).get((mode, end), {}))
 
 
 def test_tune_figures_read_the_vtune_direction_from_the_data():
@@ -251,10 +341,8 @@ def test_tune_bench_takes_the_worst_mode(tmp_path, capsys, worse):
     plans = {"ln": band_plan(2.20e9, 60e6, 100e6, falling=True), "lp": band_plan(2.20e9, 60e6, 100e6, falling=False)}
     low, high = band_plan(2.25e9, 50e6, 70e6, falling=worse == "lp")
     plans[worse] = (low, high)
-    for mode, (low, high) in plans.items():
-        tune_record(tmp_path / f"tune_{mode}_lo.txt", low)
-        tune_record(tmp_path / f"tune_{mode}_hi.txt", high)
-    code, found = figures(capsys, ["tune", "--folder", str(tmp_path)])
+    tune_folder(tmp_path, plans)
+    code, found = figures(capsys, ["tune", "--folder", str(tmp_path), "--vdd", str(VDD)])
     better = "lp" if worse == "ln" else "ln"
     assert code == 0
     assert found["f_low_ghz"] == pytest.approx(2.25, abs=1e-3)
@@ -264,30 +352,210 @@ def test_tune_bench_takes_the_worst_mode(tmp_path, capsys, worse):
     assert found[f"overlap_{better}_mhz"] == pytest.approx(40, abs=1.0)
 
 
+def gain_plan(spans):
+    low = [2.2e9 + k * 60e6 for k in range(8)]
+    return low, [value + span for value, span in zip(low, spans)]
+
+
+@pytest.mark.parametrize("smallest", [("lo", 2), ("hi", 5)])
+def test_tune_bench_prints_the_worst_tuning_states(tmp_path, capsys, smallest):
+    ln_spans = [70e6, 65e6, 60e6, 55e6, 52e6, 50e6, 49e6, 56e6]
+    plans = {"ln": gain_plan(ln_spans), "lp": gain_plan([60e6] * 8)}
+    ln_sides = {"lo": [0.50] + [0.60] * 7, "hi": [0.60] * 7 + [0.90]}
+    ln_sides[smallest[0]][smallest[1]] = 0.45
+    settings = {
+        ("ln", "lo"): dict(sides=ln_sides["lo"], tau=5 * NS, currents=[-5e-3] * 8, source_lows=[0.3] * 4 + [0.12] + [0.3] * 3),
+        ("ln", "hi"): dict(sides=ln_sides["hi"], currents=[-5.0e-3] * 6 + [-5.5e-3, -6e-3], source_lows=0.2),
+        ("lp", "lo"): dict(sides=[0.25] + [0.30] * 7, tau=9 * NS, currents=-2.5e-3, source_lows=0.5),
+        ("lp", "hi"): dict(sides=[0.30] * 7 + [0.40], currents=[-2.5e-3] * 7 + [-2.9e-3],
+                           source_lows=[0.5, 0.45] + [0.5] * 6),
+    }
+    tune_folder(tmp_path, plans, settings)
+    code, found = figures(capsys, ["tune", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert code == 0
+    assert found["t90_ln_ns"] == pytest.approx(logistic_t90(1.0, 1e-4, 5 * NS) / NS, abs=0.5)
+    assert found["t90_lp_ns"] == pytest.approx(logistic_t90(1.0, 1e-4, 9 * NS) / NS, abs=0.5)
+    assert found["vpp_ln_mv"] == pytest.approx(4 * 0.7 * 500, rel=5e-3)
+    assert found["vpp_lp_mv"] == pytest.approx(4 * 0.7 * 250, rel=5e-3)
+    assert found["power_ln_mw"] == pytest.approx(VDD * (6e-3 + 50e-6) * 1e3, rel=1e-3)
+    assert found["power_lp_mw"] == pytest.approx(VDD * (2.9e-3 + 50e-6) * 1e3, rel=1e-3)
+    assert found["carrier_min_ln_mv"] == pytest.approx(450, rel=5e-3)
+    assert found["carrier_min_lp_mv"] == pytest.approx(250, rel=5e-3)
+    assert found["vds_min_ln_v"] == pytest.approx(0.12, abs=2e-3)
+    assert found["vds_min_lp_v"] == pytest.approx(0.45, abs=2e-3)
+    assert found["kvco_ln_mhz_per_v"] == pytest.approx(49 / 0.7, rel=1e-3)
+    assert found["kvco_ln_band0_mhz_per_v"] == pytest.approx(100, rel=1e-3)
+    assert "kvco_lp_mhz_per_v" not in found
+
+
+def test_tune_gain_keeps_its_sign(tmp_path, capsys):
+    low, high = gain_plan([70e6, 65e6, 60e6, 55e6, 52e6, 50e6, 49e6, 56e6])
+    tune_folder(tmp_path, {"ln": (high, low), "lp": gain_plan([60e6] * 8)})
+    code, found = figures(capsys, ["tune", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert found["kvco_ln_mhz_per_v"] == pytest.approx(-100, rel=1e-3)
+
+
+def test_tune_dead_state_gives_no_carrier_minimum_and_is_named(tmp_path, capsys):
+    plans = {"ln": gain_plan([60e6] * 8), "lp": gain_plan([60e6] * 8)}
+    tune_folder(tmp_path, plans, {("lp", "hi"): dict(sides=[0.4] * 3 + [0.1] + [0.4] * 4)})
+    code = measure.main(["tune", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    captured = capsys.readouterr()
+    found = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert code == 0
+    assert "carrier_min_lp_mv" not in found and "f_low_ghz" not in found
+    assert float(found["carrier_min_ln_mv"]) == pytest.approx(400, rel=5e-3)
+    assert "lp band 3 at vtune hi has no carrier" in captured.err
+
+
+def test_tune_band_zero_that_does_not_settle_gives_no_start_up(tmp_path, capsys):
+    plans = {"ln": gain_plan([60e6] * 8), "lp": gain_plan([60e6] * 8)}
+    tune_folder(tmp_path, plans, {("lp", "lo"): dict(tau=25 * NS)})
+    code, found = figures(capsys, ["tune", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert code == 0
+    assert "t90_ln_ns" in found and "vpp_ln_mv" in found
+    assert "t90_lp_ns" not in found and "vpp_lp_mv" not in found
+
+
+def test_tune_bench_needs_the_supply_voltage(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    tune_folder(tmp_path, {"ln": gain_plan([60e6] * 8), "lp": gain_plan([60e6] * 8)})
+    assert measure.main(["tune", "--folder", str(tmp_path)]) != 0
+
+
+def test_tune_bench_fails_on_a_supply_current_of_the_wrong_sign(tmp_path, capsys):
+    tune_folder(tmp_path, {"ln": gain_plan([60e6] * 8), "lp": gain_plan([60e6] * 8)}, {("lp", "hi"): dict(currents=3e-3)})
+    assert measure.main(["tune", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
+    assert capsys.readouterr().out == ""
+
+
 def test_tune_bench_fails_on_a_missing_file(tmp_path):
     low, high = band_plan(2.2e9, 60e6, 100e6, falling=False)
     tune_record(tmp_path / "tune_ln_lo.txt", low)
-    assert measure.main(["tune", "--folder", str(tmp_path)]) != 0
+    assert measure.main(["tune", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
 
 
 def test_tune_bench_fails_on_a_short_record(tmp_path):
     time = np.arange(0, 100 * NS, STEP)
+    wave = np.sin(2 * np.pi * CARRIER * time)
     for name in measure.TUNE_FILES.values():
-        write_wrdata(tmp_path / name, time, [np.sin(2 * np.pi * CARRIER * time), -np.sin(2 * np.pi * CARRIER * time)])
-    assert measure.main(["tune", "--folder", str(tmp_path)]) != 0
+        write_wrdata(tmp_path / name, time, [wave, -wave, wave, -wave, wave, -wave, -3e-3 + 0 * wave])
+    assert measure.main(["tune", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
+
+
+def test_tune_bench_fails_on_a_garbled_file(tmp_path):
+    tune_folder(tmp_path, {"ln": gain_plan([60e6] * 8), "lp": gain_plan([60e6] * 8)})
+    path = tmp_path / "tune_lp_hi.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["tune", "--folder", str(tmp_path), "--vdd", str(VDD)]) != 0
 
 
 # pushing bench
 
+def pushing_folder(folder, carriers):
+    time = np.arange(0, 60 * NS, STEP)
+    for run, carrier in carriers.items():
+        phase = 2 * np.pi * carrier * time
+        write_wrdata(folder / measure.PUSHING_FILES[run], time, [VDD + 0.4 * np.sin(phase), VDD - 0.4 * np.sin(phase)])
+
+
 @pytest.mark.parametrize("shift", [+1.5e6, -1.5e6])
 def test_pushing_is_a_positive_magnitude(tmp_path, capsys, shift):
-    time = np.arange(0, 60 * NS, STEP)
-    for name, carrier in (("lo", CARRIER), ("hi", CARRIER + shift)):
-        phase = 2 * np.pi * carrier * time
-        write_wrdata(tmp_path / f"pushing_{name}.txt", time, [VDD + 0.4 * np.sin(phase), VDD - 0.4 * np.sin(phase)])
+    pushing_folder(tmp_path, {"lo": CARRIER, "hi": CARRIER + shift, "vtune_lo": CARRIER - 30e6, "vtune_hi": CARRIER + 40e6})
     code, found = figures(capsys, ["pushing", "--folder", str(tmp_path)])
     assert found["mhz_per_v"] == pytest.approx(15.0, rel=2e-2)
+    assert found["kvco_mhz_per_v"] == pytest.approx(100.0, rel=2e-3)
+    assert found["pushing_ratio"] == pytest.approx(0.15, rel=2e-2)
+
+
+def test_pushing_ratio_needs_a_carrier_that_rises_with_vtune(tmp_path, capsys):
+    pushing_folder(tmp_path, {"lo": CARRIER, "hi": CARRIER + 1.5e6, "vtune_lo": CARRIER + 40e6, "vtune_hi": CARRIER - 30e6})
+    code, found = figures(capsys, ["pushing", "--folder", str(tmp_path)])
+    assert code == 0
+    assert found["kvco_mhz_per_v"] == pytest.approx(-100.0, rel=2e-3)
+    assert "pushing_ratio" not in found
+
+
+def test_pushing_fails_without_the_tuning_runs(tmp_path):
+    pushing_folder(tmp_path, {"lo": CARRIER, "hi": CARRIER + 1.5e6})
+    assert measure.main(["pushing", "--folder", str(tmp_path)]) != 0
 
 
 def test_pushing_fails_on_a_missing_file(tmp_path):
     assert measure.main(["pushing", "--folder", str(tmp_path)]) != 0
+
+
+# mode change bench
+
+TO_LN = 130 * NS
+TO_LP = 220 * NS
+
+
+def mode_change_record(folder, sides=(0.22, 0.55, 0.22), currents=(-2.8e-3, -5.7e-3, -2.9e-3), dips=(), length=310 * NS):
+    """lp from enable, ln from TO_LN, lp from TO_LP, each stage approaching its amplitude with 2 ns; dips are (start, stop, side)."""
+    time = np.arange(0, length, STEP)
+    amplitude = sides[0] * logistic(time, 1.0, 1e-4, 6 * NS, 5 * NS)
+    switched = sides[0] + (sides[1] - sides[0]) * (1 - np.exp(-np.clip(time - TO_LN, 0, None) / (2 * NS)))
+    amplitude = np.where(time >= TO_LN, switched, amplitude)
+    at_change = np.interp(TO_LP, time, amplitude)
+    returned = sides[2] + (at_change - sides[2]) * np.exp(-np.clip(time - TO_LP, 0, None) / (2 * NS))
+    amplitude = np.where(time >= TO_LP, returned, amplitude)
+    for start, stop, side in dips:
+        amplitude = np.where((time >= start) & (time < stop), side, amplitude)
+    phase = 2 * np.pi * CARRIER * time
+    swing = amplitude * np.sin(phase)
+    output = 2 * 0.7 * amplitude * np.sin(phase - 0.3)
+    current = np.select([time < TO_LN, time < TO_LP], currents[:2], currents[2])
+    write_wrdata(folder / "mode_change.txt", time, [VDD + swing, VDD - swing, 0.8 + output / 2, 0.8 - output / 2, current])
+
+
+def test_mode_change_figures(tmp_path, capsys):
+    # a dip before the first settled window is start-up, not a mode change
+    mode_change_record(tmp_path, dips=[(90 * NS, 94 * NS, 0.11)])
+    code, found = figures(capsys, ["mode_change", "--folder", str(tmp_path)])
+    assert code == 0
+    assert found["lp_mv"] == pytest.approx(220, rel=5e-3)
+    assert found["ln_mv"] == pytest.approx(550, rel=5e-3)
+    assert found["lp_return_mv"] == pytest.approx(220, rel=5e-3)
+    assert found["supply_lp_ma"] == pytest.approx(2.8, rel=1e-3)
+    assert found["supply_ln_ma"] == pytest.approx(5.7, rel=1e-3)
+    assert found["supply_lp_return_ma"] == pytest.approx(2.9, rel=1e-3)
+    assert found["floor_ratio"] == pytest.approx(1.0, abs=5e-3)
+    assert found["vpp_min_mv"] == pytest.approx(4 * 0.7 * 220, rel=5e-3)
+
+
+@pytest.mark.parametrize("levels", [(0.11, 0.15), (0.15, 0.11)])
+def test_mode_change_finds_the_deeper_dip(tmp_path, capsys, levels):
+    dips = [(TO_LN, TO_LN + 4 * NS, levels[0]), (TO_LP + 1 * NS, TO_LP + 5 * NS, levels[1])]
+    mode_change_record(tmp_path, dips=dips)
+    code, found = figures(capsys, ["mode_change", "--folder", str(tmp_path)])
+    assert found["floor_ratio"] == pytest.approx(0.11 / 0.22, rel=1e-2)
+    assert found["vpp_min_mv"] == pytest.approx(4 * 0.7 * 110, rel=1e-2)
+
+
+def test_mode_change_without_a_returning_carrier_gives_no_floor(tmp_path, capsys):
+    mode_change_record(tmp_path, sides=(0.22, 0.55, 0.05))
+    code, found = figures(capsys, ["mode_change", "--folder", str(tmp_path)])
+    assert code == 0
+    assert "lp_mv" in found and "ln_mv" in found
+    assert not {"lp_return_mv", "floor_ratio", "vpp_min_mv"} & set(found)
+
+
+def test_mode_change_fails_on_a_missing_file(tmp_path):
+    assert measure.main(["mode_change", "--folder", str(tmp_path)]) != 0
+
+
+def test_mode_change_fails_on_a_garbled_file(tmp_path, capsys):
+    mode_change_record(tmp_path)
+    path = tmp_path / "mode_change.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = " ".join(lines[300].split()[1:])
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["mode_change", "--folder", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_mode_change_fails_on_changes_out_of_order(tmp_path):
+    mode_change_record(tmp_path)
+    assert measure.main(["mode_change", "--folder", str(tmp_path), "--to-ln-ns", "190", "--to-lp-ns", "130"]) != 0

@@ -1,0 +1,16 @@
+lavco mode change while running, lp to ln and back, band 0, vtune 0.2 V
+.param mode_level=0 band_code=0 vtune_v=0.2
+.include lavco_bench.inc
+.include band_fixed.inc
+.options method=trap reltol=1e-4
+
+* mode steps, to ln at 130 ns and back to lp at 220 ns
+.param to_ln=130n to_lp=220n
+vmode mode_src 0 pwl(0 0 {to_ln} 0 {to_ln+0.1n} {vlogic} {to_lp} {vlogic} {to_lp+0.1n} 0)
+.save v(xvco.dp) v(xvco.dn) v(outp) v(outn) i(vsupply)
+
+.control
+tran 2p 310n 0 5p
+wrdata mode_change.txt v(xvco.dp) v(xvco.dn) v(outp) v(outn) i(vsupply)
+.endc
+.end

@@ -1,8 +1,8 @@
 # LAVCO
 
-LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 4.0 mA in the low-noise mode (ln) and 1.95 mA in the low-power mode (lp), from a 50 uA reference. A varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
+LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 3.0 mA in the low-noise mode (ln) and 2.1 mA in the low-power mode (lp), from a 50 uA reference. An lv MOS varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
 
-This is a first cut. Every cell is a transistor-level schematic, the coils are a lumped model, and the core is not drawn yet. The phase-noise model, the layout and the datasheet are not built yet; signoff/pending lists them with every row that is not met.
+The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the rows of signoff/lavco.toml are still judged on the schematic with estimated wire loads. The phase-noise model and the datasheet are not built yet. signoff/pending lists them with every row that is not met.
 
 ## Block diagram
 
@@ -23,59 +23,36 @@ This is a first cut. Every cell is a transistor-level schematic, the coils are a
         +------+------+
                ct ---- cap_cmim to vss
                |
-           tail sink, 39 units in lp, 80 in ln (lavco_bias)
-               |
-              vss
+      lp switch (en)   ln switch (en and mode)
+               |            |
+           42 units     18 units      2 um segments, gates on iref in every state
+               |            |
+              vss          vss
 
-   iref --> replica (pair device on one tail unit) --> tail mirror, buffer tail
-   vdd --> rppd divider and hv diode --> vbias --> rppd feeds --> M1, M2 gates, varactor bias
+   iref --> diode unit --> tail segment gates
+        --> PMOS copies --> vbias: pair-finger replica on a resistor drop (part shorted in ln) --> rppd feeds --> gates
+                        --> vvar: lv diode on a resistor drop --> rppd feeds --> varactor gates
+                        --> buffer reference (30 uA in lp, 50 uA in ln)
 ```
 
 | Cell | Contents |
 |---|---|
 | lavco | Top level: core, coils and buffer |
-| lavco_core | Pair, tuning and bias, with estimated wire loads (cparasitic) |
-| lavco_pair | M1, M2, sg13_hv_nmos w=320u l=0.45u in 128 fingers |
-| lavco_tune | hv MOS varactor pair through 3.75 pF cap_cmim, 0.36 pF trim, 3-bit bank of 0.12 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
-| lavco_bias | Replica, segmented tail with mode and enable switches, centre-tap capacitor, gate bias, cross-coupling capacitors, buffer tail reference |
+| lavco_core | Pair, tuning and bias, with estimated wire loads (cparasitic) taken from an extraction of a first drawing |
+| lavco_pair | M1, M2, sg13_hv_nmos, 128 single fingers of 2.5 um by 0.45 um a side |
+| lavco_tune | lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.145 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
+| lavco_bias | Diode reference, segmented tail with drain switches, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
 | lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
 
+The kit's hv NMOS model raises its gate resistance with ng, so a 320 um device written as one instance of 128 fingers has a gate Q near 5 at 2.4 GHz, while 128 single fingers give a Q near 90. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate.
+
+The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. In ln part of the drop is shorted, because the pair then runs at a higher density. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
+
 ## Results
 
-Every figure below comes from the CI run of 2026-12-22 on a fresh clone of commit a48cbfd (`.ci/run`, which calls `make test`), whose circuits and benches are those of this commit. Its verdict was SIGNOFF OPEN: every item that failed is on signoff/pending. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. Source names the netlist that made the figure: every figure so far is from the schematic, since the core is not drawn and the phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv and post logs, and signoff/pending gives the reason for every row that is not met.
-
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
-|---|---|---|---|---|---|---|---|
-| tune_low | ≤ 2.36 GHz |  |  |  |  | no | pending: unmet at slow_hot and fast_hot: the lp carrier at vtune 0.2 V stays under 150 mV per side, so no lp band edges are printed there (ln alone reaches 2.196 and 2.306 GHz); three attempts on the lp carrier are in doc/failures.rst |
-| tune_high | ≥ 2.52 GHz |  |  |  |  | no | pending: unmet at slow_hot and fast_hot for the same lp carrier (ln alone reaches 2.547 and 2.699 GHz) |
-| tune_overlap | ≥ 0 MHz |  |  |  |  | no | pending: unmet at slow_hot and fast_hot for the same lp carrier (ln alone overlaps by 11.1 and 72.8 MHz; 4.7 MHz at slow_cold in lp) |
-| startup_ln | ≤ 100 ns | 17.94 | 28.63 | 30.25 | 20.94 | yes | schematic |
-| startup_lp | ≤ 100 ns | 22.07 | 25.44 | 55.68 | 40.15 | yes | schematic |
-| startup_ln_mismatch | ≤ 100 ns | 18.55 (5 samples) |  |  |  | yes | schematic |
-| startup_lp_mismatch | ≤ 100 ns | 23.23 (5 samples) |  |  |  | yes | schematic |
-| stress_lv | ≤ 1.32 V |  |  |  | 1.328 ✗ | no | schematic |
-| stress_hv | ≤ 3.6 V |  |  |  | 1.822 | yes | schematic |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.02963 | yes | schematic |
-| buffer_ln | ≥ 300 mV | 1051 | 1213 | 1144 | 877.4 | yes | schematic |
-| buffer_lp | ≥ 300 mV | 569.6 | 838.1 | 381.2 | 370.6 | yes | schematic |
-| pn_ln | ≤ -110 dBc/Hz |  |  |  |  | no | pending: not built yet: the phase-noise model (lavco/model.py) and its model bench |
-| pn_lp | ≤ -102 dBc/Hz |  |  |  |  | no | pending: not built yet: the phase-noise model and its model bench |
-| power_ln | ≤ 9 mW | 6.976 |  |  |  | yes | schematic |
-| power_lp | ≤ 3.6 mW | 3.509 |  |  |  | yes | schematic |
-| model_amplitude_ln | ≤ 15 % |  |  |  |  | no | pending: not built yet: the model's coupled-tank amplitude against its own transient |
-| model_amplitude_lp | ≤ 15 % |  |  |  |  | no | pending: not built yet: the model's coupled-tank amplitude against its own transient |
-| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.495 |  |  |  | yes | schematic |
-| function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | schematic |
-| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz |  |  |  |  | no | pending: not built yet: there is no model bench |
-| pushing_stretch (stretch) | ≤ 20 MHz/V | 6.156 | 413.9 ✗ | 382.1 ✗ | 85.11 ✗ | no | schematic |
-| iref_pin_ln | ≤ 0.8 V | 0.4869 | 0.6078 | 0.5859 | 0.3967 | yes | schematic |
-| iref_pin_lp | ≤ 0.8 V | 0.4785 | 0.5691 | 0.524 | 0.3897 | yes | schematic |
-
-![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
-
-The plot is the start-up in ln at typical from `make sim` (2026-12-22): the tank, the buffer output and the first divider's output. The divider free-runs until the carrier reaches it.
+RESULTS
 
 ## Ports
 
@@ -90,23 +67,25 @@ The plot is the start-up in ln at typical from `make sim` (2026-12-22): the tank
 | iref | input | 50 uA into the pin, pin at most 0.8 V | Bias reference, sunk in every state of en and mode |
 | outp, outn | output | at least 300 mVpp differential | Buffer output into lavco_div2 |
 
-The iref pin sits at one lv gate-source voltage (0.49 V at typical and 0.61 V at slow_cold in ln, in the CI run of the results table), so a PMOS current source on a 1.08 V supply keeps its headroom. The pair's gate bias comes from vdd through an rppd divider and an hv diode, not from iref. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin below 0.8 V at every corner.
+The iref pin is the gate of the tail's diode unit, at one lv gate-source voltage, so a PMOS current source on a 1.08 V supply keeps its headroom. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin at or under 0.8 V at every corner.
 
-In the tune bench, which reads each band in the second half of its 30 ns slot, the ln bands come out in order with even steps at every corner. A closing switch gets its gate from an hv PMOS pull-up and its nodes from hv NMOS pull-downs within a few nanoseconds. An opening switch's gate falls through rppd, so the switch opens only after its hold resistors have lifted the bank nodes off 0 V. With the band stepped from 0 to 7 in ln at fast_hot, no switch source goes more than 0.03 V below the substrate.
+In the tune bench, which reads each band in the second half of its 30 ns slot, the bands come out in order at every corner. A closing switch gets its gate from an hv PMOS pull-up and its nodes from hv NMOS pull-downs within a few nanoseconds. An opening switch's gate falls through rppd, so the switch opens only after its hold resistors have lifted the bank nodes off 0 V.
 
 ## Use
 
-The project needs ngspice, GNU make, Python 3 with venv, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. Two commands on a fresh clone do all the set-up:
+The project needs ngspice, GNU make, Python 3 with venv, KLayout, Magic and netgen, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. On a fresh clone:
 
 ```
 make sim              # ln at typical: enable to steady state, plot in build/sim/
 make sim MODE=lp CORNER=slow_hot
-make test             # pytest, then signoff run signoff/lavco.toml, then the pending list
+make layout           # draws the core into build/gds, extracts it and renders the plot
+make test             # pytest, the layout, then signoff run on every configuration, then the pending list
+make crossings        # corner crossings outside CI, into doc/crossings.rst
 ```
 
-`make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise`, `make layout` and `make datasheet` are not built yet and exit with an error.
+`make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise` and `make datasheet` are not built yet and exit with an error.
 
-`signoff run` is the sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdict.
+`signoff` is the project's sign-off. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdicts.
 
 ## Benches
 
@@ -114,29 +93,24 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 
 | Bench | Form | Figures |
 |---|---|---|
-| startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v |
-| tune | four 310 ns transients (ln and lp, vtune 0.2 and 0.9 V), band code stepped 0 to 7 every 30 ns from 70 ns | f_low_ghz, f_high_ghz, overlap_mhz, worst of both modes |
-| stress | command at fast_hot: enable, ln, lp, ln, disable at band 0 and band 7, and a run that steps band 0 to 7 and back in ln | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
-| pushing | carrier at vdd - 50 mV and vdd + 50 mV | mhz_per_v |
+| startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v, core_ma, vds_min_v, tail_delay_ns |
+| tune | four 340 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 130 ns, then band code stepped 1 to 7 every 30 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest carrier and pair drain-to-source voltage over the sixteen states, the tuning gain per band |
+| pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
+| mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 130 ns, lp at 220 ns, 310 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
+| stress | command at fast_hot (and at -40 C for the crossing rows): enable, ln, lp, ln, disable at band 0 and band 7, and a run that steps band 0 to 7 and back in ln | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
-lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails.
+lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
 
 ## Simulation settings
 
-The start-up, tune and pushing decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step, which gave a carrier of 2.43351 GHz. The candidates, each the same deck with only the method and step changed, gave:
+The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
-| Method and maximum step | Carrier | Against the reference | CPU time |
-|---|---|---|---|
-| Gear, 1 ps (reference) | 2.43351 GHz | 0 | 383 s |
-| Gear, 5 ps | 2.42935 GHz | -4.2 MHz | 110 s |
-| Gear, 3 ps | 2.43196 GHz | -1.6 MHz | 153 s |
-| Gear, 2 ps | 2.43293 GHz | -0.6 MHz | 223 s |
-| trapezoidal, 5 ps (chosen) | 2.43252 GHz | -1.0 MHz | 103 s |
-
-These five runs, and the CPU times below, were made on the circuit as it stood before the pin filters, the bank settling changes and the 128-finger pair recorded in doc/failures.rst, and were not repeated since. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
-
-CPU times are user time from `/usr/bin/time` on this machine while other runs shared it. One 205 ns start-up run (S) takes 103 s, which is over the plan's 90 s. The tune run (four 310 ns transients) takes 869 s, or 8.4 S, against the 6.25 S a run that the plan budgets, so both stand on signoff/pending until the benches are shortened. The whole CI run, `.ci/run` on a fresh clone, took 758 s of wall time on 8 cores, of which the specification rows took 647 s and the circuit fault 83 s.
+RUNTIME
 
 ## Layout
 
-Not built yet. The core will be drawn with the kit's PCells and extracted. Until then every row is judged on the schematic with estimated wire loads.
+LAYOUT
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit.

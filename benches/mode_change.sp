@@ -4,13 +4,13 @@ lavco mode change while running, lp to ln and back, band 0, vtune 0.2 V
 .include band_fixed.inc
 .options method=trap reltol=1e-4
 
-* mode steps, to ln at 130 ns and back to lp at 220 ns
-.param to_ln=130n to_lp=220n
+* mode steps, to ln at 180 ns and back to lp at 280 ns
+.param to_ln=180n to_lp=280n
 vmode mode_src 0 pwl(0 0 {to_ln} 0 {to_ln+0.1n} {vlogic} {to_lp} {vlogic} {to_lp+0.1n} 0)
 .save v(xvco.dp) v(xvco.dn) v(outp) v(outn) i(vsupply)
 
 .control
-tran 2p 310n 0 5p
+tran 2p 380n 0 5p
 wrdata mode_change.txt v(xvco.dp) v(xvco.dn) v(outp) v(outn) i(vsupply)
 .endc
 .end

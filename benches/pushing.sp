@@ -6,17 +6,18 @@ lavco frequency pushing and tuning gain, ln mode, band 4, vtune 0.55 V with supp
 .options method=trap reltol=1e-4
 .save v(xvco.dp) v(xvco.dn)
 
-* the logic levels follow the supply, so only the supply moves
+* the logic levels follow the supply, so only the supply moves. Each run is as long as a
+* start-up run, because the mirror gate keeps the carrier moving until about 160 ns
 .control
 alterparam supply_shift=-0.05
 reset
-tran 2p 125n 0 5p
+tran 2p 205n 0 5p
 wrdata pushing_lo.txt v(xvco.dp) v(xvco.dn)
 destroy all
 
 alterparam supply_shift=0.05
 reset
-tran 2p 125n 0 5p
+tran 2p 205n 0 5p
 wrdata pushing_hi.txt v(xvco.dp) v(xvco.dn)
 destroy all
 
@@ -24,13 +25,13 @@ destroy all
 alterparam supply_shift=0
 alterparam vtune_v=0.2
 reset
-tran 2p 125n 0 5p
+tran 2p 205n 0 5p
 wrdata pushing_vtune_lo.txt v(xvco.dp) v(xvco.dn)
 destroy all
 
 alterparam vtune_v=0.9
 reset
-tran 2p 125n 0 5p
+tran 2p 205n 0 5p
 wrdata pushing_vtune_hi.txt v(xvco.dp) v(xvco.dn)
 .endc
 .end

@@ -103,7 +103,7 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - The pass switches tied 1.5 pF of tail gate to the 50 uA iref node at each enable and lp to ln change: supply current down to 1.0 mA for about 4 ns and the carrier down from 357 to 201 mV per side at slow_cold.
      - blocks a row
      - The segment gates stay on iref in every state and lv switches in their drains select the mode, so no edge moves charge off iref. The buffer's reference is its own PMOS copy.
-     - Bench mode_change (lp, ln, lp while running, band 0, vtune 0.2 V) with rows mode_change_floor and mode_change_buffer at every corner. tail_delay_ns, the enable-to-core-current delay, is printed by the start-up benches.
+     - Bench mode_change (lp, ln, lp while running, band 0, vtune 0.2 V) with rows mode_change_floor and mode_change_buffer at every corner. mode_change_floor is on signoff/pending: the drain switches' edges still move iref (Design failures, section Carrier settling after enable and at a mode change). tail_delay_ns, the enable-to-core-current delay, is printed by the start-up benches.
    * - 13. Start-up, buffer and power judged at one tuning state
      - The tank resistance is 730 ohm at vtune 0.2 V against 1340 ohm at 0.9 V, and the lp carrier died in five of sixteen tune states at slow_hot while startup_lp at band 4 passed.
      - blocks a row
@@ -112,17 +112,17 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 14. High band edge without room for extraction
      - Band 7 at vtune 0.9 V reached 2.547 GHz at slow_hot, 1.1% above 2.52 GHz, with 40 fF of estimated wiring on each drain.
      - blocks a row
-     - The wire loads now carry the extraction of a first drawing of the core (120 fF on each drain, 150 fF on each gate, 70 fF on each source, 120 fF on ct, and the bank and varactor nodes' bottom plates). The fixed trim is gone and the bank unit and varactor were resized for 2% of margin at both edges.
+     - The wire loads now carry the extraction of a first drawing of the core (120 fF on each drain, 150 fF on each gate, 70 fF on each source, 120 fF on ct, and the bank and varactor nodes' bottom plates). The fixed trim is gone and the bank unit and the varactor's load were resized for 2% of margin at both edges.
      - Rows tune_low, tune_high and tune_overlap at every corner. The extracted core is not simulated by these rows yet.
    * - 15. Low-power carrier at the measurement floor
      - lp carrier 176 mV per side at slow_hot band 4 and dead in five tune states.
      - blocks a row
      - The kit's hv NMOS model raises its gate resistance with ng, which gave the 128-finger pair and the varactor a Q near 5. The pair and bank switches are written as single fingers (as the layout extracts them), the varactor is lv NMOS, and the lp tail is 2.1 mA.
-     - Row carrier_floor_lp (tune.carrier_min_lp_mv, at least 150 mV). The aim of 225 mV is recorded in doc/failures.rst with its attempts.
+     - Row carrier_floor_lp (tune.carrier_min_lp_mv, at least 150 mV), printed with the smallest lp carrier over the sixteen tune states.
    * - 16. Low-noise pair in triode at each trough
      - At slow_cold in ln the drain fell to 0.33 V with its source at 0.22 V: 0.10 V of drain to source.
      - costs margin
-     - Part of the gate bias's drop is shorted in ln, and the cross-coupling was tried at 1.2 pF. With the pair simulated finger by finger the carrier spans about 3.5 to 1 over bands and temperatures, so one tail current per mode cannot hold both the lp floor and 0.2 V at slow_cold band 7.
+     - A lower gate bias in ln and cross-coupling of 1.2 pF were tried. With the pair simulated finger by finger the carrier spans about 3.5 to 1 over bands and temperatures, so one tail current per mode cannot hold both the lp floor and 0.2 V at slow_cold band 7.
      - Rows triode_margin_ln, triode_margin_lp, triode_margin_tune_ln and triode_margin_tune_lp (at least 0.2 V), unmet and listed on signoff/pending with their best figures.
    * - 17. Bias on a supply divider
      - The pair's gate bias and the varactor bias came from an rppd divider on vdd: pushing 414 MHz/V at slow_cold against a tuning gain of 66 to 95 MHz/V.
@@ -132,5 +132,5 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 18. Device stress at the cold fast crossing
      - At ff, -40 C and 1.32 V: 1.335 V in the load divider's latch at disable and a bank switch source 0.133 V below the substrate on the band step.
      - blocks a row
-     - The divider's latch rail carries 200 uA and 2.4 pF. The lp tail switch's gate line is still kicked above vdd at start-up (doc/failures.rst, Control nodes kicked past the rails).
+     - The divider's latch rail carries 200 uA and 2.4 pF. The lp tail switch's gate line is still kicked above vdd at start-up (Design failures, section Control nodes kicked past the rails).
      - Rows stress_lv_fast_cold, stress_hv_fast_cold and stress_substrate_fast_cold (the stress command at fast_hot and -40 C). stress_lv and stress_lv_fast_cold are on signoff/pending.

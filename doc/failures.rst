@@ -33,7 +33,7 @@ Attempt 2 reached every pin (en, mode, band2 to band0) through 10 kohm and 55 fF
 Attempt 3 raised the en and mode filter capacitors to 110 fF and the replica switch node's capacitor to 220 fF, and added a 100 uA standing current on the divider's latch rail, which kept the rail 26 mV under vdd when the clock stops (since raised to 200 uA, see below).
 The worst pair fell to 1.327 V, at the lp replica switch node, which the tail's enable edge pulls 7 mV below vss (run build/sim_stress6). After three attempts stress_lv stays on the pending list with this figure. The next step is a stronger hold device on that node and on the tail gate discharge.
 
-Attempt 4 came with the new bias block, which has no replica switch node. The tail segments now switch in their drains, and the stress command at fast_hot found the lp switch's gate line (en_high) 30 mV above vdd about 8 ns after enable, while the centre tap rises with the growing carrier and its step couples through the switch's channel into the gate line (1.350 V, `signoff sim signoff/lavco.toml stress --corner fast_hot`). Doubling the line's driver and raising its load from 55 fF to 0.3 pF left 1.350 V, because any overshoot fails a limit equal to the supply. The ways out are a gate line held below vdd, which needs its own regulated level, or hv switches, which need about 60 mV of drain at the slow corners where the tail has none to spare. Neither is built, so stress_lv stays on the pending list.
+Attempt 4 came with the new bias block, which has no replica switch node. The tail segments now switch in their drains, and the stress command at fast_hot found the lp switch's gate line (en_high) 30 mV above vdd about 8 ns after enable, while the centre tap rises with the growing carrier and its step couples through the switch's channel into the gate line (1.350 V, `signoff sim signoff/lavco.toml stress --corner fast_hot`). Doubling the line's driver and raising its load from 55 fF to 0.3 pF left 1.350 V, because any overshoot fails a limit equal to the supply. The ways out are a gate line held below vdd, which needs its own regulated level, or hv switches, which need about 60 mV of drain at the slow corners where the tail has none to spare. Neither is built, so stress_lv stays on the pending list. At the cold fast crossing (ff, -40 C, 1.32 V) the worst pair is the lv varactor's gate to substrate, 1.426 V during the carrier's overshoot about 9 ns after enable (`signoff run signoff/lavco.toml`, stress at fast_hot and -40 C), which stress_lv_fast_cold now holds. A larger load on the varactor gates or an hv varactor written as single fingers would take it back under 1.32 V, and either moves the band plan.
 
 Bands read out of order at the slow corners
 -------------------------------------------
@@ -64,7 +64,7 @@ The tail is now made of 2 um segments at 2.5 uA/um whose gates stay on the iref 
 Tail without headroom at the slow corners
 -----------------------------------------
 
-With the pair's gate bias fed from iref through a PMOS copy, vbias can come no closer to vdd than the PMOS's saturation voltage, about 0.1 V, and at 1.08 V the slow corners leave the tail 0.15 to 0.19 V of drain at start-up. The lp core then started with 70 to 88% of its tail current, and at slow_hot band 0 with vtune 0.2 V its carrier settled at 108 mV per side (hand run of startup_lp with the first bias block). The replica drop under vbias was raised to 0.32 V in lp, so that the PMOS leaves saturation at the slow corners and vbias sits 80 mV under vdd there, and part of the drop is shorted in ln, where the pair runs at a higher density.
+With the pair's gate bias fed from iref through a PMOS copy, vbias can come no closer to vdd than the PMOS's saturation voltage, about 0.1 V, and at 1.08 V the slow corners leave the tail 0.15 to 0.19 V of drain at start-up. The lp core then started with 70 to 88% of its tail current, and at slow_hot band 0 with vtune 0.2 V its carrier settled at 108 mV per side (hand run of startup_lp with the first bias block). The replica drop under vbias was raised to 0.32 V, so that the PMOS leaves saturation at the slow corners and vbias sits 80 mV under vdd there. A version that shorted part of the drop in ln, where the pair runs at a higher density, was dropped again, because the step in vbias at each mode change took about 40 ns to settle through the gate feeds.
 
 Low Q of the kit's multi-finger hv NMOS
 ---------------------------------------
@@ -82,4 +82,16 @@ Attempt 2 lowered the lp gate bias to the ln level as well. At slow_cold band 7 
 
 Attempt 3 cut the tails to 1.6 mA in lp and 1.85 mA in ln. The margin at slow_cold band 7 was still only 0.09 V in lp and 0.06 V in ln, and the lp core at slow_hot band 0 no longer reached 150 mV per side (tag J).
 
-With one tail current per mode the two ends cannot both be met. The tails were set for the band edges and the start-up rows: 2.2 mA in lp and 3.0 mA in ln. The triode rows stay on the pending list with their best figures. A tail current that rises with temperature, or with the lower band code, would narrow the spread and is the next step.
+With one tail current per mode the two ends cannot both be met. The tails were set for the band edges and the start-up rows: 2.1 mA in lp and 3.0 mA in ln. The triode rows stay on the pending list with their best figures. A tail current that rises with temperature, or with the lower band code, would narrow the spread and is the next step.
+
+Carrier settling after enable and at a mode change
+--------------------------------------------------
+
+After enable the core current overshot to 4.2 mA at 40 ns against 2.9 mA settled in ln at slow_hot, and the carrier took until about 160 ns to change by less than 1% in 10 ns, so the tune bench, which then read band 0 up to 130 ns, gave no t90 or buffer swing there. Hand runs of startup_ln at slow_hot, band 0, vtune 0.2 V, each with one node held by a 1 nF ideal capacitor, found the cause: with vbias, vvar or vtune held the carrier drifted as before, and with iref held it settled to 0.005% at 205 ns against 0.26%. Each drain switch's edge couples through the segments' gate-drain capacitance into about 30 pF of segment gates on iref, which the 50 uA diode recovers over about 30 ns.
+
+An 8 pF capacitor on iref cut the step but slowed the recovery, and the carrier still moved by 1% in 10 ns at 160 ns (hand run tagged F0), so it went back to 1 pF. The tune bench now holds band 0 until 170 ns. The same recovery sets the mode_change bench's floor: at the ln to lp step the ln segments' drains fall, iref dips, and the lp carrier falls to 0.75 of its settled value at typical before it recovers (`signoff sim signoff/lavco.toml mode_change --corner typical`, 0.752 with the mode-dependent vbias, 0.778 with one vbias level, 0.824 with 8 pF on iref). mode_change_floor stays on the pending list. A tail reference that does not see the switch edges, such as a buffered mirror gate, is the next step.
+
+Circuit fault moved with the trim capacitor
+-------------------------------------------
+
+The first cut's planted fault grounded the fixed trim capacitor, which the present tank no longer has, so the patch could not apply. The planted fault is now a mistyped width on the bit-0 bank capacitors (w=101.6u for w=10.16u), which puts band 4 far under 2.36 GHz at typical and fails function_typical.

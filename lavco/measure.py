@@ -479,8 +479,8 @@ def main(arguments=None):
     parser.add_argument("--step-mv", type=float, default=50.0)
     parser.add_argument("--vtune-low", type=float, default=0.2)
     parser.add_argument("--vtune-high", type=float, default=0.9)
-    parser.add_argument("--to-ln-ns", type=float, default=130.0)
-    parser.add_argument("--to-lp-ns", type=float, default=220.0)
+    parser.add_argument("--to-ln-ns", type=float, default=180.0)
+    parser.add_argument("--to-lp-ns", type=float, default=280.0)
     options = parser.parse_args(arguments)
 
     try:

@@ -488,11 +488,11 @@ def test_pushing_fails_on_a_missing_file(tmp_path):
 
 # mode change bench
 
-TO_LN = 130 * NS
-TO_LP = 220 * NS
+TO_LN = 180 * NS
+TO_LP = 280 * NS
 
 
-def mode_change_record(folder, sides=(0.22, 0.55, 0.22), currents=(-2.8e-3, -5.7e-3, -2.9e-3), dips=(), length=310 * NS):
+def mode_change_record(folder, sides=(0.22, 0.55, 0.22), currents=(-2.8e-3, -5.7e-3, -2.9e-3), dips=(), length=380 * NS):
     """lp from enable, ln from TO_LN, lp from TO_LP, each stage approaching its amplitude with 2 ns; dips are (start, stop, side)."""
     time = np.arange(0, length, STEP)
     amplitude = sides[0] * logistic(time, 1.0, 1e-4, 6 * NS, 5 * NS)
@@ -558,4 +558,4 @@ def test_mode_change_fails_on_a_garbled_file(tmp_path, capsys):
 
 def test_mode_change_fails_on_changes_out_of_order(tmp_path):
     mode_change_record(tmp_path)
-    assert measure.main(["mode_change", "--folder", str(tmp_path), "--to-ln-ns", "190", "--to-lp-ns", "130"]) != 0
+    assert measure.main(["mode_change", "--folder", str(tmp_path), "--to-ln-ns", "280", "--to-lp-ns", "180"]) != 0

@@ -109,7 +109,13 @@ RUNTIME
 
 ## Layout
 
-LAYOUT
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds, and `make layout` also extracts it (capacitance only) and renders the plot below. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their reference and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. The core measures 282.7 by 359.9 um (101,750 um2).
+
+signoff/lavco_core.toml checks it: zero DRC errors in the kit's deck, an LVS match with netgen (806 extracted devices, one per finger, merged into the schematic's 117), and a 30 ns start-up of the extracted core on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. The netlist for LVS is cells/ without the estimated wire loads, which `make gds` writes to build/lvs.
+
+The extraction of the drawing gives 92 fF on each drain, 98 fF on each gate, 74 fF on each source and 122 fF on ct (totals with coupling). The wire loads of the schematic were taken from a first drawing (120, 150, 70 and 120 fF), so the schematic is pessimistic on the tank and gate nets.
+
+![Layout of lavco_core](doc/plots/lavco_core_layout.png)
 
 ## Corner crossings
 

@@ -18,10 +18,11 @@ $(PYTHON):
 tables: $(PYTHON)
 	$(PYTHON) -m lavco.tables build/tables
 
+# the plot is drawn even when a row misses, and the missed row still sets the exit status
 sim: $(PYTHON)
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup_$(MODE) --corner $(CORNER) --samples 0
+	status=0; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup_$(MODE) --corner $(CORNER) --samples 0 || status=$$?; \
 	$(PYTHON) -m lavco.plot build/signoff/lavco.sim.startup_$(MODE)/spec/startup_$(MODE)/$(CORNER)/startup.txt \
-	  build/sim/startup_$(MODE)_$(CORNER).png
+	  build/sim/startup_$(MODE)_$(CORNER).png && exit $$status
 
 # every configuration runs and the pending list is printed whatever the verdicts
 test: $(PYTHON) gds

@@ -39,7 +39,7 @@ xcref iref vss cap_cmim w=26u l=26u $ 1 pF
 
 * tail sink
 * the segment gates stay on the reference in every state and the segments switch in
-* their drains, so no mode or enable edge moves charge off iref. At 2.5 uA/um and 2 um
+* their drains, so no mode or enable edge switches the mirror gate. At 2.5 uA/um and 2 um
 * a segment carries 93% of its unit at 0.2 V of drain and 107% at 0.6 V
 xtaillp tail_lp iref vss vss sg13_lv_nmos w=840u l=2u ng=84 $ 42 units, 2.1 mA
 xtailln tail_ln iref vss vss sg13_lv_nmos w=360u l=2u ng=36 $ 18 units, 0.9 mA more in ln
@@ -68,7 +68,7 @@ xcbias vbias vss cap_cmim w=18u l=18u $ 0.5 pF
 xpvar vvar pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA
 xvref vvar vvar var_source vss sg13_lv_nmos w=10u l=1u ng=2 $ near threshold at 2.5 uA/um
 xrvar var_source vss vss rppd w=1u l=64u $ 16.5 kohm, 0.41 V
-xcvar vvar vss cap_cmim w=18u l=18u $ 0.5 pF, 8 ns with the replica and its resistor
+xcvar vvar vss cap_cmim w=18u l=18u $ 0.5 pF
 
 * buffer tail reference
 xpbuffer buffer_ref pref vdd vdd sg13_lv_pmos w=24u l=1u ng=5 $ 30 uA in lp

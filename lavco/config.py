@@ -9,3 +9,13 @@ def entries(key, config=CONFIG):
     data = tomllib.loads(Path(config).read_text())
     found = entries(key, data["include"]) if "include" in data else []
     return found + data.get(key, [])
+
+
+def limit_text(row, least="≥", most="≤"):
+    """A row's limits in words, with its unit."""
+    parts = []
+    if "min" in row:
+        parts.append(f"{least} {row['min']:g}")
+    if "max" in row:
+        parts.append(f"{most} {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")

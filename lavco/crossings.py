@@ -10,6 +10,7 @@ import sys
 import threading
 from pathlib import Path
 
+from lavco import config
 from lavco.config import CONFIG, entries
 
 CROSSINGS_CONFIG = "benches/crossings.toml"
@@ -101,12 +102,7 @@ class Outcome:
 # rows
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    return config.limit_text(row, "at least", "at most")
 
 
 def rows_of(case, rows):

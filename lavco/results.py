@@ -3,7 +3,7 @@ import csv
 import sys
 from pathlib import Path
 
-from lavco.config import CONFIG, entries
+from lavco.config import CONFIG, entries, limit_text
 
 
 def load_values(path, corners):
@@ -43,15 +43,6 @@ def worst(row, values):
 
 def met(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
 def table(rows, values, pending, folder, corners):

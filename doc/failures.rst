@@ -69,7 +69,7 @@ With the pair's gate bias fed from iref through a PMOS copy, vbias can come no c
 Low Q of the kit's multi-finger hv NMOS
 ---------------------------------------
 
-An .ac sweep of the enabled core put the lp loop gain at slow_hot band 0 near 1.1 even with an lv varactor, and the pair delivered about 60% of the negative conductance that its DC gm predicts. The cause is the kit's hv NMOS model: its gate resistance grows with ng at a fixed width, so the 184 um varactor in 32 fingers had a Q of 5 at 2.4 GHz in every region, while 32 single-finger instances of the same total width gave 89, and ng=1 with m=32 gave the same 89 (.ac of the device behind a source at typical). The layout extracts one device per finger. The pair and the bank switches are now written as single fingers through the kit's m, which also scales their mismatch with the whole area, and the net conductance of the lp core at slow_hot band 0 went from 1.9 to 2.9 mS. The varactor had already moved to lv NMOS, whose C-V ratio is larger in less area, and it stays there.
+An .ac sweep of the enabled core put the lp loop gain at slow_hot band 0 near 1.1 even with an lv varactor, and the pair delivered about 60% of the negative conductance that its DC gm predicts. The cause is the kit's hv NMOS model: its gate resistance grows with ng at a fixed width, so the 184 um varactor in 32 fingers had a Q of 5 at 2.4 GHz in every region, while 32 single-finger instances of the same total width gave 89, and ng=1 with m=32 gave the same 89 (.ac of the device behind a source at typical). The layout extracts one device per finger. The pair and the bank switches are now written as single fingers through the kit's m, which also scales their mismatch with the whole area, and with no other change the net conductance of the lp core at slow_hot band 0 went from 1.9 to 4.1 mS. The varactor had already moved to lv NMOS, whose C-V ratio is larger in less area, and it stays there.
 
 Triode margin and low-power floor
 ---------------------------------

@@ -30,7 +30,7 @@ The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the ro
               vss          vss
 
    iref --> diode unit --> tail segment gates
-        --> PMOS copies --> vbias: pair-finger replica on a resistor drop (part shorted in ln) --> rppd feeds --> gates
+        --> PMOS copies --> vbias: pair-finger replica on a resistor drop --> rppd feeds --> gates
                         --> vvar: lv diode on a resistor drop --> rppd feeds --> varactor gates
                         --> buffer reference (30 uA in lp, 50 uA in ln)
 ```
@@ -40,7 +40,7 @@ The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the ro
 | lavco | Top level: core, coils and buffer |
 | lavco_core | Pair, tuning and bias, with estimated wire loads (cparasitic) taken from an extraction of a first drawing |
 | lavco_pair | M1, M2, sg13_hv_nmos, 128 single fingers of 2.5 um by 0.45 um a side |
-| lavco_tune | lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.145 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
+| lavco_tune | lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.155 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
 | lavco_bias | Diode reference, segmented tail with drain switches, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
 | lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
@@ -48,11 +48,11 @@ The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the ro
 
 The kit's hv NMOS model raises its gate resistance with ng, so a 320 um device written as one instance of 128 fingers has a gate Q near 5 at 2.4 GHz, while 128 single fingers give a Q near 90. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate.
 
-The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. In ln part of the drop is shorted, because the pair then runs at a higher density. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
+The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit 8e5d502 (`.ci/run`, which calls `make test`), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. Every figure is from the schematic with estimated wire loads, since the rows of signoff/lavco.toml do not simulate the extracted core yet and the phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv and post logs.
+Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit 8e5d502 (`.ci/run`, which calls `make test`), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. Every figure is from the schematic with estimated wire loads, since the rows of signoff/lavco.toml do not simulate the extracted core yet and the phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv and post logs. A second CI run on a fresh clone of commit fe8b236, whose circuits and benches are the same, gave the same verdicts in 22.1 minutes of wall time.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|

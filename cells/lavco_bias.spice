@@ -20,12 +20,12 @@ xlnap ln_off en_high vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlnbp ln_off mode_slow vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlnan ln_off en_high ln_stack vss sg13_lv_nmos w=2u l=0.13u
 xlnbn ln_stack mode_slow vss vss sg13_lv_nmos w=2u l=0.13u
-xlnhp ln_on ln_off vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives the ln switch gate, 0.2 pF
+xlnhp ln_on ln_off vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives the ln switch gate, 0.15 pF
 xlnhn ln_on ln_off vss vss sg13_lv_nmos w=4u l=0.13u
 
 xcenl en_low vss cap_cmim w=6u l=6u $ 55 fF
-* the tail switches' gate-drain capacitance couples the centre tap's step at start-up
-* into their gate lines, so those lines carry 0.3 pF each
+* the tail switches' channels couple the centre tap's rise at start-up into their gate
+* lines. 0.3 pF on each line cuts the step, but en_high still rises 26 mV over vdd at fast_hot
 xcenh en_high vss cap_cmim w=14u l=14u $ 0.3 pF
 xclno ln_off vss cap_cmim w=6u l=6u $ 55 fF
 xclnh ln_on vss cap_cmim w=14u l=14u $ 0.3 pF
@@ -43,8 +43,8 @@ xcref iref vss cap_cmim w=26u l=26u $ 1 pF
 * a segment carries 93% of its unit at 0.2 V of drain and 107% at 0.6 V
 xtaillp tail_lp iref vss vss sg13_lv_nmos w=840u l=2u ng=84 $ 42 units, 2.1 mA
 xtailln tail_ln iref vss vss sg13_lv_nmos w=360u l=2u ng=36 $ 18 units, 0.9 mA more in ln
-xswlp ct en_high tail_lp vss sg13_lv_nmos w=180u l=0.13u ng=36 $ 10 mV at 2.1 mA
-xswln ct ln_on tail_ln vss sg13_lv_nmos w=80u l=0.13u ng=16 $ 10 mV at 0.9 mA
+xswlp ct en_high tail_lp vss sg13_lv_nmos w=180u l=0.13u ng=36 $ 10 to 20 mV at 2.1 mA
+xswln ct ln_on tail_ln vss sg13_lv_nmos w=80u l=0.13u ng=16 $ 10 to 20 mV at 0.9 mA
 xctp ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground
 xctn ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground
 

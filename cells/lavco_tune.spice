@@ -1,9 +1,9 @@
 .subckt lavco_tune vdd vss dp dn vtune vvar band2 band1 band0
 
 * varactor pair
-* lv varactors, because the kit's hv NMOS model gives a Q near 5 at 2.4 GHz in every
-* region. The coupling capacitor and the gate load pass 0.42 to 0.65 of the drain swing,
-* which keeps the gate within 1.32 V of the substrate
+* lv varactors, for a capacitance ratio near 4 in less area than hv devices. The coupling
+* capacitor and the gate load pass 0.42 to 0.65 of the drain swing to the gate, which
+* still takes the gate 1.43 V over the substrate in the start-up overshoot at ff, -40 C
 xcvp dp varp cap_cmim w=27u l=27u $ 1.1 pF
 xcvn dn varn cap_cmim w=27u l=27u $ 1.1 pF
 xclp varp vss cap_cmim w=12.9u l=12.9u $ 0.25 pF

@@ -117,7 +117,7 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 15. Low-power carrier at the measurement floor
      - lp carrier 176 mV per side at slow_hot band 4 and dead in five tune states.
      - blocks a row
-     - The kit's hv NMOS model raises its gate resistance with ng, which gave the 128-finger pair and the varactor a Q near 5. The pair and bank switches are written as single fingers (as the layout extracts them), the varactor is lv NMOS, and the lp tail is 2.1 mA.
+     - The kit's hv NMOS model raises its gate resistance with ng, which gave the 32-finger hv varactor a Q of 5 and cost the 128-finger pair about 40% of its negative conductance. The pair and bank switches are written as single fingers (as the layout extracts them), the varactor is lv NMOS, and the lp tail is 2.1 mA.
      - Row carrier_floor_lp (tune.carrier_min_lp_mv, at least 150 mV), printed with the smallest lp carrier over the sixteen tune states.
    * - 16. Low-noise pair in triode at each trough
      - At slow_cold in ln the drain fell to 0.33 V with its source at 0.22 V: 0.10 V of drain to source.

@@ -1,5 +1,5 @@
 # the configuration as it stood when the recorded cases ran
-include = "tests/cases/crossings/limits.toml"
+include = "signoff/lavco.limits.toml"
 
 [library]
 cells = ["lavco_core", "lavco_coils", "lavco_buffer", "lavco_div2"]

@@ -46,7 +46,7 @@ The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the ro
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
 
-The kit's hv NMOS model raises its gate resistance with ng, so a 320 um device written as one instance of 128 fingers has a gate Q near 5 at 2.4 GHz, while 128 single fingers give a Q near 90. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate.
+The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.43 V over the substrate in the start-up overshoot at ff, -40 C (stress_lv_fast_cold).
 
 The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
 

@@ -6,9 +6,8 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/lavco.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CORE_CELLS := lavco_core lavco_pair lavco_tune lavco_bias
 
-.PHONY: tables sim test pending crossings noise gds layout datasheet
+.PHONY: tables sim test pending crossings noise gds extracted layout datasheet
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -25,7 +24,7 @@ sim: $(PYTHON)
 	  build/sim/startup_$(MODE)_$(CORNER).png && exit $$status
 
 # every configuration runs and the pending list is printed whatever the verdicts
-test: $(PYTHON) gds
+test: $(PYTHON) extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -39,15 +38,18 @@ pending:
 crossings: $(PYTHON)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m lavco.crossings -j 2 $(if $(CASES),--cases $(CASES))
 
-# the drawn core, and its netlist without the estimated wire loads for LVS
+# the drawn core
 gds:
-	mkdir -p build/lvs
-	for cell in $(CORE_CELLS); do grep -v cparasitic cells/$$cell.spice > build/lvs/$$cell.spice; done
 	$(KLAYOUT) -r layout/lavco_core.py
 
-# layout/render.py draws doc/plots/lavco_core_layout.png from the GDS
-layout: gds
+# Magic's extraction of the core, and the same with its parallel fingers merged, which the
+# whole-circuit benches of signoff/lavco.toml simulate
+extracted: gds
 	signoff extract signoff/lavco_core.toml lavco_core
+	python3 -m lavco.fingers build/extracted/lavco_core.spice build/extracted/lavco_core_fingers.spice
+
+# layout/render.py draws doc/plots/lavco_core_layout.png from the GDS
+layout: extracted
 	$(KLAYOUT) -r layout/render.py
 
 noise datasheet:

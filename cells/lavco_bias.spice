@@ -30,19 +30,23 @@ xcenh en_high vss cap_cmim w=14u l=14u $ 0.3 pF
 xclno ln_off vss cap_cmim w=6u l=6u $ 55 fF
 xclnh ln_on vss cap_cmim w=14u l=14u $ 0.3 pF
 
-* reference
+* references
+* each drain switch's edge couples through the segments' gate-drain capacitance into their
+* gate line, which its diode recovers over about 30 ns. The ln segments therefore have a
+* line of their own, fed from a PMOS copy of iref, so that switching them leaves the lp
+* segments' line alone. A larger capacitor on a line cuts its step but slows its recovery
 xref iref iref vss vss sg13_lv_nmos w=20u l=2u ng=2 $ tail unit, 50 uA at 2.5 uA/um
-* each drain switch's edge couples through the segments' gate-drain capacitance into the
-* 30 pF of segment gates, which the diode recovers over about 30 ns. A larger capacitor
-* here cuts the step but slows the recovery
 xcref iref vss cap_cmim w=26u l=26u $ 1 pF
+xlnref ln_ref ln_ref vss vss sg13_lv_nmos w=10u l=2u ng=1 $ one unit at the lp segments' density
+xplnref ln_ref pref vdd vdd sg13_lv_pmos w=17.6u l=1u ng=4 $ 22 uA: 0.88 of pref, for the copy's higher drain and the extracted core current
+xclnref ln_ref vss cap_cmim w=26u l=26u $ 1 pF
 
 * tail sink
-* the segment gates stay on the reference in every state and the segments switch in
-* their drains, so no mode or enable edge switches the mirror gate. At 2.5 uA/um and 2 um
+* the segment gates stay on their references in every state and the segments switch in
+* their drains, so no mode or enable edge switches a mirror gate. At 2.5 uA/um and 2 um
 * a segment carries 93% of its unit at 0.2 V of drain and 107% at 0.6 V
 xtaillp tail_lp iref vss vss sg13_lv_nmos w=840u l=2u ng=84 $ 42 units, 2.1 mA
-xtailln tail_ln iref vss vss sg13_lv_nmos w=360u l=2u ng=36 $ 18 units, 0.9 mA more in ln
+xtailln tail_ln ln_ref vss vss sg13_lv_nmos w=360u l=2u ng=36 $ 18 units, 0.9 mA more in ln
 xswlp ct en_high tail_lp vss sg13_lv_nmos w=180u l=0.13u ng=36 $ 10 to 20 mV at 2.1 mA
 xswln ct ln_on tail_ln vss sg13_lv_nmos w=80u l=0.13u ng=16 $ 10 to 20 mV at 0.9 mA
 xctp ct vss cap_cmim w=40u l=40u $ 2.4 pF, centre tap held at AC ground

@@ -8,6 +8,12 @@ xcvp dp varp cap_cmim w=27u l=27u $ 1.1 pF
 xcvn dn varn cap_cmim w=27u l=27u $ 1.1 pF
 xclp varp vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
 xcln varn vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
+* fixed tank capacitance
+* the kit's pre-layout device cards carry estimated overlap and fringe capacitance that the
+* extracted core does not (pre_layout=0), which put every band 5.5% higher on the extraction;
+* 0.24 pF a side centres the bands on the extracted core again
+xctp dp vss cap_cmim w=12.6u l=12.6u $ 0.24 pF
+xctn dn vss cap_cmim w=12.6u l=12.6u $ 0.24 pF
 xrvp vvar varp vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
 xrvn vvar varn vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
 xvarp vtune varp vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
@@ -93,16 +99,5 @@ xr2p hold2 bank2p vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xr2n hold2 bank2n vss rppd w=0.5u l=40u $ 20 kohm, holds the open nodes at vdd
 xd2p bank2p switch2 vss vss sg13_hv_nmos w=8u l=0.45u $ four times bit 0
 xd2n bank2n switch2 vss vss sg13_hv_nmos w=8u l=0.45u $ four times bit 0
-
-* wire loads
-* estimated bottom plates and routes until the core is drawn
-xwvarp varp vss cparasitic c=10f
-xwvarn varn vss cparasitic c=10f
-xwb0p bank0p vss cparasitic c=4f
-xwb0n bank0n vss cparasitic c=4f
-xwb1p bank1p vss cparasitic c=6f
-xwb1n bank1n vss cparasitic c=6f
-xwb2p bank2p vss cparasitic c=10f
-xwb2n bank2n vss cparasitic c=10f
 
 .ends lavco_tune

@@ -102,8 +102,8 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 12. Enable and mode edges starve the tail
      - The pass switches tied 1.5 pF of tail gate to the 50 uA iref node at each enable and lp to ln change: supply current down to 1.0 mA for about 4 ns and the carrier down from 357 to 201 mV per side at slow_cold.
      - blocks a row
-     - The segment gates stay on iref in every state and lv switches in their drains select the mode, so no edge moves charge off iref. The buffer's reference is its own PMOS copy.
-     - Bench mode_change (lp, ln, lp while running, band 0, vtune 0.2 V) with rows mode_change_floor and mode_change_buffer at every corner. mode_change_floor is on signoff/pending: the drain switches' edges still move iref (Design failures, section Carrier settling after enable and at a mode change). tail_delay_ns, the enable-to-core-current delay, is printed by the start-up benches.
+     - The segment gates stay on their references in every state and lv switches in their drains select the mode, so no edge switches a mirror gate. The ln segments have a gate line and reference of their own, fed from a PMOS copy of iref, so switching them leaves the lp segments' line alone. The buffer's reference is its own PMOS copy.
+     - Bench mode_change (lp, ln, lp while running, band 0, vtune 0.2 V) with rows mode_change_floor and mode_change_buffer at every corner. mode_change_floor is on signoff/pending: the fall of ct at the ln to lp step still pulls iref down through the lp segments' gate-drain capacitance (Design failures, section Carrier settling after enable and at a mode change). tail_delay_ns, the enable-to-core-current delay, is printed by the start-up benches.
    * - 13. Start-up, buffer and power judged at one tuning state
      - The tank resistance is 730 ohm at vtune 0.2 V against 1340 ohm at 0.9 V, and the lp carrier died in five of sixteen tune states at slow_hot while startup_lp at band 4 passed.
      - blocks a row
@@ -112,8 +112,8 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 14. High band edge without room for extraction
      - Band 7 at vtune 0.9 V reached 2.547 GHz at slow_hot, 1.1% above 2.52 GHz, with 40 fF of estimated wiring on each drain.
      - blocks a row
-     - The wire loads now carry the extraction of a first drawing of the core (120 fF on each drain, 150 fF on each gate, 70 fF on each source, 120 fF on ct, and the bank and varactor nodes' bottom plates). The fixed trim is gone and the bank unit and the varactor's load were resized for 2% of margin at both edges.
-     - Rows tune_low, tune_high and tune_overlap at every corner. The extracted core is not simulated by these rows yet.
+     - The rows simulate the drawn core's extraction. It put every band about 5.5% higher than the schematic with its estimated wire loads, so each side carries a fixed 0.24 pF that centres the bands on the extraction again (Design failures, section Bands higher on the extracted core).
+     - Rows tune_low, tune_high and tune_overlap at every corner, on the extracted core.
    * - 15. Low-power carrier at the measurement floor
      - lp carrier 176 mV per side at slow_hot band 4 and dead in five tune states.
      - blocks a row

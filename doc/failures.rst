@@ -89,9 +89,31 @@ Carrier settling after enable and at a mode change
 
 After enable the core current overshot to 4.2 mA at 40 ns against 2.9 mA settled in ln at slow_hot, and the carrier took until about 160 ns to change by less than 1% in 10 ns, so the tune bench, which then read band 0 up to 130 ns, gave no t90 or buffer swing there. Hand runs of startup_ln at slow_hot, band 0, vtune 0.2 V, each with one node held by a 1 nF ideal capacitor, found the cause: with vbias, vvar or vtune held the carrier drifted as before, and with iref held it settled to 0.005% at 205 ns against 0.26%. Each drain switch's edge couples through the segments' gate-drain capacitance into about 30 pF of segment gates on iref, which the 50 uA diode recovers over about 30 ns.
 
-An 8 pF capacitor on iref cut the step but slowed the recovery, and the carrier still moved by 1% in 10 ns at 160 ns (hand run tagged F0), so it went back to 1 pF. The tune bench now holds band 0 until 170 ns. The same recovery sets the mode_change bench's floor: at the ln to lp step the ln segments' drains fall, iref dips, and the lp carrier falls to 0.75 of its settled value at typical before it recovers (`signoff sim signoff/lavco.toml mode_change --corner typical`, 0.752 with the mode-dependent vbias, 0.778 with one vbias level, 0.824 with 8 pF on iref). mode_change_floor stays on the pending list. A tail reference that does not see the switch edges, such as a buffered mirror gate, is the next step.
+An 8 pF capacitor on iref cut the step but slowed the recovery, and the carrier still moved by 1% in 10 ns at 160 ns (hand run tagged F0), so it went back to 1 pF. The tune bench now holds band 0 until 170 ns. The same recovery sets the mode_change bench's floor: at the ln to lp step the ln segments' drains fall, iref dips, and the lp carrier falls to 0.75 of its settled value at typical before it recovers (`signoff sim signoff/lavco.toml mode_change --corner typical`, 0.752 with the mode-dependent vbias).
 
-Circuit fault moved with the trim capacitor
+Attempt 1 held vbias at one level in both modes: 0.778 at typical.
+
+Attempt 2 raised the capacitor on iref to 8 pF: 0.824 at typical, with the slower recovery after enable described above, and it went back to 1 pF.
+
+Attempt 3, on the extracted core, gave the ln segments a gate line of their own: a one-unit diode fed by a PMOS copy of iref, with 1 pF. The ln segments' edges then kick only their own line, and the lp carrier after the return from ln settles where it was before the change (426.5 against 426.7 mV, where the shared line had left it at 413.7 against 429.8 mV). The floor ratio at typical went from 0.768 to 0.978 (`signoff sim signoff/lavco.toml mode_change --corner typical`). What is left is the lp segments' own drain step: at the ln to lp step ct falls by 80 mV, the lp segments' drains follow it through their switch, and their gate-drain capacitance pulls iref down by 2.8 mV, which the diode recovers over about 30 ns (hand run of the same bench with iref, ct and the segment drains saved). mode_change_floor stays on the pending list with this figure. A cascode level on the lp switch's gate, which would hold the segments' drains while ct moves, is the next step; it needs a regulated level below vdd, which would also take the switch's gate line off the supply (stress_lv).
+
+Bands higher on the extracted core
+----------------------------------
+
+The first whole-circuit run on the extracted core put band 4 at 2.606 GHz in ln at typical, against 2.456 GHz on the schematic (`signoff sim signoff/lavco.toml startup_ln --corner typical`), outside function_typical. An .ac sweep of the enabled core at typical moved band 0 at vtune 0.2 V by 4.2% and band 7 at vtune 0.9 V by 6.8%, so a fixed capacitance of about 0.14 of the smallest tank capacitance was missing on each side. The kit's device cards add estimated overlap and fringe capacitance when pre_layout is 1, its default, which the schematic used; the extracted devices carry pre_layout=0 and leave that capacitance to the extraction, and Magic's capacitance-only extraction found less than the cards' estimate and the schematic's wire loads together. The fix is a 0.24 pF cap_cmim from each drain to vss, on the tank bus. The same .ac sweep then gave 2.408, 2.159 and 2.612 GHz for band 4, band 0 and band 7 against 2.406, 2.161 and 2.604 GHz on the schematic before, and the tune bench on the extracted core read a low edge of 2.305 GHz at fast_hot and a high edge of 2.642 GHz at slow_cold (hand runs of the tune bench on the extracted core). The schematic with pre_layout=1 now sits about 5% low; the rows of signoff/lavco.toml simulate the extracted core.
+
+The extraction has one device per finger, 751 MOS fingers in all, and a 30 ns start-up of the core alone on it took 200 to 250 s of CPU, too slow for the whole-circuit benches in CI. lavco/fingers.py merges the fingers that share their four nets, model, width and length into one instance with the kit's m, with each group's junction areas and perimeters summed and shared evenly, which leaves 61 instances. The .ac resonance of the merged netlist was 0.17% under that of Magic's own at band 4 (2.5377 against 2.5420 GHz, before the trim capacitors), and a start-up run in ln at typical took about 110 s of CPU.
+
+Pin filters bypassed by the wiring
+----------------------------------
+
+The stress command on the extracted core at fast_hot gave 1.446 V, against 1.346 V on the schematic: the bit-2 driver's input, band2_slow, rose 126 mV over vdd at enable (`signoff sim signoff/lavco.toml stress --corner fast_hot`). The layout script sorted the metal4 spines and the channel tracks by name, so each pin ran beside its own filtered net (19 to 21 fF from band0 to band0_slow and band2 to band2_slow) and en beside band2_slow (15 fF), which carried the pins' 100 ps edges past the rppd filters. Attempt 1 ordered the spines and tracks pins first, then nets held at DC, then driven lines, and the filtered nets last, with two empty tracks after the pins in each channel. The largest capacitance from a pin to a filtered net fell to 0.11 fF, but the filtered nets now ran beside each other (52 fF from en_slow to mode_slow, 40 fF from en_slow to band2_slow), and the stress command gave 1.469 V, en_slow lifted by band2_slow's edge at a band step (same command).
+
+Attempt 2 keeps two empty places on either side of every pin and filtered net, on the spines and in the channels. The couplings between filtered nets fell to 8 to 12 fF, the core grew from 285.1 by 383.2 um to 337.9 by 409.8 um, and the stress command gave 1.396 V at fast_hot, still en_slow at the band step, and 1.405 V at ff, -40 C, the varactor's gate to substrate in the carrier's overshoot (same command). Any lift of a gate over vdd fails a limit equal to the supply, so stress_lv stays on the pending list with these figures (see also Control nodes kicked past the rails).
+
+Planted circuit fault moved with the design
 -------------------------------------------
 
 The first cut's planted fault grounded the fixed trim capacitor, which the present tank no longer has, so the patch could not apply. The planted fault is now a mistyped width on the bit-0 bank capacitors (w=101.6u for w=10.16u), which puts band 4 far under 2.36 GHz at typical and fails function_typical.
+
+Once the rows simulated the extracted core, a slip in cells/lavco_tune.spice no longer reached the simulation: the extraction comes from the drawing, so the mistyped bank width would have changed only the schematic that LVS compares. The circuit fault is now in a cell that stays a schematic: tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in cells/lavco_coils.spice. With it, startup_ln at typical on the extracted core settled at 11.8 mV per side and printed no frequency, so function_typical fails (hand run of startup_ln at typical with the patch applied).

@@ -10,6 +10,7 @@ VARACTOR = {"cell": "nmos", "fingers": 46, "finger": 5.0, "length": 0.5, "rows":
 COUPLING_CAP = 31.6
 VARACTOR_CAP = 27.0
 VARACTOR_LOAD_CAP = 12.9
+TRIM_CAP = 12.6
 BANK_UNIT = 10.16
 BANK_UNITS = (1, 2, 4)
 BANK_ROWS = 2
@@ -39,6 +40,9 @@ TAIL_LP_UNITS = 84
 TAIL_LN_UNITS = 36
 REFERENCE_UNITS = 2
 COPY_UNITS = 1
+LN_REFERENCE_UNITS = 1
+# each segment's gate line: the lp segments on iref, the ln segments on their own reference
+GATES = {"tail_lp": "iref", "tail_ln": "ln_ref"}
 TAIL_CHUNK = 8
 # (width, fingers, gate, source), drains on ct
 TAIL_SWITCHES = [(180.0, 36, "en_high", "tail_lp"), (80.0, 16, "ln_on", "tail_ln")]
@@ -65,6 +69,7 @@ MIRROR_DEVICES = [
     ("pmos", 20.0, 1.0, 4, "vvar", "pref", "vdd"),
     ("pmos", 24.0, 1.0, 5, "buffer_ref", "pref", "vdd"),
     ("pmos", 16.0, 1.0, 3, "buffer_ln", "pref", "vdd"),
+    ("pmos", 17.6, 1.0, 4, "ln_ref", "pref", "vdd"),
     ("nmosHV", 15.0, 0.45, 6, "vbias", "vbias", "replica_source"),
     ("nmos", 10.0, 1.0, 2, "vvar", "vvar", "var_source"),
     ("nmos", 2.0, 0.5, 1, "buffer_ref", "buffer_ref", "vss"),
@@ -692,6 +697,31 @@ class VaractorCapItem(Item):
         return pins
 
 
+# fixed tank capacitor on each side's bus, its bottom plate on vss
+class TrimItem(Item):
+    def __init__(self):
+        self.half = CAP_INNER + TRIM_CAP + 1.6
+        self.width = 2 * self.half
+        self.height = 2.6 + TRIM_CAP + 1.0
+
+    def nets(self):
+        return {"vss"}
+
+    def sides(self, net):
+        return (False, True)
+
+    def draw(self, drawing, x, y):
+        axis = x + self.half
+        bottom = y + 2.6
+        pins = []
+        for side in (-1, 1):
+            outer = CAP_INNER + TRIM_CAP
+            cmim(drawing, TRIM_CAP, axis + (CAP_INNER if side > 0 else -outer), bottom)
+            plate(drawing, axis, side, outer, bottom, bottom + TRIM_CAP)
+            pins.append(bottom_plate_pin(drawing, "vss", axis + side * (CAP_INNER + TRIM_CAP / 2), bottom, False))
+        return pins
+
+
 class CrossItem(Item):
     """The cross-coupling capacitors on the bus, each with its bottom plate (the far gate)
     tapped at the corner nearest the axis and the pair, and the gate feeds between them."""
@@ -770,13 +800,14 @@ class Floorplan:
                 seen.setdefault(net, []).append(index)
         spined = sorted(net for net, where in seen.items() if len(where) > 1 or net in self.ports)
         order = {net: index for index, net in enumerate(self.outermost)}
-        spined.sort(key=lambda net: (order.get(net, len(order)), net))
+        spined.sort(key=lambda net: (order.get(net, len(order)), quietness(net), net))
         left = [net for net in spined if self.sides.get(net, "left") == "left"]
         right = [net for net in spined if self.sides.get(net, "left") == "right"]
-        gutter = max(len(left), len(right)) * SPINE + 2.0
+        offsets = [spine_offsets(side) for side in (left, right)]
+        gutter = max(max(offset.values(), default=0.0) for offset in offsets) + SPINE + 2.0
         half = max(widths) / 2 + gutter + 1.0
-        spine_x = {net: -half + 1.6 + k * SPINE for k, net in enumerate(left)}
-        spine_x.update({net: half - 1.6 - k * SPINE for k, net in enumerate(right)})
+        spine_x = {net: -half + 1.6 + offset for net, offset in offsets[0].items()}
+        spine_x.update({net: half - 1.6 - offset for net, offset in offsets[1].items()})
 
         # rows and channels, bottom up
         y = 0.0
@@ -797,9 +828,13 @@ class Floorplan:
             self.rows[index] = (items, gap, top)
             track_y = top + 0.8
             # tracks reached from below first, so that jumpers from above and below do not cross
+            # and within each side the pins first and their filtered nets last, with two
+            # empty tracks on either side of a pin or a filtered net
             ranked = sorted(channels[index], key=lambda net: (
-                (net in above[index]) - (net in below[index]), net))
-            for net in ranked:
+                (net in above[index]) - (net in below[index]), quietness(net), net))
+            for previous, net in zip([None] + ranked, ranked):
+                if previous is not None and (edgy(previous) or edgy(net)):
+                    track_y += 2 * TRACK
                 tracks[(index, net)] = [track_y, None, None]
                 track_y += TRACK
             y = track_y + 0.4
@@ -846,6 +881,31 @@ class Floorplan:
         return self
 
 
+# Spines run the height of the core, so a pin's edge couples into its neighbours. Pins come
+# first from the outside, then nets held at DC, then the driven lines, and the filtered pin
+# nets last, so that no wire carries a pin's edge past the filter that is meant to slow it.
+def quietness(net):
+    if net in PIN_NETS:
+        return 0
+    if net.endswith("_slow"):
+        return 3
+    return 2 if net.startswith(("hold", "gate", "switch", "en_", "ln_o")) else 1
+
+
+# pins and their filtered nets carry the pins' edges; they keep two empty places to each neighbour
+def edgy(net):
+    return net in PIN_NETS or net.endswith("_slow")
+
+
+def spine_offsets(nets):
+    offsets, x = {}, 0.0
+    for previous, net in zip([None] + nets, nets):
+        if previous is not None:
+            x += SPINE * (3 if edgy(previous) or edgy(net) else 1)
+        offsets[net] = x
+    return offsets
+
+
 def half_row(halves, chunk):
     """Runs of (segment, units) from the axis outwards: every segment is cut into the same
     number of near-equal chunks, taken in turn."""
@@ -861,19 +921,23 @@ def half_row(halves, chunk):
 
 def tail_rows():
     """Two rows of tail units about the axis, each with half of both segments, the
-    reference in the middle of the first and the copy in the middle of the second. The
-    second row starts with the other segment, and an odd unit goes next to the middle."""
+    reference in the middle of the first, and the copy and the ln reference in the middle
+    of the second. The second row starts with the other segment, and an odd unit goes next
+    to the middle."""
     rows = []
-    for centre, units, order in (("iref", REFERENCE_UNITS, 1), ("pref", COPY_UNITS, -1)):
+    centres = ([("iref", "iref", REFERENCE_UNITS)],
+               [("pref", "iref", COPY_UNITS), ("ln_ref", "ln_ref", LN_REFERENCE_UNITS)])
+    for centre, order in zip(centres, (1, -1)):
         segments = [("tail_lp", TAIL_LP_UNITS // 2), ("tail_ln", TAIL_LN_UNITS // 2)][::order]
         runs = half_row([count // 2 for _, count in segments], TAIL_CHUNK)
-        spare = [(segments[index][0], 1) for index, (_, count) in enumerate(segments) if count % 2]
-        middle = spare[0::2] + [(centre, units)] + spare[1::2]
-        sequence = [(segments[index][0], share) for index, share in reversed(runs)] + middle + \
-                   [(segments[index][0], share) for index, share in runs]
+        spare = [(segments[index][0], GATES[segments[index][0]], 1)
+                 for index, (_, count) in enumerate(segments) if count % 2]
+        middle = spare[0::2] + centre + spare[1::2]
+        sequence = [(segments[index][0], GATES[segments[index][0]], share) for index, share in reversed(runs)] + \
+            middle + [(segments[index][0], GATES[segments[index][0]], share) for index, share in runs]
         items = [DummyItem("nmos", TAIL_FINGER, TAIL_LENGTH)]
-        for drain, share in sequence:
-            items.append(MosItem("nmos", share * TAIL_FINGER, TAIL_LENGTH, share, drain, "iref", "vss"))
+        for drain, gate, share in sequence:
+            items.append(MosItem("nmos", share * TAIL_FINGER, TAIL_LENGTH, share, drain, gate, "vss"))
         items.append(DummyItem("nmos", TAIL_FINGER, TAIL_LENGTH))
         rows.append(items)
     return rows
@@ -962,7 +1026,7 @@ def small_cap_items():
 
 def large_cap_items():
     return [CapItem(CENTRE_TAP_CAP, "ct", "vss"), CapItem(VBIAS_CAP, "vbias", "vss"),
-            CapItem(IREF_CAP, "iref", "vss"), CapItem(VVAR_CAP, "vvar", "vss"),
+            CapItem(IREF_CAP, "iref", "vss"), CapItem(IREF_CAP, "ln_ref", "vss"), CapItem(VVAR_CAP, "vvar", "vss"),
             CapItem(CENTRE_TAP_CAP, "ct", "vss")]
 
 
@@ -975,6 +1039,7 @@ SIDES = {net: "right" for net in ["vdd", "ct", "nbuf", "iref", "vbias", "switch0
                                   "gate0", "gate1", "gate2", "en_high", "en_low", "ln_on", "ln_off",
                                   "tail_ln", "buffer_ref", "buffer_ln", "pref"]}
 OUTERMOST = ["vss", "vdd", "vtune", "iref", "ct"]
+PIN_NETS = ["en", "mode", "band0", "band1", "band2"]
 
 
 def draw_core(drawing):
@@ -991,6 +1056,7 @@ def draw_core(drawing):
     plan.add([bank])
     plan.add(varactor_items())
     plan.add([VaractorCapItem()])
+    plan.add([TrimItem()])
     plan.add([CrossItem()])
     plan.add(pair_items())
     plan.build()

@@ -2,7 +2,7 @@
 
 LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 3.0 mA in the low-noise mode (ln) and 2.1 mA in the low-power mode (lp), from a 50 uA reference. An lv MOS varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
 
-The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the rows of signoff/lavco.toml are still judged on the schematic with estimated wire loads. The phase-noise model and the datasheet are not built yet. signoff/pending lists them with every row that is not met.
+The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml simulates its extraction: Magic's capacitance-only netlist of the drawn core, with its parallel fingers merged by lavco/fingers.py (section Layout). The coils are a lumped model outside the core, and the buffer and the divider are schematics with estimated wire loads. The phase-noise model and the datasheet are not built yet. signoff/pending lists them with every row that is not met.
 
 ## Block diagram
 
@@ -25,12 +25,13 @@ The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the ro
                |
       lp switch (en)   ln switch (en and mode)
                |            |
-           42 units     18 units      2 um segments, gates on iref in every state
+           42 units     18 units      2 um segments, gates on their references in every state
                |            |
               vss          vss
 
-   iref --> diode unit --> tail segment gates
-        --> PMOS copies --> vbias: pair-finger replica on a resistor drop --> rppd feeds --> gates
+   iref --> diode unit --> lp segment gates
+        --> PMOS copies --> ln diode unit --> ln segment gates
+                        --> vbias: pair-finger replica on a resistor drop --> rppd feeds --> gates
                         --> vvar: lv diode on a resistor drop --> rppd feeds --> varactor gates
                         --> buffer reference (30 uA in lp, 50 uA in ln)
 ```
@@ -38,10 +39,10 @@ The core is drawn and clean in DRC and LVS (signoff/lavco_core.toml), but the ro
 | Cell | Contents |
 |---|---|
 | lavco | Top level: core, coils and buffer |
-| lavco_core | Pair, tuning and bias, with estimated wire loads (cparasitic) taken from an extraction of a first drawing |
+| lavco_core | Pair, tuning and bias; drawn, and simulated from its extraction |
 | lavco_pair | M1, M2, sg13_hv_nmos, 128 single fingers of 2.5 um by 0.45 um a side |
-| lavco_tune | lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.155 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
-| lavco_bias | Diode reference, segmented tail with drain switches, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
+| lavco_tune | 0.24 pF fixed cap_cmim on each drain, lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.155 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
+| lavco_bias | Diode references for the lp and ln segments, segmented tail with drain switches, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
 | lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
@@ -149,9 +150,9 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 | Bench | Form | Figures |
 |---|---|---|
 | startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v, core_ma, vds_min_v, tail_delay_ns |
-| tune | four 340 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 130 ns, then band code stepped 1 to 7 every 30 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest carrier and pair drain-to-source voltage over the sixteen states, the tuning gain per band |
+| tune | four 380 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 170 ns, then band code stepped 1 to 7 every 30 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest carrier and pair drain-to-source voltage over the sixteen states, the tuning gain per band |
 | pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
-| mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 130 ns, lp at 220 ns, 310 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
+| mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 180 ns, lp at 280 ns, 380 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
 | stress | command at fast_hot (and at -40 C for the crossing rows): enable, ln, lp, ln, disable at band 0 and band 7, and a run that steps band 0 to 7 and back in ln | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
@@ -164,11 +165,13 @@ CPU times are user time from `/usr/bin/time` on this machine while other runs sh
 
 ## Layout
 
-layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds, and `make layout` also extracts it (capacitance only) and renders the plot below. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their reference and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. The core measures 282.7 by 359.9 um (101,750 um2).
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 285.1 by 383.2 um (109,280 um2).
 
-signoff/lavco_core.toml checks it: zero DRC errors in the kit's deck, an LVS match with netgen (806 extracted devices, one per finger, merged into the schematic's 117), and a 30 ns start-up of the extracted core on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. The netlist for LVS is cells/ without the estimated wire loads, which `make gds` writes to build/lvs.
+`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 819 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 61 MOS instances and the extraction's 3.42 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. The merged netlist's resonance at band 4 was 0.17% under that of Magic's own in an .ac sweep at typical. tests/test_fingers.py checks the merge on a small netlist.
 
-The extraction of the drawing gives 92 fF on each drain, 98 fF on each gate, 74 fF on each source and 122 fF on ct (totals with coupling). The wire loads of the schematic were taken from a first drawing (120, 150, 70 and 120 fF), so the schematic is pessimistic on the tank and gate nets.
+The extraction gives 94 fF on each drain, 90 fF on each gate, 74 fF on each source and 116 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
+
+signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. `make layout` also renders the plot below with layout/render.py.
 
 ![Layout of lavco_core](doc/plots/lavco_core_layout.png)
 

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -381,8 +382,12 @@ def main(arguments=None):
         worst, deepest, iref_disabled, amplitudes = {}, (0.0, None, "", 0), 0.0, []
         runs = [(f"band {band}", f"stress_band{band}", band, None) for band in BANDS]
         runs.append((f"band {STEPPED[0]} to {STEPPED[1]}", "stress_step", STEPPED[1], STEPPED))
-        for band, name, settled_band, stepped in runs:
-            vectors = simulate(folder, name, build_deck(header, netlist, top_text, subcircuits, settled_band, nets, stepped))
+        decks = [build_deck(header, netlist, top_text, subcircuits, settled_band, nets, stepped)
+                 for _, _, settled_band, stepped in runs]
+        # the runs are independent, one ngspice thread each, so they run side by side
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            results = list(pool.map(simulate, [folder] * len(runs), [run[1] for run in runs], decks))
+        for (band, name, settled_band, stepped), vectors in zip(runs, results):
             time = vectors["time"]
 
             def voltage(net):

@@ -1,6 +1,8 @@
 import argparse
 import csv
+import json
 import sys
+import tomllib
 from pathlib import Path
 
 from lavco.config import CONFIG, entries, limit_text
@@ -32,6 +34,31 @@ def printed(folder, row, corner):
     return found.get(figure), per_mode
 
 
+SCHEMATIC_NOTE = ": simulated from the SPICE netlist, with no layout extracted"
+
+
+def drawn_cells(report, cells):
+    """The cells that no note of signoff's report names as simulated from their SPICE netlist.
+    signoff labels a run 'schematic' when any of its cells is one, so these are named apart."""
+    notes = []
+
+    def walk(node):
+        if isinstance(node, dict):
+            for value in node.values():
+                walk(value)
+        elif isinstance(node, list):
+            for value in node:
+                walk(value)
+        elif isinstance(node, str) and node.endswith(SCHEMATIC_NOTE):
+            notes.append(node)
+
+    walk(json.loads(Path(report).read_text()))
+    if not notes:
+        raise ValueError(f"{report} names no cell simulated from its SPICE netlist")
+    schematic = {name.strip() for note in notes for name in note[:-len(SCHEMATIC_NOTE)].split(",")}
+    return [cell for cell in cells if cell not in schematic]
+
+
 def worst(row, values):
     if "max" in row and "min" not in row:
         return max(values)
@@ -45,7 +72,7 @@ def met(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def table(rows, values, pending, folder, corners):
+def table(rows, values, pending, folder, corners, drawn=()):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Met | Source |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
@@ -81,6 +108,8 @@ def table(rows, values, pending, folder, corners):
             lines.append(f"| {label} | {limit_text(row)} | " + " | ".join("" for _ in corners) + f" | no | pending: {reason} |")
             continue
         verdict = "yes" if verdicts and all(verdicts) else "no"
+        if drawn and "schematic" in sources:
+            sources = (sources - {"schematic"}) | {"extracted " + ", ".join(drawn)}
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} | {', '.join(sorted(sources)) or 'none'} |")
     return "\n".join(lines)
 
@@ -106,7 +135,18 @@ def main(arguments=None):
     folder = Path(options.values).parent
     corners = [corner["name"] for corner in entries("corner", options.config)]
     rows = entries("spec", options.config)
-    print(table(rows, load_values(options.values, corners), pending_rows(options.pending), folder, corners))
+    report = folder.parent / "report.json"
+    if not report.is_file():
+        print(f"results: {report} is missing; run make test first", file=sys.stderr)
+        return 1
+    cells = tomllib.loads(Path(options.config).read_text()).get("library", {}).get("cells", [])
+    drawn = [cell["name"] for cell in entries("cell", options.config) if cell.get("extracted")]
+    try:
+        drawn = [cell for cell in drawn_cells(report, cells) if cell in drawn]
+    except ValueError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    print(table(rows, load_values(options.values, corners), pending_rows(options.pending), folder, corners, drawn))
     return 0
 
 

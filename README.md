@@ -157,6 +157,8 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
 
+Each configuration has a planted fault that `signoff run` applies to a copy of the project and must see fail. In signoff/lavco.toml, tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in the coil file, a cell that stays a schematic, and the core then does not oscillate, so function_typical fails. In signoff/lavco_core.toml, tests/faults/crossing_stack_too_deep.patch breaks the layout and LVS must fail (section Layout).
+
 ## Simulation settings
 
 The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.

@@ -179,4 +179,4 @@ signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit.
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 6` on commit a5681c7 on the extracted core (the uncommitted change then was the start-up plot), held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.344 GHz (ss transistors with bcs passives at -40 C, 0.7% inside the limit) and the high edge at least 2.642 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 16.9 to 19.6 ns, a carrier of 329.5 to 339.3 mV per side and 506 to 551 mVpp from the buffer. The misses are the triode rows, stress_lv at ff, -40 C and 1.32 V, and core_current_ln there, 3.318 mA against 3.3 mA with the pair in triode; signoff/pending lists them.

@@ -3,7 +3,7 @@
 * varactor pair
 * lv varactors, for a capacitance ratio near 4 in less area than hv devices. The coupling
 * capacitor and the gate load pass 0.42 to 0.65 of the drain swing to the gate, which
-* still takes the gate 1.43 V over the substrate in the start-up overshoot at ff, -40 C
+* still takes the gate 1.405 V over the substrate in the start-up overshoot at ff, -40 C
 xcvp dp varp cap_cmim w=27u l=27u $ 1.1 pF
 xcvn dn varn cap_cmim w=27u l=27u $ 1.1 pF
 xclp varp vss cap_cmim w=12.9u l=12.9u $ 0.25 pF

@@ -84,6 +84,8 @@ Attempt 3 cut the tails to 1.6 mA in lp and 1.85 mA in ln. The margin at slow_co
 
 With one tail current per mode the two ends cannot both be met. The tails were set for the band edges and the start-up rows: 2.1 mA in lp and 3.0 mA in ln. The triode rows stay on the pending list with their best figures. A tail current that rises with temperature, or with the lower band code, would narrow the spread and is the next step.
 
+On the extracted core the figures are close to the schematic's: at slow_cold 0.047 V in ln and 0.138 V in lp at band 4, and -0.019 V in ln and 0.014 V in lp over the sixteen tune states, with 0.74 V per side in ln at band 4 (CI run on commit d037018). At ff, -40 C and 1.32 V the ln pair is so deep in triode (0.006 V) that ct rises and the ln core current reads 3.318 mA, over its 3.3 mA row (make crossings on commit a5681c7).
+
 Carrier settling after enable and at a mode change
 --------------------------------------------------
 

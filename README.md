@@ -47,68 +47,68 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
 
-The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.43 V over the substrate in the start-up overshoot at ff, -40 C (stress_lv_fast_cold).
+The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.405 V over the substrate in the start-up overshoot at ff, -40 C on the extracted core (stress_lv_fast_cold).
 
 The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit 8e5d502 (`.ci/run`, which calls `make test`), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. Every figure is from the schematic with estimated wire loads, since the rows of signoff/lavco.toml do not simulate the extracted core yet and the phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv and post logs. A second CI run on a fresh clone of commit fe8b236, whose circuits and benches are the same, gave the same verdicts in 22.1 minutes of wall time.
+Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit 200c7fe (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs. A CI run on a fresh clone of commit d037018, whose circuits are the same and whose stress command ran its transients one after another, gave the same table.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
-| tune_low | ≤ 2.36 GHz | 2.23 | 2.17 | 2.139 | 2.296 | yes | schematic |
-| tune_high | ≥ 2.52 GHz | 2.677 | 2.612 | 2.631 | 2.758 | yes | schematic |
-| tune_overlap | ≥ 0 MHz | 74.33 | 53.38 | 69.58 | 79.03 | yes | schematic |
-| startup_ln | ≤ 100 ns | 7.512 | 8.996 | 15.83 | 7.992 | yes | schematic |
-| startup_lp | ≤ 100 ns | 9.301 | 10.01 | 19.42 | 10.19 | yes | schematic |
-| startup_ln_mismatch | ≤ 100 ns | 7.503 (5 samples) |  |  |  | yes | schematic |
-| startup_lp_mismatch | ≤ 100 ns | 10.1 (5 samples) |  |  |  | yes | schematic |
-| stress_lv | ≤ 1.32 V |  |  |  | 1.346 ✗ | no | schematic |
-| stress_hv | ≤ 3.6 V |  |  |  | 2.456 | yes | schematic |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.1015 | yes | schematic |
-| buffer_ln | ≥ 300 mV | 1147 | 1184 | 961.6 | 1099 | yes | schematic |
-| buffer_lp | ≥ 300 mV | 673.8 | 668 | 520.7 | 621.6 | yes | schematic |
+| tune_low | ≤ 2.36 GHz | 2.24 | 2.183 | 2.148 | 2.305 | yes | extracted lavco_core |
+| tune_high | ≥ 2.52 GHz | 2.701 | 2.644 | 2.665 | 2.777 | yes | extracted lavco_core |
+| tune_overlap | ≥ 0 MHz | 63.6 | 29.16 | 56.19 | 67.75 | yes | extracted lavco_core |
+| startup_ln | ≤ 100 ns | 8.835 | 10.71 | 17.76 | 8.751 | yes | extracted lavco_core |
+| startup_lp | ≤ 100 ns | 9.636 | 11.47 | 19.87 | 9.769 | yes | extracted lavco_core |
+| startup_ln_mismatch | ≤ 100 ns | 8.798 (5 samples) |  |  |  | yes | extracted lavco_core |
+| startup_lp_mismatch | ≤ 100 ns | 9.595 (5 samples) |  |  |  | yes | extracted lavco_core |
+| stress_lv | ≤ 1.32 V |  |  |  | 1.396 ✗ | no | extracted lavco_core |
+| stress_hv | ≤ 3.6 V |  |  |  | 2.436 | yes | extracted lavco_core |
+| stress_substrate | ≤ 0.3 V |  |  |  | 0.1151 | yes | extracted lavco_core |
+| buffer_ln | ≥ 300 mV | 1137 | 1109 | 946.6 | 1090 | yes | extracted lavco_core |
+| buffer_lp | ≥ 300 mV | 668.9 | 663.7 | 520.6 | 615.8 | yes | extracted lavco_core |
 | pn_ln | ≤ -110 dBc/Hz |  |  |  |  | no | pending: not built yet: the phase-noise model (lavco/model.py) and its model bench |
 | pn_lp | ≤ -102 dBc/Hz |  |  |  |  | no | pending: not built yet: the phase-noise model and its model bench |
-| power_ln | ≤ 9 mW | 4.869 |  |  |  | yes | schematic |
-| power_lp | ≤ 3.6 mW | 3.363 |  |  |  | yes | schematic |
+| power_ln | ≤ 9 mW | 4.889 |  |  |  | yes | extracted lavco_core |
+| power_lp | ≤ 3.6 mW | 3.386 |  |  |  | yes | extracted lavco_core |
 | model_amplitude_ln | ≤ 15 % |  |  |  |  | no | pending: not built yet: the model's coupled-tank amplitude against its own transient |
 | model_amplitude_lp | ≤ 15 % |  |  |  |  | no | pending: not built yet: the model's coupled-tank amplitude against its own transient |
-| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.456 |  |  |  | yes | schematic |
-| function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | schematic |
+| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.475 |  |  |  | yes | extracted lavco_core |
+| function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | extracted lavco_core |
 | pn_ln_stretch (stretch) | ≤ -117 dBc/Hz |  |  |  |  | no | pending: not built yet: there is no model bench |
-| pushing_stretch (stretch) | ≤ 20 MHz/V | 10.65 | 139.7 ✗ | 98.24 ✗ | 38.46 ✗ | no | schematic |
-| iref_pin_ln | ≤ 0.8 V | 0.3664 | 0.4193 | 0.3905 | 0.3115 | yes | schematic |
-| iref_pin_lp | ≤ 0.8 V | 0.3663 | 0.4193 | 0.3903 | 0.3113 | yes | schematic |
-| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 3.127 | 2.942 | 2.934 | 3.213 | yes | schematic |
-| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.191 | 2.064 | 2.035 | 2.221 | yes | schematic |
-| triode_margin_ln | ≥ 0.2 V | 0.1014 ✗ | 0.05127 ✗ | 0.374 | 0.2469 | no | schematic |
-| triode_margin_lp | ≥ 0.2 V | 0.251 | 0.1575 ✗ | 0.5351 | 0.4533 | no | schematic |
-| triode_margin_tune_ln | ≥ 0.2 V | 0.02635 ✗ | -0.01664 ✗ | 0.143 ✗ | 0.1223 ✗ | no | schematic |
-| triode_margin_tune_lp | ≥ 0.2 V | 0.09078 ✗ | 0.02024 ✗ | 0.2954 | 0.2745 | no | schematic |
-| startup_band0_ln | ≤ 100 ns | 9.077 | 10.47 | 22.6 | 9.721 | yes | schematic |
-| startup_band0_lp | ≤ 100 ns | 11.36 | 12.1 | 31.33 | 13.04 | yes | schematic |
-| buffer_band0_ln | ≥ 300 mV | 1117 | 1175 | 783 | 1019 | yes | schematic |
-| buffer_band0_lp | ≥ 300 mV | 630.8 | 661.2 | 386.1 | 548.5 | yes | schematic |
-| power_band7_ln | ≤ 9 mW | 4.864 |  |  |  | yes | schematic |
-| power_band7_lp | ≤ 3.6 mW | 3.39 |  |  |  | yes | schematic |
-| carrier_floor_ln | ≥ 150 mV | 620.6 | 625.9 | 351.5 | 544.9 | yes | schematic |
-| carrier_floor_lp | ≥ 150 mV | 428.9 | 448.2 | 222.7 | 364.9 | yes | schematic |
-| pushing_below_kvco | ≤ 1 | 0.0571 | 0.7546 | 0.4975 | 0.1967 | yes | schematic |
-| mode_change_floor | ≥ 0.99 |  |  |  |  | no | pending: 0.784 at fast_hot, 0.788 at typical and 0.795 at slow_cold against 0.99, and no figure at slow_hot: at the ln to lp step the drain switches' edge moves iref and the lp carrier dips before it recovers; see Design failures, section Carrier settling after enable and at a mode change |
-| mode_change_buffer | ≥ 300 mV |  |  |  |  | no | pending: no figure at slow_hot: the lp carrier after the return from ln still moves by more than 1% in 10 ns at the end of the 380 ns run (at least 417 mVpp at the other corners), for the cause of mode_change_floor |
-| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.426 ✗ | no | schematic |
-| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.737 | yes | schematic |
-| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1703 | yes | schematic |
+| pushing_stretch (stretch) | ≤ 20 MHz/V | 15.85 | 161.4 ✗ | 84.46 ✗ | 48.17 ✗ | no | extracted lavco_core |
+| iref_pin_ln | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3895 | 0.3106 | yes | extracted lavco_core |
+| iref_pin_lp | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3894 | 0.3104 | yes | extracted lavco_core |
+| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 3.123 | 2.877 | 2.892 | 3.236 | yes | extracted lavco_core |
+| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.188 | 2.064 | 2.031 | 2.214 | yes | extracted lavco_core |
+| triode_margin_ln | ≥ 0.2 V | 0.09035 ✗ | 0.04721 ✗ | 0.3576 | 0.221 | no | extracted lavco_core |
+| triode_margin_lp | ≥ 0.2 V | 0.225 | 0.1375 ✗ | 0.5151 | 0.4337 | no | extracted lavco_core |
+| triode_margin_tune_ln | ≥ 0.2 V | 0.01893 ✗ | -0.01872 ✗ | 0.1265 ✗ | 0.103 ✗ | no | extracted lavco_core |
+| triode_margin_tune_lp | ≥ 0.2 V | 0.07534 ✗ | 0.01411 ✗ | 0.2513 | 0.2358 | no | extracted lavco_core |
+| startup_band0_ln | ≤ 100 ns | 10.38 | 12.49 | 23.93 | 10.56 | yes | extracted lavco_core |
+| startup_band0_lp | ≤ 100 ns | 11.52 | 13.21 | 29.34 | 12.32 | yes | extracted lavco_core |
+| buffer_band0_ln | ≥ 300 mV | 1104 | 1095 | 764.5 | 1009 | yes | extracted lavco_core |
+| buffer_band0_lp | ≥ 300 mV | 623.6 | 655.2 | 388.6 | 538.7 | yes | extracted lavco_core |
+| power_band7_ln | ≤ 9 mW | 4.892 |  |  |  | yes | extracted lavco_core |
+| power_band7_lp | ≤ 3.6 mW | 3.45 |  |  |  | yes | extracted lavco_core |
+| carrier_floor_ln | ≥ 150 mV | 612.6 | 609 | 346.4 | 548.6 | yes | extracted lavco_core |
+| carrier_floor_lp | ≥ 150 mV | 426.9 | 444.5 | 226.9 | 362.6 | yes | extracted lavco_core |
+| pushing_below_kvco | ≤ 1 | 0.09084 | 0.9198 | 0.4577 | 0.266 | yes | extracted lavco_core |
+| mode_change_floor | ≥ 0.99 | 0.9769 ✗ | 0.9814 ✗ | 0.9775 ✗ | 0.9756 ✗ | no | extracted lavco_core |
+| mode_change_buffer | ≥ 300 mV | 615.9 | 638.1 | 381.4 | 529.9 | yes | extracted lavco_core |
+| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.405 ✗ | no | extracted lavco_core |
+| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.708 | yes | extracted lavco_core |
+| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1843 | yes | extracted lavco_core |
 
-The mode_change bench read a floor ratio of 0.788 at typical, 0.795 at slow_cold and 0.784 at fast_hot, with at least 417 mVpp from the buffer, and gave no figure at slow_hot, where the lp carrier had not settled by the end of the run. In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 1.15 to 1.59 V over typical, slow_hot and fast_hot (at least 0.3 V), and the extraction holds 3.29 pF of wiring capacitance in all.
+The mode_change bench read a floor ratio of 0.977 at typical, 0.981 at slow_cold, 0.978 at slow_hot and 0.976 at fast_hot, with at least 381 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 1.05 to 1.51 V over typical, slow_hot and fast_hot (at least 0.3 V).
 
-The enable-to-core-current delay (tail_delay_ns) is 2.5 ns at fast_hot, 3.4 ns at typical and up to 5.1 ns at the slow corners.
+The enable-to-core-current delay (tail_delay_ns) is 3.5 ns at fast_hot, 4.6 ns at typical and up to 7.0 ns at the slow corners.
 
 ![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
 
-The plot is the start-up in ln at typical from `make sim` on commit 8e5d502 (2026-12-23): the tank, the buffer output and the first divider's output. The carrier overshoots after enable and settles over about 100 ns while the tail's mirror gate recovers from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
+The plot is the start-up in ln at typical from `make sim` on commit a5681c7 (2026-12-23), on the extracted core: the tank, the buffer output and the first divider's output. The carrier overshoots after enable and settles over about 100 ns while the tail's mirror gate recovers from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
 
 ## Ports
 
@@ -134,7 +134,8 @@ The project needs ngspice, GNU make, Python 3 with venv, KLayout, Magic and netg
 ```
 make sim              # ln at typical: enable to steady state, plot in build/sim/
 make sim MODE=lp CORNER=slow_hot
-make layout           # draws the core into build/gds, extracts it and renders the plot
+make extracted        # draws the core into build/gds and extracts it, with the merged netlist that the benches simulate
+make layout           # the same, and renders the layout plot
 make test             # pytest, the layout, then signoff run on every configuration, then the pending list
 make crossings        # corner crossings outside CI, into doc/crossings.rst
 ```
@@ -163,7 +164,7 @@ Each configuration has a planted fault that `signoff run` applies to a copy of t
 
 The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
-CPU times are user time from `/usr/bin/time` on this machine while other runs shared it. One 205 ns start-up run (S) takes 78 s. The tune run (four 380 ns transients) takes 507 s, or 6.5 S. The whole CI run, `.ci/run` on a fresh clone with an empty HOME, took 23.4 minutes of wall time and 102 minutes of CPU on 8 cores, while the corner crossings ran beside it; the specification rows took 1153 s and the configuration of the drawn core 3 minutes.
+CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, takes 110 s with no other run beside it. The tune run (four 380 ns transients) took 833 s, or 7.6 S, while the corner crossings ran beside it. The stress command runs its three transients side by side, one ngspice thread each, and took 304 s of wall time for both temperatures. The whole CI run of commit 200c7fe, `.ci/run` on a fresh clone with an empty HOME, took 23.9 minutes of wall time and 152 minutes of CPU on 8 cores; the specification rows took 1201 s and the configuration of the drawn core under 2 minutes. The run of commit d037018, with the stress transients one after another, took 31.2 minutes.
 
 ## Layout
 

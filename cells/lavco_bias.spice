@@ -37,7 +37,7 @@ xclnh ln_on vss cap_cmim w=14u l=14u $ 0.3 pF
 * segments' line alone. A larger capacitor on a line cuts its step but slows its recovery
 xref iref iref vss vss sg13_lv_nmos w=20u l=2u ng=2 $ tail unit, 50 uA at 2.5 uA/um
 xcref iref vss cap_cmim w=26u l=26u $ 1 pF
-xlnref ln_ref ln_ref vss vss sg13_lv_nmos w=10u l=2u ng=1 $ one unit at the lp segments' density
+xlnref ln_ref ln_ref vss vss sg13_lv_nmos w=10u l=2u ng=1 $ one unit, 2.2 uA/um
 xplnref ln_ref pref vdd vdd sg13_lv_pmos w=17.6u l=1u ng=4 $ 22 uA: 0.88 of pref, for the copy's higher drain and the extracted core current
 xclnref ln_ref vss cap_cmim w=26u l=26u $ 1 pF
 

@@ -104,7 +104,7 @@ Bands higher on the extracted core
 
 The first whole-circuit run on the extracted core put band 4 at 2.606 GHz in ln at typical, against 2.456 GHz on the schematic (`signoff sim signoff/lavco.toml startup_ln --corner typical`), outside function_typical. An .ac sweep of the enabled core at typical moved band 0 at vtune 0.2 V by 4.2% and band 7 at vtune 0.9 V by 6.8%, so a fixed capacitance of about 0.14 of the smallest tank capacitance was missing on each side. The kit's device cards add estimated overlap and fringe capacitance when pre_layout is 1, its default, which the schematic used; the extracted devices carry pre_layout=0 and leave that capacitance to the extraction, and Magic's capacitance-only extraction found less than the cards' estimate and the schematic's wire loads together. The fix is a 0.24 pF cap_cmim from each drain to vss, on the tank bus. The same .ac sweep then gave 2.408, 2.159 and 2.612 GHz for band 4, band 0 and band 7 against 2.406, 2.161 and 2.604 GHz on the schematic before, and the tune bench on the extracted core read a low edge of 2.305 GHz at fast_hot and a high edge of 2.642 GHz at slow_cold (hand runs of the tune bench on the extracted core). The schematic with pre_layout=1 now sits about 5% low; the rows of signoff/lavco.toml simulate the extracted core.
 
-The extraction has one device per finger, 751 MOS fingers in all, and a 30 ns start-up of the core alone on it took 200 to 250 s of CPU, too slow for the whole-circuit benches in CI. lavco/fingers.py merges the fingers that share their four nets, model, width and length into one instance with the kit's m, with each group's junction areas and perimeters summed and shared evenly, which leaves 61 instances. The .ac resonance of the merged netlist was 0.17% under that of Magic's own at band 4 (2.5377 against 2.5420 GHz, before the trim capacitors), and a start-up run in ln at typical took about 110 s of CPU.
+The extraction has one device per finger, 751 MOS fingers in the drawing of that time (756 with the ln reference), and a 30 ns start-up of the core alone on it took 200 to 250 s of CPU, too slow for the whole-circuit benches in CI. lavco/fingers.py merges the fingers that share their four nets, model, width and length into one instance with the kit's m, with each group's junction areas and perimeters summed and shared evenly, which leaves 61 instances. The .ac resonance of the merged netlist was 0.17% under that of Magic's own at band 4 (2.5377 against 2.5420 GHz, before the trim capacitors), and a start-up run in ln at typical took about 110 s of CPU.
 
 Pin filters bypassed by the wiring
 ----------------------------------

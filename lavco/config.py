@@ -11,6 +11,11 @@ def entries(key, config=CONFIG):
     return found + data.get(key, [])
 
 
+def extracted_cells(config=CONFIG):
+    """The cells whose [[cell]] entry gives signoff an extracted netlist to simulate."""
+    return [cell["name"] for cell in entries("cell", config) if cell.get("extracted")]
+
+
 def limit_text(row, least="≥", most="≤"):
     """A row's limits in words, with its unit."""
     parts = []

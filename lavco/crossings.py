@@ -425,7 +425,7 @@ def case_section(outcome):
 
 def netlists():
     """Which netlists the cases simulate, from the [[cell]] entries of signoff/lavco.toml."""
-    drawn = [cell["name"] for cell in entries("cell") if cell.get("extracted")]
+    drawn = config.extracted_cells()
     if not drawn:
         return "every figure is from the schematic"
     return f"every figure is from the extraction of {', '.join(drawn)}, with the other cells as schematics"

@@ -52,7 +52,6 @@ def parse_mos(line):
 def merge(lines):
     """The netlist's lines with each group of parallel fingers as one instance."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         parsed = parse_mos(line)
@@ -67,7 +66,6 @@ def merge(lines):
         key = (drain, gate, source, bulk, model, rest)
         if key not in groups:
             groups[key] = {k: 0.0 for k in JUNCTION} | {"count": 0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1

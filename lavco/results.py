@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lavco.config import CONFIG, entries, limit_text
+from lavco.config import CONFIG, entries, extracted_cells, limit_text
 
 
 def load_values(path, corners):
@@ -140,9 +140,8 @@ def main(arguments=None):
         print(f"results: {report} is missing; run make test first", file=sys.stderr)
         return 1
     cells = tomllib.loads(Path(options.config).read_text()).get("library", {}).get("cells", [])
-    drawn = [cell["name"] for cell in entries("cell", options.config) if cell.get("extracted")]
     try:
-        drawn = [cell for cell in drawn_cells(report, cells) if cell in drawn]
+        drawn = [cell for cell in drawn_cells(report, cells) if cell in extracted_cells(options.config)]
     except ValueError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -930,11 +930,13 @@ def tail_rows():
     for centre, order in zip(centres, (1, -1)):
         segments = [("tail_lp", TAIL_LP_UNITS // 2), ("tail_ln", TAIL_LN_UNITS // 2)][::order]
         runs = half_row([count // 2 for _, count in segments], TAIL_CHUNK)
-        spare = [(segments[index][0], GATES[segments[index][0]], 1)
-                 for index, (_, count) in enumerate(segments) if count % 2]
+        def unit(index, share):
+            return segments[index][0], GATES[segments[index][0]], share
+
+        spare = [unit(index, 1) for index, (_, count) in enumerate(segments) if count % 2]
         middle = spare[0::2] + centre + spare[1::2]
-        sequence = [(segments[index][0], GATES[segments[index][0]], share) for index, share in reversed(runs)] + \
-            middle + [(segments[index][0], GATES[segments[index][0]], share) for index, share in runs]
+        sequence = [unit(index, share) for index, share in reversed(runs)] + middle + \
+            [unit(index, share) for index, share in runs]
         items = [DummyItem("nmos", TAIL_FINGER, TAIL_LENGTH)]
         for drain, gate, share in sequence:
             items.append(MosItem("nmos", share * TAIL_FINGER, TAIL_LENGTH, share, drain, gate, "vss"))

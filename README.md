@@ -170,9 +170,9 @@ CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), start
 
 layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 285.1 by 383.2 um (109,280 um2).
 
-`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 819 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 61 MOS instances and the extraction's 3.42 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. The merged netlist's resonance at band 4 was 0.17% under that of Magic's own in an .ac sweep at typical. tests/test_fingers.py checks the merge on a small netlist.
+`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 819 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 61 MOS instances and the extraction's 3.50 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. The merged netlist's resonance at band 4 was 0.17% under that of Magic's own in an .ac sweep at typical. tests/test_fingers.py checks the merge on a small netlist.
 
-The extraction gives 94 fF on each drain, 90 fF on each gate, 74 fF on each source and 116 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
+The extraction gives 94 fF on each drain, 90 fF on each gate, 74 fF on each source and 127 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
 
 signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. `make layout` also renders the plot below with layout/render.py.
 

@@ -25,6 +25,9 @@ sim: $(PYTHON)
 
 # every configuration runs and the pending list is printed whatever the verdicts
 test: $(PYTHON) extracted
+	mkdir -p build/signoff && commit=$$(git rev-parse HEAD) && changes=$$(git status --porcelain) && \
+	  printf 'commit = %s\ndate = %s\ndirty = %s\n' "$$commit" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" \
+	  "$$(if [ -n "$$changes" ]; then echo yes; else echo no; fi)" > build/signoff/run.txt
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -52,6 +55,13 @@ extracted: gds
 layout: extracted
 	$(KLAYOUT) -r layout/render.py
 
-noise datasheet:
-	@echo "make $@ is not built yet; see signoff/pending" >&2
-	@exit 1
+# the model bench at one corner, then its .noise densities through the model for one mode
+noise: $(PYTHON)
+	status=0; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 \
+	  --out build/signoff/noise.$(CORNER) || status=$$?; \
+	$(PYTHON) -m lavco.noise build/signoff/noise.$(CORNER)/spec/model/$(CORNER)/model_$(MODE)_inputs.json \
+	  --plot build/noise/phase_noise_$(MODE)_$(CORNER).png && exit $$status
+
+# from a finished make test; RUN and RUN_ID name another run folder and its commit file
+datasheet: $(PYTHON)
+	$(PYTHON) -m lavco.datasheet $(if $(RUN),--run $(RUN)) $(if $(RUN_ID),--run-id $(RUN_ID))

@@ -69,10 +69,18 @@ xcbias vbias vss cap_cmim w=18u l=18u $ 0.5 pF
 * varactor bias
 * vvar sits a fixed drop above an lv threshold, so the varactor's C-V curve keeps its
 * place on the vtune range over process and temperature
-xpvar vvar pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA
-xvref vvar vvar var_source vss sg13_lv_nmos w=10u l=1u ng=2 $ near threshold at 2.5 uA/um
+xpvar vvar_raw pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA
+xvref vvar_raw vvar_raw var_source vss sg13_lv_nmos w=10u l=1u ng=2 $ near threshold at 2.5 uA/um
 xrvar var_source vss vss rppd w=1u l=64u $ 16.5 kohm, 0.41 V
-xcvar vvar vss cap_cmim w=18u l=18u $ 0.5 pF
+xcvar vvar_raw vss cap_cmim w=18u l=18u $ 0.5 pF
+* the reference's own noise reaches the varactors and, through the tuning gain, the phase;
+* 200 kohm and 10 pF put its corner at 80 kHz, 20 dB under it at 1 MHz offset
+xfvar1 vvar_raw vvar_f1 vss rppd w=0.5u l=100u $ 50 kohm
+xfvar2 vvar_f1 vvar_f2 vss rppd w=0.5u l=100u $ 50 kohm
+xfvar3 vvar_f2 vvar_f3 vss rppd w=0.5u l=100u $ 50 kohm
+xfvar4 vvar_f3 vvar vss rppd w=0.5u l=100u $ 50 kohm
+xcfvar1 vvar vss cap_cmim w=57.7u l=57.7u $ 5 pF, two for the kit's largest MIM
+xcfvar2 vvar vss cap_cmim w=57.7u l=57.7u $ 5 pF
 
 * buffer tail reference
 xpbuffer buffer_ref pref vdd vdd sg13_lv_pmos w=24u l=1u ng=5 $ 30 uA in lp

@@ -14,8 +14,10 @@ xcln varn vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
 * 0.24 pF a side centres the bands on the extracted core again
 xctp dp vss cap_cmim w=12.6u l=12.6u $ 0.24 pF
 xctn dn vss cap_cmim w=12.6u l=12.6u $ 0.24 pF
-xrvp vvar varp vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
-xrvn vvar varn vss rppd w=0.5u l=20u $ 10 kohm, well above the varactor reactance
+* each feed's own noise moves its varactor; 2.5 kohm keeps it under the vtune line's and
+* costs the tank about 5% of its Q
+xrvp vvar varp vss rppd w=0.5u l=5u $ 2.5 kohm
+xrvn vvar varn vss rppd w=0.5u l=5u $ 2.5 kohm
 xvarp vtune varp vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
 xvarn vtune varn vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
 

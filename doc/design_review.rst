@@ -21,17 +21,17 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
      - With a fixed gate bias the amplitude grows until Vds collapses, and lp drew 2.22 mA from a 0.96 mA bias (3.62 mW before the buffer).
      - blocks a row
      - Segmented sg13_lv_nmos tail sink at the centre tap, 4.0 mA in ln and 1.95 mA in lp, set by the mode pin.
-     - startup_ln and startup_lp power at typical (power_ln, power_lp). The model's mode check is not built yet.
+     - startup_ln and startup_lp power at typical (power_ln, power_lp), core_current_ln and core_current_lp at every corner, and the model's mode check, which fails a tail current on the wrong side of 2.55 mA for its mode (tests/test_model.py).
    * - Model tank form differs from the coil file
      - The parallel-resistor tank of the reference gives 105 ohm where the coil file gives 313 to 316 ohm, 1.8 to 3 times off in amplitude.
      - blocks a row
-     - The model derives its tank from the coil file's matrix and series loss.
-     - Not built yet (phase-noise model).
+     - The model derives its tank from the coil file's matrix and series loss at the corner's temperature, and adds the rest of the tank from .ac runs of the circuit.
+     - The model bench's coil check (the model's coil tank against an .ac run of the coil file within 2% in Q and frequency, at every corner), tests/test_model.py (the tank impedance within 5% of the coil file's .ac run at 27 C and 105 C, a doubled coil Q caught), and model_amplitude_ln and model_amplitude_lp at every corner.
    * - Source swing past the substrate limit
      - Sources at 0 V DC with n = 0.355 reach -0.31 V at typical and about -0.42 V at -40 C.
      - blocks a row
      - The tail lifts the centre tap to about 0.2 V and LS is 0.16 nH (n = 0.28). The buffer's divider is sized for the largest amplitude.
-     - stress bench at fast_hot (stress_substrate). The run at ff, -40 C, 1.32 V is not built yet.
+     - stress bench at fast_hot (stress_substrate) and at ff, -40 C, 1.32 V (stress_substrate_fast_cold).
    * - Gate bias charged from 50 uA, kick lost
      - iref alone charges the gate nets in 48 to 69 ns while the kick decays in 1.8 ns, so t90 in lp at slow_hot reaches 95 to 120 ns.
      - blocks a row
@@ -46,11 +46,11 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
      - 2.25 to 2.65 GHz at typical gives 2.372 GHz at the low edge with cap_cmim over 85% of the tank at ss with wcs passives.
      - costs margin
      - 2.26 to 2.66 GHz at typical over both modes, with 0.12 pF bank units and a 184 um varactor so that each band spans more than a step at slow_cold.
-     - tune bench at every corner. The crossings outside CI are not built yet.
+     - tune bench at every corner, and the corner crossings of `make crossings` outside CI (Corner crossings).
    * - Tune bench far over its run budget
      - Sixteen oscillating states from enable cost about 9 start-up runs.
      - costs margin
-     - One transient per mode and vtune value with the band code stepped every 30 ns.
+     - One transient per mode and vtune value with the band code stepped every 40 ns.
      - tune bench CPU time against S, recorded in the README.
    * - iref pin floating while disabled
      - 50 uA into 1 Mohm drives an open pin towards 50 V.
@@ -127,7 +127,7 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 17. Bias on a supply divider
      - The pair's gate bias and the varactor bias came from an rppd divider on vdd: pushing 414 MHz/V at slow_cold against a tuning gain of 66 to 95 MHz/V.
      - costs margin
-     - vbias is a pair-finger replica on a resistor drop and vvar an lv diode on a resistor drop, each fed by a PMOS copy of iref.
+     - vbias is a pair-finger replica on a resistor drop and vvar an lv diode on a resistor drop, each fed by a PMOS copy of iref. vvar reaches the varactors through 200 kohm and 10 pF, since its reference's noise otherwise set the phase noise through the tuning gain (Design failures, section Phase noise of the low-noise mode).
      - Bench pushing (supply plus and minus 50 mV and vtune 0.2 and 0.9 V at band 4) with row pushing_below_kvco at every corner. The stretch row pushing_stretch is printed.
    * - 18. Device stress at the cold fast crossing
      - At ff, -40 C and 1.32 V: 1.335 V in the load divider's latch at disable and a bank switch source 0.133 V below the substrate on the band step.

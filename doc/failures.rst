@@ -119,3 +119,26 @@ Planted circuit fault moved with the design
 The first cut's planted fault grounded the fixed trim capacitor, which the present tank no longer has, so the patch could not apply. The planted fault is now a mistyped width on the bit-0 bank capacitors (w=101.6u for w=10.16u), which puts band 4 far under 2.36 GHz at typical and fails function_typical.
 
 Once the rows simulated the extracted core, a slip in cells/lavco_tune.spice no longer reached the simulation: the extraction comes from the drawing, so the mistyped bank width would have changed only the schematic that LVS compares. The circuit fault is now in a cell that stays a schematic: tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in cells/lavco_coils.spice. With it, startup_ln at typical on the extracted core settled at 11.8 mV per side and printed no frequency, so function_typical fails (hand run of startup_ln at typical with the patch applied).
+
+Model amplitude under the transient's
+-------------------------------------
+
+The model's first amplitude took the pair's fundamental as (2/π) times the tail current, eq. 46 of 67 GHz three-spiral transformer CMOS oscillator, on the tank measured with the tail off. At typical on the extracted core it gave 558 mV per side in ln against 736 mV in the model bench's own transient, 24% low, and 28% low in lp (`signoff sim signoff/lavco.toml model --corner typical`). That oscillator's pair has its sources on its spirals and no tail, so its sum current follows the devices. Here the centre tap is held by 4.8 pF, about 7 ohm at twice the carrier, so the pair's sum current is free at that frequency and only its mean is set by the tail: each device conducts in a short pulse near its drain's trough, and the fundamental reaches 0.8 to 0.9 of the tail current. The model now takes the pair device's drain current on a grid of gate-to-source and drain-to-source voltages from a .dc sweep of one kit device at the corner, drives it with (a + n) times the drain swing over a period, sets the gate-to-source bias so that the mean current is the tail's, and solves for the amplitude at which the tank returns the drive. The device leaves saturation near its drain's trough, which bounds the fundamental as the amplitude grows. The same run then gave 749 mV against 736 mV in ln and 571 mV against 549 mV in lp, and a centre tap of 0.612 V against 0.592 V in the transient.
+
+Phase noise of the low-noise mode
+---------------------------------
+
+The first model run on the extracted core gave -98.0 dBc/Hz at 1 MHz in ln and -96.0 dBc/Hz in lp at typical (`signoff sim signoff/lavco.toml model --corner typical`, commit 9491321's circuits). Near-carrier noise of the tank, the coils and the pair came to about -132 dBc/Hz. What set the figure was slow noise that moves the carrier: the varactor reference's noise through the tuning gain (211 MHz/V in ln), -98.9 dBc/Hz, and the core current's through the current pushing (27 MHz/mA from the two modes' transients), -106.8 dBc/Hz. The varactor reference is a PMOS copy of pref into a diode on 16.5 kohm, and the thermal noise of pref and of the copy, about 110 nV per root hertz on vvar at 1 MHz, reached the varactors through 10 kohm feeds with no filtering at that offset. The core current's noise comes from the references of the tail, mostly the iref diode's own channel noise, which the lp segments multiply by 42 and the ln line's PMOS copy and diode.
+
+Attempt 1 put an RC filter between each tail reference and its segments' gates (200 kohm of rppd and 20 pF of cap_cmim on iref and on ln_ref). On the schematic at typical the ln core current rose from 2.85 mA at the operating point to 3.98 mA over the model bench's transient: each switch edge and the centre tap's ripple reach the filtered gate lines through the segments' gate-drain capacitance, and a 4 us line does not recover within the run. Such a current fails core_current_ln, so the filter was taken out.
+
+Attempt 2 filtered the varactor reference only, where no switch drives the line: 100 kohm and a 20 pF lv NMOS capacitor, with the varactor feeds cut from 10 kohm to 2.5 kohm, whose own noise reaches the varactor directly. On the schematic at typical ln went from -97.8 to -104.1 dBc/Hz and lp from -95.5 to -103.0 dBc/Hz, less than the filter's corner promised: the reference's noise after the filter put the capacitor near 5 pF, and a small .ac run of the same device at 0.834 V read about 0.1 pF where its op point's cgg gave 2.6 pF. The cause was not found, and the capacitor was changed for cap_cmim.
+
+Attempt 3 uses 200 kohm of rppd and 10 pF of cap_cmim (two 5 pF plates, the kit's largest MIM), with the 2.5 kohm feeds. On the extracted core at typical ln gave -106.4 dBc/Hz and lp -109.7 dBc/Hz (`signoff sim signoff/lavco.toml model --corner typical`); the varactor reference fell to -123 dBc/Hz, and ln is now set by the core current's noise, -107.1 dBc/Hz, and the bench's own 10 kohm vtune feed, -116.5 dBc/Hz. The core grew from 138,500 um² to 182,400 um² with the filter's resistors and capacitors. pn_ln stays on the pending list. Its next step is the tail's reference noise: a larger ln reference current (a lower mirror ratio) and a filter on the tail lines whose gate-drain kicks are cancelled, or source degeneration of the tail and its references.
+
+A second circuit fault had to move a model figure. The model's tank is the circuit's own, measured with the tail off and with it running, so a slip in the coil file's values moves the model and the transient together: ten times the source spirals' loss left the model amplitude within 0.9% and 2.3% of the transient at typical and the phase noise within 0.1 dB, and a tenth of the drain spirals' loss gave 13.6% at most (`signoff sim signoff/lavco.toml model` at typical, slow_cold and slow_hot with each patch applied to a copy). Ten times the source inductance and ten times the loss temperature coefficient stopped the carrier, which fails a row without moving a figure. The planted fault is a swap of sp and sn in the coil file's port list: each source then swings against its own drain, which the model's drive of (a + n) times the drain swing does not describe, and its amplitude ran 20.2% over the transient's in ln and 19.5% in lp at typical (same command). model_amplitude_ln fails.
+
+Band 4 read before it settled
+-----------------------------
+
+After the varactor reference's filter was drawn, the tune bench at slow_cold printed no overlap: in ln at vtune 0.2 V band 4 read 2.4041 GHz and band 5 2.4040 GHz (`signoff sim signoff/lavco.toml tune --corner slow_cold`), where the CI run of 9491321 had read 2.3946 and 2.4017 GHz. The step from band 3 to band 4 changes every bit. The bit-2 switch opens first, and for about 10 ns the carrier sits near band 7's 2.51 GHz until the bit-0 and bit-1 switches have closed; it then falls through 2.36 GHz and settles about 30 ns after the step, so the second half of a 30 ns slot averaged a carrier that was still moving (hand run of the same deck, ln at vtune 0.2 V only, with the carrier read every 5 ns). The same hand run with the filter's resistors shorted and its capacitors cut to 0.04 pF read 2.4027 and 2.4034 GHz, and with the 10 kohm varactor feeds back 2.4031 and 2.4025 GHz, so neither part of the filter caused it; the larger core's wiring put 15% more capacitance on the switch gate lines (177 against 152 fF on switch0). The bench now steps the band every 40 ns, and the same hand run read every band in order (band 4 at 2.3632 GHz, band 5 at 2.4045 GHz, band 4 settled at 2.3555 GHz 35 ns after its step). Each tune run is 80 ns longer.

@@ -475,7 +475,7 @@ def main(arguments=None):
     parser.add_argument("--enable-ns", type=float, default=5.0)
     parser.add_argument("--iref-ua", type=float, default=50.0)
     parser.add_argument("--first-step-ns", type=float, default=140.0)
-    parser.add_argument("--slot-ns", type=float, default=30.0)
+    parser.add_argument("--slot-ns", type=float, default=40.0)
     parser.add_argument("--step-mv", type=float, default=50.0)
     parser.add_argument("--vtune-low", type=float, default=0.2)
     parser.add_argument("--vtune-high", type=float, default=0.9)

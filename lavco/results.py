@@ -110,6 +110,8 @@ def table(rows, values, pending, folder, corners, drawn=()):
         verdict = "yes" if verdicts and all(verdicts) else "no"
         if drawn and "schematic" in sources:
             sources = (sources - {"schematic"}) | {"extracted " + ", ".join(drawn)}
+        if bench == "model" and sources:
+            sources = {"model" + (", inputs from extracted " + ", ".join(drawn) if drawn else "")}
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} | {', '.join(sorted(sources)) or 'none'} |")
     return "\n".join(lines)
 

@@ -17,7 +17,7 @@ BANK_ROWS = 2
 
 # tank resistors (width, length)
 GATE_FEED = (0.5, 10.0)
-VARACTOR_FEED = (0.5, 20.0)
+VARACTOR_FEED = (0.5, 5.0)
 HOLD_RESISTOR = (0.5, 40.0)
 
 # bank switches and their drivers
@@ -66,12 +66,12 @@ LOGIC_DEVICES = [
 MIRROR_DEVICES = [
     ("pmos", 20.0, 1.0, 4, "pref", "pref", "vdd"),
     ("pmos", 40.0, 1.0, 8, "vbias", "pref", "vdd"),
-    ("pmos", 20.0, 1.0, 4, "vvar", "pref", "vdd"),
+    ("pmos", 20.0, 1.0, 4, "vvar_raw", "pref", "vdd"),
     ("pmos", 24.0, 1.0, 5, "buffer_ref", "pref", "vdd"),
     ("pmos", 16.0, 1.0, 3, "buffer_ln", "pref", "vdd"),
     ("pmos", 17.6, 1.0, 4, "ln_ref", "pref", "vdd"),
     ("nmosHV", 15.0, 0.45, 6, "vbias", "vbias", "replica_source"),
-    ("nmos", 10.0, 1.0, 2, "vvar", "vvar", "var_source"),
+    ("nmos", 10.0, 1.0, 2, "vvar_raw", "vvar_raw", "var_source"),
     ("nmos", 2.0, 0.5, 1, "buffer_ref", "buffer_ref", "vss"),
 ]
 # (width, length, first node, second node)
@@ -79,6 +79,8 @@ BIAS_RESISTORS = [
     (0.5, 20.0, "en", "en_slow"), (0.5, 20.0, "mode", "mode_slow"),
     (1.0, 24.5, "replica_source", "vss"),
     (1.0, 64.0, "var_source", "vss"),
+    (0.5, 100.0, "vvar_raw", "vvar_f1"), (0.5, 100.0, "vvar_f1", "vvar_f2"),
+    (0.5, 100.0, "vvar_f2", "vvar_f3"), (0.5, 100.0, "vvar_f3", "vvar"),
 ]
 # (side, top plate, bottom plate); the kit's cap_cmim has its top plate first
 BIAS_CAPS = [
@@ -88,6 +90,7 @@ BIAS_CAPS = [
 CENTRE_TAP_CAP = 40.0
 VBIAS_CAP = 18.0
 VVAR_CAP = 18.0
+VVAR_FILTER_CAP = 57.7
 IREF_CAP = 26.0
 
 # tank bus: topmetal1 strips this far from the axis, and every tank capacitor's inner edge
@@ -1028,7 +1031,8 @@ def small_cap_items():
 
 def large_cap_items():
     return [CapItem(CENTRE_TAP_CAP, "ct", "vss"), CapItem(VBIAS_CAP, "vbias", "vss"),
-            CapItem(IREF_CAP, "iref", "vss"), CapItem(IREF_CAP, "ln_ref", "vss"), CapItem(VVAR_CAP, "vvar", "vss"),
+            CapItem(IREF_CAP, "iref", "vss"), CapItem(IREF_CAP, "ln_ref", "vss"), CapItem(VVAR_CAP, "vvar_raw", "vss"),
+            CapItem(VVAR_FILTER_CAP, "vvar", "vss"), CapItem(VVAR_FILTER_CAP, "vvar", "vss"),
             CapItem(CENTRE_TAP_CAP, "ct", "vss")]
 
 

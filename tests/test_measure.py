@@ -10,7 +10,7 @@ STEP = 10e-12
 VDD = 1.2
 CARRIER = 2.437e9
 FIRST_STEP = 140 * NS
-SLOT = 30 * NS
+SLOT = 40 * NS
 
 
 def write_wrdata(path, time, vectors):

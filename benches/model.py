@@ -1,0 +1,515 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from lavco import model  # noqa: E402
+from lavco.measure import Oscillation, MeasureError, time_mean  # noqa: E402
+from stress import (ERROR, GROUND, StressError, bench_instances, band_bits, logical_lines, parse_netlist, pulse_line,  # noqa: E402
+                    simulate, top_cell_text, walk, node_vector)
+
+NS = 1e-9
+ENABLE = 5 * NS
+STOP = 150 * NS
+MAXIMUM_STEP = 5e-12
+BAND = 4
+VTUNE = 0.55
+VTUNE_STEP = 0.05
+MODES = {"ln": "{vdd}", "lp": "0"}
+
+TANK_SWEEP = (1.6e9, 3.6e9, 401)
+SLOW_SWEEP = (1e4, 1e8)
+COIL_CAPACITANCE = 2.4e-12
+GATE_SPAN, GATE_STEP = 2.4, 0.02
+DRAIN_SPAN, DRAIN_STEP = 2.5, 0.025
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+# ngspice raw files with several plots, complex or real
+
+def read_plots(path):
+    """Every plot of an ngspice raw file as {plot name: {vector name: values}}; names keep their spaces."""
+    data = Path(path).read_bytes()
+    plots, position = {}, 0
+    while position < len(data):
+        names, count, points, flags, plot = [], 0, 0, "", ""
+        while True:
+            end = data.index(b"\n", position)
+            line = data[position:end].decode(errors="replace")
+            position = end + 1
+            key, _, value = line.partition(":")
+            key = key.strip().lower()
+            if key == "flags":
+                flags = value.strip().lower()
+            elif key == "no. variables":
+                count = int(value)
+            elif key == "no. points":
+                points = int(value)
+            elif key == "plotname":
+                plot = value.strip().lower()
+            elif key == "variables":
+                for _ in range(count):
+                    end = data.index(b"\n", position)
+                    name = data[position:end].decode().strip().split("\t")[1].lower()
+                    # ngspice can list one generator twice; both copies are kept
+                    while name in names:
+                        name += "#"
+                    names.append(name)
+                    position = end + 1
+            elif key == "binary":
+                break
+            elif key == "values":
+                raise ModelBenchError(f"{path} is an ASCII raw file; the bench reads binary ones")
+        width = 2 if "complex" in flags else 1
+        size = count * points * width * 8
+        table = np.frombuffer(data[position:position + size], dtype="<f8")
+        position += size
+        if table.size != count * points * width:
+            raise ModelBenchError(f"{path} is cut short")
+        table = table.reshape(points, count, width)
+        values = table[:, :, 0] + 1j * table[:, :, 1] if width == 2 else table[:, :, 0]
+        while plot in plots:
+            plot += "'"
+        plots[plot] = {name: values[:, k] for k, name in enumerate(names)}
+    return plots
+
+
+def run(folder, name, deck):
+    deck_path, raw_path = folder / f"{name}.sp", folder / f"{name}.raw"
+    deck_path.write_text(deck)
+    raw_path.unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").is_file():
+        shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or problems or not raw_path.is_file():
+        raise ModelBenchError(f"ngspice failed on {deck_path.name}: {problems[0] if problems else done.returncode}")
+    return read_plots(raw_path)
+
+
+def plot_named(plots, start, path):
+    found = [values for name, values in plots.items() if name.startswith(start)]
+    if len(found) != 1:
+        raise ModelBenchError(f"{path} has {len(found)} plots named {start!r}, expected one")
+    return found[0]
+
+
+def vector(values, name):
+    if name not in values:
+        raise ModelBenchError(f"the simulation saved no vector {name}")
+    return values[name]
+
+
+# decks
+
+def instance_text(netlist, device):
+    """Model and parameters of a kit MOS as the netlist writes it, found by its name, model and local drain."""
+    name, drain = device.path.split(".")[-1], device.nodes["d"].split(".")[-1]
+    found = []
+    for line in logical_lines(Path(netlist).read_text(errors="replace")):
+        words = line.split()
+        if words[0] == name and len(words) > 5 and words[5] == device.model and words[1] == drain:
+            found.append(" ".join(words[5:]))
+    if len(set(found)) != 1:
+        raise ModelBenchError(f"found {len(set(found))} lines for the pair device {device.path} in {netlist}, expected one")
+    return found[0]
+
+
+class Bench:
+    def __init__(self, header, netlist, top_text, subcircuits, devices):
+        self.header, self.netlist, self.top_text, self.subcircuits = header, netlist, top_text, subcircuits
+        self.devices = devices
+        self.pair = self.device_on("hv", "d", "xdut.dp")
+        self.mirror = self.device_on("hv", "d", "xdut.dn")
+        self.pair_device = instance_text(netlist, self.pair)
+        self.varactors = [device for device in devices
+                          if device.kind == "lv" and device.nodes["d"] == device.nodes["s"] == "vtune" != device.nodes["g"]]
+        if len(self.varactors) != 2:
+            raise ModelBenchError(f"found {len(self.varactors)} varactors on vtune, expected two")
+
+    def device_on(self, kind, terminal, net):
+        found = [device for device in self.devices if device.kind == kind and device.polarity == "n"
+                 and device.nodes[terminal] == net and device.nodes["g"] != net and device.nodes["s"] != net]
+        if len(found) != 1:
+            raise ModelBenchError(f"found {len(found)} {kind} NMOS with {terminal} on {net}, expected the pair's one")
+        return found[0]
+
+    def circuit(self, enable, mode, vtune, transient=False, noise_input=None):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"', self.top_text,
+                 f"vsupply supply 0 dc {{vdd}}{' ac 1' if noise_input == 'vsupply' else ''}", "rsupply supply vdd 0.2", "vdivider divider_supply 0 {vdd}",
+                 "rdivider divider_supply divider_vdd 0.2"]
+        if transient:
+            lines += pulse_line("en", "en", [(0, "0"), (ENABLE, "{vdd}")])
+        else:
+            lines += pulse_line("en", "en", [(0, "{vdd}" if enable else "0")])
+        lines += pulse_line("mode", "mode", [(0, MODES[mode])])
+        for bit, level in zip(("band2", "band1", "band0"), band_bits(BAND)):
+            lines += pulse_line(bit, bit, [(0, level)])
+        lines += [f"vvtune vtune_drive 0 dc {vtune}{' ac 1' if noise_input == 'vvtune' else ''}", "rvtune vtune_drive vtune 10k", "cvtune vtune 0 10p"]
+        for pin in ("iref", "divider_iref", "load_iref"):
+            lines += [f"i{pin} 0 {pin} 50u", f"r{pin} {pin} 0 1meg"]
+        lines += [f"{name} {' '.join(nodes)} {cell}" for name, nodes, cell in bench_instances(self.subcircuits)]
+        if transient:
+            for side, level in (("p", "0.1"), ("n", "-0.1")):
+                lines += [f"vkick{side} kick{side} 0 pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 0.1 * NS:.4g} {level})",
+                          f"rkick{side} kick{side} kick{side}_series 10k", f"ckick{side} kick{side}_series xdut.d{side} 10f"]
+        return lines
+
+    def tank(self, drive, enable=False, mode="ln"):
+        """.ac with a differential current into the drains or the sources, or .noise at the drains."""
+        state = f"running in {mode}" if enable else "tail off"
+        lines = [f"* lavco tank, {state}, {drive}"] + self.circuit(enable, mode, VTUNE)
+        plus, minus = ("xdut.sp", "xdut.sn") if drive == "source" else ("xdut.dp", "xdut.dn")
+        lines.append(f"idrive {minus} {plus} dc 0 ac 1")
+        sweep = f"lin {TANK_SWEEP[2]} {TANK_SWEEP[0]:.4g} {TANK_SWEEP[1]:.4g}"
+        if drive == "noise":
+            lines.append(f".noise v(xdut.dp,xdut.dn) idrive {sweep} 1")
+        else:
+            nets = ("xdut.dp", "xdut.dn", "xdut.sp", "xdut.sn", self.pair.nodes["g"], self.mirror.nodes["g"])
+            lines.append(".save " + " ".join(f"v({net})" for net in nets))
+            lines.append(f".ac {sweep}")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def operating_point(self, mode):
+        """The running core's bias with the tail on, and the slow noise on the varactors' control voltage."""
+        gates = [device.nodes["g"] for device in self.varactors]
+        lines = [f"* lavco operating point and control noise, {mode}"] + self.circuit(True, mode, VTUNE, noise_input="vvtune")
+        lines.append(f"bcontrol control 0 v=0.5*(v({gates[0]})+v({gates[1]}))-v(vtune)")
+        lines.append(".op")
+        lines.append(f".noise v(control) vvtune dec 5 {SLOW_SWEEP[0]:.4g} {SLOW_SWEEP[1]:.4g} 1")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def core_noise(self, mode):
+        """Slow noise of the core current, read as the mean drop across the two drain spirals' series loss."""
+        lines = [f"* lavco core current noise, {mode}"] + self.circuit(True, mode, VTUNE, noise_input="vsupply")
+        lines.append("bcore core 0 v=v(vdd)-0.5*(v(xdut.xcoils.drain_top1)+v(xdut.xcoils.drain_top2))")
+        lines.append(f".noise v(core) vsupply dec 5 {SLOW_SWEEP[0]:.4g} {SLOW_SWEEP[1]:.4g} 1")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def transient(self, mode, vtune=VTUNE):
+        lines = [f"* lavco model transient, {mode}, vtune {vtune} V"] + self.circuit(True, mode, vtune, transient=True)
+        saved = ["v(xdut.dp)", "v(xdut.dn)", f"v({self.pair.nodes['s']})", "v(xdut.ct)", "v(vdd)",
+                 "i(l.xdut.xcoils.ld1)", "i(l.xdut.xcoils.ld2)", "i(l.xdut.xcoils.ls1)", "i(l.xdut.xcoils.ls2)"]
+        lines.append(".save " + " ".join(saved))
+        lines.append(".options method=trap reltol=1e-4")
+        lines.append(f".tran 2p {STOP:.4g} 0 {MAXIMUM_STEP:.4g}")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+
+def coil_deck(header, coil_file, capacitance):
+    lines = [f"* lavco_coils alone, {capacitance * 1e12:g} pF a side", f'.include "{header}"', f'.include "{coil_file}"',
+             "xcoils 0 dp dn sp sn 0 lavco_coils", f"cp dp 0 {capacitance:.6g}", f"cn dn 0 {capacitance:.6g}",
+             "rsp sp 0 1e12", "rsn sn 0 1e12", "idrive dn dp dc 0 ac 1", ".save v(dp) v(dn)",
+             f".ac lin {TANK_SWEEP[2]} {TANK_SWEEP[0]:.4g} {TANK_SWEEP[1]:.4g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_deck(header, device, bias):
+    """One side of the pair, as the netlist writes it, at the running core's bias: gm, noise and a .dc table."""
+    lines = [f"* pair device at the operating point", f'.include "{header}"',
+             f"vgate g 0 {bias['gate']:.6g}", f"vsource s 0 {bias['source']:.6g}",
+             f"vdrain supply 0 {bias['drain']:.6g}", "rdrain supply d 1", "iprobe 0 d dc 0 ac 1",
+             f"xm d g s 0 {device}",
+             ".save all @n.xm.nsg13_hv_nmos[gm]",
+             ".op", f".noise v(d) iprobe dec 5 {SLOW_SWEEP[0]:.4g} {SLOW_SWEEP[1]:.4g} 1",
+             f".dc vgate {bias['source']:.6g} {bias['source'] + GATE_SPAN:.6g} {GATE_STEP:.4g} "
+             f"vdrain {bias['source']:.6g} {bias['source'] + DRAIN_SPAN:.6g} {DRAIN_STEP:.4g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# noise generators
+
+def generators(plot, path, referred=True):
+    """Each generator's density in squared units per Hz, at the output or referred to the input source."""
+    output = np.abs(vector(plot, "onoise_spectrum")) ** 2
+    gain = np.ones_like(output)
+    if referred:
+        gain = np.divide(np.abs(vector(plot, "inoise_spectrum")) ** 2, output, out=np.zeros_like(output), where=output > 0)
+    found = {}
+    for name, values in plot.items():
+        if name.startswith("onoise_") and name not in ("onoise_spectrum",):
+            found[name[len("onoise_"):]] = np.abs(values) ** 2 * gain
+    if not found:
+        raise ModelBenchError(f"{path} holds no noise generators")
+    return vector(plot, "frequency").real, found
+
+
+def device_totals(found):
+    """Each device's own total; ngspice lists its parts (NAME_idid, NAME_flicker, ...) beside it."""
+    return {name: density for name, density in found.items()
+            if not any(other.startswith(name.rstrip("#") + "_") for other in found if other != name)}
+
+
+def instance_of(generator):
+    """The instance path of a noise generator, without the kit's inner device and the source's suffix."""
+    path = generator.split("_")[0] if generator.startswith(("r.", "v.", "i.")) else generator
+    words = path.split(".")
+    if words[0] in ("n", "r", "l", "c", "v", "i", "b"):
+        words = words[1:]
+    return ".".join(words)
+
+
+def group(bench, generator):
+    name = generator.lower()
+    roles = {device.path: role for role, devices in (("pair", [bench.pair, bench.mirror]), ("varactor", bench.varactors))
+             for device in devices}
+    for path, role in roles.items():
+        if name.startswith(f"n.{path}.") or name.startswith(f"{path}."):
+            return role
+    if ".xdut.xcoils." in f".{name}":
+        return "coil loss"
+    if ".xdut.xbuffer." in f".{name}":
+        return "buffer"
+    if ".xdut.xcore." in f".{name}":
+        return "core resistors" if "_body" in name or "_end" in name or re.search(r"\.nr\w*$", name) else "core devices"
+    return "bench"
+
+
+def grouped(bench, frequencies, found, at=None):
+    totals = {}
+    for name, density in found.items():
+        key = group(bench, name)
+        value = density if at is None else float(np.interp(at, frequencies, density))
+        totals[key] = totals.get(key, 0) + value
+    return totals
+
+
+# figures
+
+def resonance_of(frequencies, impedance):
+    try:
+        return model.resonance(frequencies, impedance)
+    except model.ModelError as error:
+        raise ModelBenchError(str(error)) from None
+
+
+def transient_figures(vectors):
+    time = vectors["time"]
+    differential = node_vector(vectors, "xdut.dp") - node_vector(vectors, "xdut.dn")
+    carrier = Oscillation(time, differential, STOP)
+    if not carrier.valid:
+        raise ModelBenchError(f"the model transient has no settled carrier: {carrier.reason}")
+    window = (time >= STOP - 20 * NS) & (time <= STOP)
+    drains = vectors["i(l.xdut.xcoils.ld1)"] + vectors["i(l.xdut.xcoils.ld2)"]
+    current = time_mean(time[window], drains[window])
+
+    return {"amplitude": carrier.amplitude, "frequency": carrier.frequency, "current": current}
+
+
+def tank_matrices(results, drain, source):
+    """Per-side impedance matrices at the drain and source from a drain- and a source-driven run."""
+    drain_plot = plot_named(results[drain], "ac analysis", drain)
+    frequencies = vector(drain_plot, "frequency").real
+    columns = []
+    for name in (drain, source):
+        plot = plot_named(results[name], "ac analysis", name)
+        columns.append((vector(plot, "v(xdut.dp)") - vector(plot, "v(xdut.dn)")) / 2)
+        columns.append((vector(plot, "v(xdut.sp)") - vector(plot, "v(xdut.sn)")) / 2)
+    matrices = np.moveaxis(np.array([[columns[0], columns[2]], [columns[1], columns[3]]]), -1, 0)
+    return frequencies, matrices, drain_plot
+
+
+def extra_admittance(coils, temp, frequencies, matrices):
+    return np.array([np.linalg.inv(matrix) - model.coil_admittance(coils, temp, 2 * math.pi * f)
+                     for f, matrix in zip(frequencies, matrices)])
+
+
+def device_figures(results, name, temp):
+    op = plot_named(results, "operating point", name)
+    gm = float(np.real(vector(op, "@n.xm.nsg13_hv_nmos[gm]")[0]))
+    current = -float(np.real(vector(op, "i(vdrain)")[0]))
+    frequencies, found = generators(plot_named(results, "noise spectral", name), name)
+    channel = sum(density for key, density in found.items() if key.startswith("n.xm.") and key.rstrip("#").endswith("_idid"))
+    flicker = sum(density for key, density in found.items() if key.startswith("n.xm.") and "flicker" in key)
+    if np.isscalar(channel) or np.isscalar(flicker):
+        raise ModelBenchError(f"{name} gave no channel or flicker noise for the pair device")
+    sweep = plot_named(results, "dc transfer", name)
+    table = -np.real(vector(sweep, "i(vdrain)"))
+    outer = np.real(vector(sweep, "v(supply)"))
+    gates = int(np.argmax(outer != outer[0])) if np.any(outer != outer[0]) else table.size
+    drains = table.size // gates
+    if gates < 50 or drains < 50 or table.size != gates * drains:
+        raise ModelBenchError(f"{name} swept {table.size} points, which is no grid of gate and drain voltages")
+    source = np.real(vector(sweep, "v(s)"))
+    gate = (np.real(vector(sweep, "v(g)")) - source).reshape(drains, gates)[0]
+    drain = (np.real(vector(sweep, "v(d)")) - source).reshape(drains, gates)[:, 0]
+    kt = model.BOLTZMANN * (temp + model.KELVIN)
+    return {"gm": gm, "current": current, "gamma": float(channel[-1]) / (4 * kt * gm), "beta": gm ** 2 / (2 * current),
+            "flicker": (frequencies, flicker),
+            "table": {"gate": gate, "drain": drain, "current": table.reshape(drains, gates).T}}
+
+
+def measure(bench, folder, header, coil_file, coils, corner, temp):
+    jobs = {}
+    for mode in MODES:
+        jobs[f"transient_{mode}"] = bench.transient(mode)
+        jobs[f"transient_{mode}_tuned"] = bench.transient(mode, VTUNE + VTUNE_STEP)
+    jobs.update({"tank_drain": bench.tank("drain"), "tank_source": bench.tank("source"),
+                 "tank_noise": bench.tank("noise"), "coils": coil_deck(header, coil_file, COIL_CAPACITANCE)})
+    for mode in MODES:
+        jobs[f"running_drain_{mode}"] = bench.tank("drain", True, mode)
+        jobs[f"running_source_{mode}"] = bench.tank("source", True, mode)
+        jobs[f"op_{mode}"] = bench.operating_point(mode)
+        jobs[f"core_{mode}"] = bench.core_noise(mode)
+
+    # one ngspice thread each, the transients first
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        futures = {name: pool.submit(simulate if name.startswith("transient") else run, folder, name, deck)
+                   for name, deck in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # coil file alone
+    coil_plot = plot_named(results["coils"], "ac analysis", "coils")
+    coil_frequencies = vector(coil_plot, "frequency").real
+    coil_tank = resonance_of(coil_frequencies, (vector(coil_plot, "v(dp)") - vector(coil_plot, "v(dn)")) / 2)
+
+    # the tail off gives the tank's loss without the pair's gain
+    frequencies, idle, idle_plot = tank_matrices(results, "tank_drain", "tank_source")
+    idle_extra = extra_admittance(coils, temp, frequencies, idle)
+    drain_tank = resonance_of(frequencies, idle[:, 0, 0])
+    noise_frequencies, tank_generators = generators(plot_named(results["tank_noise"], "noise spectral", "tank_noise"), "tank_noise")
+    tank_generators = device_totals(tank_generators)
+    # one current across both drains drives the differential port, so each side carries twice its density
+    tank_noise = {name: 2 * value for name, value in
+                  grouped(bench, noise_frequencies, tank_generators, drain_tank.frequency).items()}
+    negative = sorted(name for name, density in tank_generators.items()
+                      if float(np.interp(drain_tank.frequency, noise_frequencies, density)) < 0)
+
+    transients = {mode: transient_figures(results[f"transient_{mode}"]) for mode in MODES}
+    tuned = {mode: transient_figures(results[f"transient_{mode}_tuned"]) for mode in MODES}
+    pushing = ((transients["ln"]["frequency"] - transients["lp"]["frequency"])
+               / (transients["ln"]["current"] - transients["lp"]["current"]))
+
+    lines = []
+    for mode in MODES:
+        op = plot_named(results[f"op_{mode}"], "operating point", f"op_{mode}")
+
+        def at(net):
+            return float(np.real(vector(op, f"v({net})")[0])) if net not in GROUND else 0.0
+
+        bias = {"gate": at(bench.pair.nodes["g"]), "source": at("xdut.sp"), "drain": at("xdut.dp")}
+        name = f"device_{mode}"
+        device = device_figures(run(folder, name, device_deck(header, bench.pair_device, bias)), name, temp)
+        figures = transients[mode]
+        tuning_gain = (tuned[mode]["frequency"] - figures["frequency"]) / VTUNE_STEP
+
+        # with the tail running, the pair's charge; with it off, the loss
+        _, running, running_plot = tank_matrices(results, f"running_drain_{mode}", f"running_source_{mode}")
+        running_extra = extra_admittance(coils, temp, frequencies, running)
+        extra = idle_extra.real + 1j * running_extra.imag
+        gate_ratio = float(np.interp(figures["frequency"], frequencies, np.abs(
+            vector(idle_plot, f"v({bench.pair.nodes['g']})") / vector(idle_plot, "v(xdut.dn)"))))
+
+        control_frequencies, control = generators(plot_named(results[f"op_{mode}"], "noise spectral", f"op_{mode}"),
+                                                  f"op_{mode}", referred=False)
+        core_frequencies, core = generators(plot_named(results[f"core_{mode}"], "noise spectral", f"core_{mode}"),
+                                            f"core_{mode}", referred=False)
+        control, core = device_totals(control), device_totals(core)
+        series = coils.resistance_at(temp)[0]
+        slow = {f"{key} (control)": (tuning_gain, density) for key, density in grouped(bench, control_frequencies, control).items()}
+        slow.update({f"{key} (core current)": (pushing, density * (2 / series) ** 2) for key, density in
+                     grouped(bench, core_frequencies, {k: v for k, v in core.items() if group(bench, k) != "coil loss"}).items()})
+        flicker_frequencies, flicker = device["flicker"]
+
+        inputs = {"corner": corner, "mode": mode, "temp": temp, "vdd": at("vdd"), "gate_bias": bias["gate"],
+                  "gate_ratio": gate_ratio, "tail_current": figures["current"], "device_table": device["table"],
+                  "beta": device["beta"], "gamma": device["gamma"],
+                  "tank_frequencies": frequencies, "tank_extra": extra, "tank_noise": tank_noise,
+                  "slow_frequencies": control_frequencies,
+                  "pair_flicker": np.interp(control_frequencies, flicker_frequencies, flicker), "slow_noise": slow,
+                  "coil_check": {"capacitance": COIL_CAPACITANCE, "q": coil_tank.q, "frequency": coil_tank.frequency,
+                                 "frequencies": coil_frequencies}}
+        path = folder / f"model_{mode}_inputs.json"
+        model.write_inputs(path, inputs)
+        result = model.estimate(model.read_inputs(path), coils)
+        error = abs(result.amplitude - figures["amplitude"]) / figures["amplitude"] * 100
+        pn = model.dbc(result.at(model.OFFSET))
+        power = figures["current"] * at("vdd")
+        summary = {"corner": corner, "mode": mode, "label": model.LABEL,
+                   "figures": {"pn_dbc": pn, "f_model_ghz": result.frequency / 1e9, "f_transient_ghz": figures["frequency"] / 1e9,
+                               "amplitude_model_v": result.amplitude, "amplitude_transient_v": figures["amplitude"],
+                               "amp_err_pct": error, "tank_q": result.tank.q,
+                               "conduction_half_angle_deg": math.degrees(result.half_angle),
+                               "core_ma": figures["current"] * 1e3, "power_core_mw": power * 1e3},
+                   "curve": {"offset_hz": result.offsets, "total_dbc": model.dbc(result.total),
+                             "contributors": {key: model.dbc(values) for key, values in result.shares().items()}}}
+        model.write_inputs(folder / f"model_{mode}.json", summary)
+        tail = float(np.real(vector(op, "i(l.xdut.xcoils.ld1)")[0] + vector(op, "i(l.xdut.xcoils.ld2)")[0]))
+        lines += [f"{mode}: tail {figures['current'] * 1e3:.4g} mA in the transient, {tail * 1e3:.4g} mA at the operating point",
+                  f"{mode}: tank {result.tank.frequency / 1e9:.4g} GHz, {result.tank.resistance:.4g} ohm, "
+                  f"{result.tank.capacitance * 1e12:.4g} pF, Q {result.tank.q:.3g}, source ratio {result.tank.source_ratio:.3g}, "
+                  f"gate ratio {gate_ratio:.3g}",
+                  f"{mode}: drain tank {result.drain.resistance:.4g} ohm, {result.drain.capacitance * 1e12:.4g} pF, Q {result.drain.q:.3g}",
+                  f"{mode}: amplitude {result.amplitude * 1e3:.4g} mV per side (current-limited {result.current_limited * 1e3:.4g}, "
+                  f"voltage-limited {result.voltage_limited * 1e3:.4g}, hard-switched {result.hard_switched * 1e3:.4g}), "
+                  f"centre tap {result.centre_tap:.3g} V, transient {figures['amplitude'] * 1e3:.4g} mV at "
+                  f"{figures['frequency'] / 1e9:.4g} GHz",
+                  f"{mode}: gm {device['gm'] * 1e3:.4g} mS per device, gamma {device['gamma']:.3g}, beta {device['beta']:.4g} A/V2, "
+                  f"half conduction angle {math.degrees(result.half_angle):.3g} deg, ISF rms2 {result.isf_rms2:.3g}, ISF dc {result.isf_dc:.3g}",
+                  f"{mode}: tuning gain {tuning_gain / 1e6:.4g} MHz/V, current pushing {pushing / 1e9:.4g} MHz/mA"]
+        for key, values in sorted(result.contributors.items(), key=lambda item: -result.at(model.OFFSET, item[1])):
+            lines.append(f"{mode}: {key}: {model.dbc(result.at(model.OFFSET, values)):.1f} dBc/Hz at 1 MHz")
+        lines += [f"pn_{mode}_dbc = {pn:.4g}", f"amp_err_{mode}_pct = {error:.4g}"]
+    lines.append(f"coil check: model Q {result.coil.q:.4g}, .ac Q {coil_tank.q:.4g}, (1 + k1) Q_D {result.coil_q:.4g}")
+    if negative:
+        lines.append("negative generators at the tank: " + " ".join(negative))
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/model.py")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--temp", default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--top", default="cells/lavco.spice")
+    parser.add_argument("--coils", default="cells/lavco_coils.spice")
+    options = parser.parse_args(arguments)
+    try:
+        for key in ("folder", "header", "netlist", "corner", "temp"):
+            if not getattr(options, key):
+                raise ModelBenchError(f"no {key}: set SIGNOFF_{'DIR' if key == 'folder' else key.upper()} or give --{key}")
+        folder = Path(options.folder).resolve()
+        header, netlist = Path(options.header).resolve(), Path(options.netlist).resolve()
+        for path in (header, netlist):
+            if not path.is_file():
+                raise ModelBenchError(f"{path} is missing")
+        temp = float(options.temp)
+        coils = model.read_coils(options.coils)
+        top_text = top_cell_text(Path(options.top))
+        subcircuits, globals_ = parse_netlist(netlist.read_text(errors="replace") + "\n" + top_text)
+        devices = walk(subcircuits, bench_instances(subcircuits), globals_)
+        bench = Bench(header, netlist, top_text, subcircuits, devices)
+        figures = measure(bench, folder, header, Path(options.coils).resolve(), coils, options.corner, temp)
+    except (ModelBenchError, StressError, MeasureError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for line in figures:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 LAVCO is a 2.4 GHz LC VCO hard block for the radio synthesizer of a wireless microcontroller, on IHP SG13G2 at transistor level. Its core is a cross-coupled sg13_hv_nmos pair on a three-spiral transformer. The two drain spirals are coupled in anti-phase, and each drain spiral drives its own source spiral in phase, so the drains swing above vdd and the sources below their centre tap. A tail sink at the source spirals' centre tap sets the core current, 3.0 mA in the low-noise mode (ln) and 2.1 mA in the low-power mode (lp), from a 50 uA reference. An lv MOS varactor pair and a 3-bit cap_cmim bank tune the carrier, and a differential buffer drives the first divide-by-2 latch of the synthesizer's feedback divider.
 
-The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml simulates its extraction: Magic's capacitance-only netlist of the drawn core, with its parallel fingers merged by lavco/fingers.py (section Layout). The coils are a lumped model outside the core, and the buffer and the divider are schematics with estimated wire loads. The phase-noise model and the datasheet are not built yet. signoff/pending lists them with every row that is not met.
+The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml simulates its extraction: Magic's capacitance-only netlist of the drawn core, with its parallel fingers merged by lavco/fingers.py (section Layout). The coils are a lumped model outside the core, and the buffer and the divider are schematics with estimated wire loads. The phase-noise model (lavco/model.py) takes its inputs from its own simulations at each corner (section Phase-noise model), and doc/datasheet.md collects every figure of the last full run with its source. signoff/pending lists every row that is not met.
 
 ## Block diagram
 
@@ -125,7 +125,7 @@ The plot is the start-up in ln at typical from `make sim` on commit a5681c7 (202
 
 The iref pin is the gate of the tail's diode unit, at one lv gate-source voltage, so a PMOS current source on a 1.08 V supply keeps its headroom. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin at or under 0.8 V at every corner.
 
-In the tune bench, which reads each band in the second half of its 30 ns slot, the bands come out in order at every corner. A closing switch gets its gate from an hv PMOS pull-up and its nodes from hv NMOS pull-downs within a few nanoseconds. An opening switch's gate falls through rppd, so the switch opens only after its hold resistors have lifted the bank nodes off 0 V.
+In the tune bench, which reads each band in the second half of its 40 ns slot, the bands come out in order at every corner. A closing switch gets its gate from an hv PMOS pull-up and its nodes from hv NMOS pull-downs within a few nanoseconds. An opening switch's gate falls through rppd, so the switch opens only after its hold resistors have lifted the bank nodes off 0 V.
 
 ## Use
 
@@ -138,9 +138,11 @@ make extracted        # draws the core into build/gds and extracts it, with the 
 make layout           # the same, and renders the layout plot
 make test             # pytest, the layout, then signoff run on every configuration, then the pending list
 make crossings        # corner crossings outside CI, into doc/crossings.rst
+make noise MODE=ln CORNER=typical   # the phase-noise model at one corner, with its plot
+make datasheet        # doc/datasheet.md from the last make test
 ```
 
-`make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise` and `make datasheet` are not built yet and exit with an error.
+`make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise MODE=lp CORNER=slow_hot` runs the model bench at that corner and prints the model's phase noise at 100 kHz, 1 MHz and 10 MHz with each contributor's share, with a plot under build/noise; its 1 MHz figure is the model bench's pn_lp_dbc. `make datasheet` writes doc/datasheet.md and its plots from the last `make test` (build/signoff, with the commit that build/signoff/run.txt names).
 
 `signoff` is the project's sign-off. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdicts.
 
@@ -151,14 +153,25 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 | Bench | Form | Figures |
 |---|---|---|
 | startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v, core_ma, vds_min_v, tail_delay_ns |
-| tune | four 380 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 170 ns, then band code stepped 1 to 7 every 30 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest carrier and pair drain-to-source voltage over the sixteen states, the tuning gain per band |
+| tune | four 460 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 180 ns, then band code stepped 1 to 7 every 40 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest carrier and pair drain-to-source voltage over the sixteen states, the tuning gain per band |
 | pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
 | mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 180 ns, lp at 280 ns, 380 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
+| model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, two 150 ns transients (vtune 0.55 and 0.60 V), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, with the model's inputs, amplitude, tank Q and conduction angle |
 | stress | command at fast_hot (and at -40 C for the crossing rows): enable, ln, lp, ln, disable at band 0 and band 7, and a run that steps band 0 to 7 and back in ln | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
 
-Each configuration has a planted fault that `signoff run` applies to a copy of the project and must see fail. In signoff/lavco.toml, tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in the coil file, a cell that stays a schematic, and the core then does not oscillate, so function_typical fails. In signoff/lavco_core.toml, tests/faults/crossing_stack_too_deep.patch breaks the layout and LVS must fail (section Layout).
+Each configuration has a planted fault that `signoff run` applies to a copy of the project and must see fail. In signoff/lavco.toml, tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in the coil file, a cell that stays a schematic, and the core then does not oscillate, so function_typical fails. tests/faults/source_ports_swapped.patch swaps the source spirals' ports in the coil file's port list, so each source swings against its own drain; the model still takes the sources in phase and its amplitude runs about 20% over the transient's at typical, so model_amplitude_ln fails. In signoff/lavco_core.toml, tests/faults/crossing_stack_too_deep.patch breaks the layout and LVS must fail (section Layout).
+
+## Phase-noise model
+
+lavco/model.py follows the analysis of the three-spiral transformer oscillator paper (67 GHz three-spiral transformer CMOS oscillator, Section 3), with the tank and the pair taken from simulations of the circuit at the same corner. Every phase noise that it prints is an estimate from .noise at the operating point, since ngspice has no periodic noise analysis.
+
+The tank is the coil file's inductance matrix and series loss at the corner's temperature, read from cells/lavco_coils.spice, with everything else on the drains and sources (varactors, bank, pair, buffer, wiring) as a 2 by 2 admittance measured by .ac: its loss with the tail off, so that the pair adds no gain, and its capacitance with the tail running. The pair draws its fundamental from each drain and returns it into its source (Section 3.2, eq. 19 to 23, with the couplings as they are rather than one). Before anything else the model's own tank of the coils alone with 2.4 pF a side is held against an .ac run of the coil file within 2% in Q and frequency, and the tail current against its mode: above 2.55 mA in ln and below it in lp, halfway between the tail's 3.0 and 2.1 mA.
+
+The amplitude does not use the (2/π) I of eq. 46. The centre tap is held by 4.8 pF, so at twice the carrier the pair's sum current is free, each device conducts in a pulse near its drain's trough, and the fundamental reaches 0.8 to 0.9 of the tail current. The model drives a .dc table of one pair device (gate-to-source and drain-to-source voltage, at the corner) with (a + n) times the drain swing, where a is the gate coupling from the .ac run and n the source spirals' ratio, sets the bias so that the mean current is the tail's, and solves for the amplitude that the tank returns. The table includes the device's triode region near its drain's trough, and the swing at which the drain meets its own source bounds the result. The tail current is the mean of the drain spirals' currents in the model bench's own transient, which also gives the amplitude that amp_err compares.
+
+The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, bank, resistors and buffer, from .noise with the tail off and referred to the drains) with the stationary weight 1/(2N²), the pair's thermal noise as eq. 45 with γ and β of the pair device from .noise and .op at its bias, and the pair's flicker through the dc value of its effective ISF over the model's own current pulse, which is zero for the symmetric pair. Slow noise moves the carrier directly: the varactors' control voltage (from .noise, including the bench's 10 kohm vtune feed) through the tuning gain of the two transients, and the core current (from .noise of the drain spirals' current) through the current pushing between the two modes' transients. The tail's noise near twice the carrier, shunted by the centre tap's capacitors, is not in the model.
 
 ## Simulation settings
 
@@ -168,11 +181,11 @@ CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), start
 
 ## Layout
 
-layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 285.1 by 383.2 um (109,280 um2).
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 418.8 by 435.5 um (182,400 um2); the varactor reference's filter (Phase-noise model) added its 200 kohm of rppd and two 5 pF cap_cmim plates to a drawing of 337.9 by 409.8 um.
 
-`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 819 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 61 MOS instances and the extraction's 3.50 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. The merged netlist's resonance at band 4 was 0.17% under that of Magic's own in an .ac sweep at typical. tests/test_fingers.py checks the merge on a small netlist.
+`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 825 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 61 MOS instances and the extraction's 4.07 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. The merged netlist's resonance at band 4 was 0.17% under that of Magic's own in an .ac sweep at typical. tests/test_fingers.py checks the merge on a small netlist.
 
-The extraction gives 94 fF on each drain, 90 fF on each gate, 74 fF on each source and 127 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
+The extraction gives 94 fF on each drain, 90 fF on each gate, 74 fF on each source and 154 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
 
 signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. `make layout` also renders the plot below with layout/render.py.
 

@@ -134,7 +134,7 @@ Attempt 1 put an RC filter between each tail reference and its segments' gates (
 
 Attempt 2 filtered the varactor reference only, where no switch drives the line: 100 kohm and a 20 pF lv NMOS capacitor, with the varactor feeds cut from 10 kohm to 2.5 kohm, whose own noise reaches the varactor directly. On the schematic at typical ln went from -97.8 to -104.1 dBc/Hz and lp from -95.5 to -103.0 dBc/Hz, less than the filter's corner promised: the reference's noise after the filter put the capacitor near 5 pF, and a small .ac run of the same device at 0.834 V read about 0.1 pF where its op point's cgg gave 2.6 pF. The cause was not found, and the capacitor was changed for cap_cmim.
 
-Attempt 3 uses 200 kohm of rppd and 10 pF of cap_cmim (two 5 pF plates, the kit's largest MIM), with the 2.5 kohm feeds. On the extracted core at typical ln gave -106.4 dBc/Hz and lp -109.7 dBc/Hz (`signoff sim signoff/lavco.toml model --corner typical`); the varactor reference fell to -123 dBc/Hz, and ln is now set by the core current's noise, -107.1 dBc/Hz, and the bench's own 10 kohm vtune feed, -116.5 dBc/Hz. The core grew from 138,500 um² to 182,400 um² with the filter's resistors and capacitors. pn_ln stays on the pending list. Its next step is the tail's reference noise: a larger ln reference current (a lower mirror ratio) and a filter on the tail lines whose gate-drain kicks are cancelled, or source degeneration of the tail and its references.
+Attempt 3 uses 200 kohm of rppd and 10 pF of cap_cmim (two 5 pF plates, the kit's largest MIM), with the 2.5 kohm feeds. On the extracted core at typical ln gave -106.4 dBc/Hz and lp -109.7 dBc/Hz (`signoff sim signoff/lavco.toml model --corner typical`); the varactor reference fell to -123 dBc/Hz, and ln is now set by the core current's noise, -107.1 dBc/Hz, and the bench's own 10 kohm vtune feed, -116.5 dBc/Hz. The core grew from 138,500 um² to 182,400 um² with the filter's resistors and capacitors. In the CI run of ff30ce6 ln read -111.9 dBc/Hz at slow_hot, -111.2 at fast_hot, -106.4 at typical and -105.2 at slow_cold, where the current pushing is largest (38 MHz/mA against 2 MHz/mA at slow_hot), and lp read -109.3 to -109.9 dBc/Hz at every corner. pn_ln stays on the pending list. Its next step is the tail's reference noise: a larger ln reference current (a lower mirror ratio) and a filter on the tail lines whose gate-drain kicks are cancelled, or source degeneration of the tail and its references.
 
 A second circuit fault had to move a model figure. The model's tank is the circuit's own, measured with the tail off and with it running, so a slip in the coil file's values moves the model and the transient together: ten times the source spirals' loss left the model amplitude within 0.9% and 2.3% of the transient at typical and the phase noise within 0.1 dB, and a tenth of the drain spirals' loss gave 13.6% at most (`signoff sim signoff/lavco.toml model` at typical, slow_cold and slow_hot with each patch applied to a copy). Ten times the source inductance and ten times the loss temperature coefficient stopped the carrier, which fails a row without moving a figure. The planted fault is a swap of sp and sn in the coil file's port list: each source then swings against its own drain, which the model's drive of (a + n) times the drain swing does not describe, and its amplitude ran 20.2% over the transient's in ln and 19.5% in lp at typical (same command). model_amplitude_ln fails.
 

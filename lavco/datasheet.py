@@ -390,6 +390,9 @@ def plot_tuning(run, mode, carriers, path):
     save(figure, path)
 
 
+PHASE_NOISE_RANGE = (-180, -30)
+
+
 def plot_phase_noise(records, mode, path):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     for corner, record in records.items():
@@ -398,10 +401,13 @@ def plot_phase_noise(records, mode, path):
     if "typical" in records:
         curve = records["typical"]["curve"]
         for name, trace in curve.get("contributors", {}).items():
-            axes.semilogx(curve["offset_hz"], trace, linewidth=0.7, linestyle="--", label=f"typical, {name}")
+            # a share that never reaches the plot's range is left out of it
+            if max(trace) > PHASE_NOISE_RANGE[0]:
+                axes.semilogx(curve["offset_hz"], trace, linewidth=0.7, linestyle="--", label=f"typical, {name}")
     label = next(iter(records.values())).get("label", "model estimate")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_ylim(*PHASE_NOISE_RANGE)
     axes.set_title(f"Phase noise, {mode} ({MODES[mode]}), {label}", fontsize=9)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=6)

@@ -53,58 +53,58 @@ The pair's gate bias (vbias) is a replica of pair fingers at the lp current dens
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit 200c7fe (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The phase-noise model is not built. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs. A CI run on a fresh clone of commit d037018, whose circuits are the same and whose stress command ran its transients one after another, gave the same table.
+Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit ff30ce6 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending and both planted faults were caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md was written from the same run by `make datasheet`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
-| tune_low | ≤ 2.36 GHz | 2.24 | 2.183 | 2.148 | 2.305 | yes | extracted lavco_core |
-| tune_high | ≥ 2.52 GHz | 2.701 | 2.644 | 2.665 | 2.777 | yes | extracted lavco_core |
-| tune_overlap | ≥ 0 MHz | 63.6 | 29.16 | 56.19 | 67.75 | yes | extracted lavco_core |
-| startup_ln | ≤ 100 ns | 8.835 | 10.71 | 17.76 | 8.751 | yes | extracted lavco_core |
-| startup_lp | ≤ 100 ns | 9.636 | 11.47 | 19.87 | 9.769 | yes | extracted lavco_core |
-| startup_ln_mismatch | ≤ 100 ns | 8.798 (5 samples) |  |  |  | yes | extracted lavco_core |
-| startup_lp_mismatch | ≤ 100 ns | 9.595 (5 samples) |  |  |  | yes | extracted lavco_core |
-| stress_lv | ≤ 1.32 V |  |  |  | 1.396 ✗ | no | extracted lavco_core |
-| stress_hv | ≤ 3.6 V |  |  |  | 2.436 | yes | extracted lavco_core |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.1151 | yes | extracted lavco_core |
-| buffer_ln | ≥ 300 mV | 1137 | 1109 | 946.6 | 1090 | yes | extracted lavco_core |
-| buffer_lp | ≥ 300 mV | 668.9 | 663.7 | 520.6 | 615.8 | yes | extracted lavco_core |
-| pn_ln | ≤ -110 dBc/Hz |  |  |  |  | no | pending: not built yet: the phase-noise model (lavco/model.py) and its model bench |
-| pn_lp | ≤ -102 dBc/Hz |  |  |  |  | no | pending: not built yet: the phase-noise model and its model bench |
-| power_ln | ≤ 9 mW | 4.889 |  |  |  | yes | extracted lavco_core |
-| power_lp | ≤ 3.6 mW | 3.386 |  |  |  | yes | extracted lavco_core |
-| model_amplitude_ln | ≤ 15 % |  |  |  |  | no | pending: not built yet: the model's coupled-tank amplitude against its own transient |
-| model_amplitude_lp | ≤ 15 % |  |  |  |  | no | pending: not built yet: the model's coupled-tank amplitude against its own transient |
-| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.475 |  |  |  | yes | extracted lavco_core |
+| tune_low | ≤ 2.36 GHz | 2.241 | 2.183 | 2.148 | 2.306 | yes | extracted lavco_core |
+| tune_high | ≥ 2.52 GHz | 2.708 | 2.651 | 2.67 | 2.783 | yes | extracted lavco_core |
+| tune_overlap | ≥ 0 MHz | 64.18 | 59.74 | 55.36 | 67.11 | yes | extracted lavco_core |
+| startup_ln | ≤ 100 ns | 9.219 | 11.08 | 18.6 | 9.122 | yes | extracted lavco_core |
+| startup_lp | ≤ 100 ns | 10.03 | 11.85 | 20.92 | 10.14 | yes | extracted lavco_core |
+| startup_ln_mismatch | ≤ 100 ns | 9.513 (5 samples) |  |  |  | yes | extracted lavco_core |
+| startup_lp_mismatch | ≤ 100 ns | 10.33 (5 samples) |  |  |  | yes | extracted lavco_core |
+| stress_lv | ≤ 1.32 V |  |  |  | 1.413 ✗ | no | extracted lavco_core |
+| stress_hv | ≤ 3.6 V |  |  |  | 2.416 | yes | extracted lavco_core |
+| stress_substrate | ≤ 0.3 V |  |  |  | 0.1097 | yes | extracted lavco_core |
+| buffer_ln | ≥ 300 mV | 1132 | 1087 | 933.1 | 1081 | yes | extracted lavco_core |
+| buffer_lp | ≥ 300 mV | 662.8 | 659.9 | 510.6 | 606.6 | yes | extracted lavco_core |
+| pn_ln | ≤ -110 dBc/Hz | -106.4 ✗ | -105.2 ✗ | -111.9 | -111.2 | no | model, inputs from extracted lavco_core |
+| pn_lp | ≤ -102 dBc/Hz | -109.7 | -109.3 | -109.6 | -109.9 | yes | model, inputs from extracted lavco_core |
+| power_ln | ≤ 9 mW | 4.891 |  |  |  | yes | extracted lavco_core |
+| power_lp | ≤ 3.6 mW | 3.393 |  |  |  | yes | extracted lavco_core |
+| model_amplitude_ln | ≤ 15 % | 1.845 | 2.193 | 3.307 | 2.407 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_lp | ≤ 15 % | 3.521 | 4.536 | 2.462 | 2.61 | yes | model, inputs from extracted lavco_core |
+| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.483 |  |  |  | yes | extracted lavco_core |
 | function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | extracted lavco_core |
-| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz |  |  |  |  | no | pending: not built yet: there is no model bench |
-| pushing_stretch (stretch) | ≤ 20 MHz/V | 15.85 | 161.4 ✗ | 84.46 ✗ | 48.17 ✗ | no | extracted lavco_core |
+| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -106.4 ✗ | -105.2 ✗ | -111.9 ✗ | -111.2 ✗ | no | model, inputs from extracted lavco_core |
+| pushing_stretch (stretch) | ≤ 20 MHz/V | 13.8 | 153.5 ✗ | 63.93 ✗ | 45.6 ✗ | no | extracted lavco_core |
 | iref_pin_ln | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3895 | 0.3106 | yes | extracted lavco_core |
-| iref_pin_lp | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3894 | 0.3104 | yes | extracted lavco_core |
-| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 3.123 | 2.877 | 2.892 | 3.236 | yes | extracted lavco_core |
-| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.188 | 2.064 | 2.031 | 2.214 | yes | extracted lavco_core |
-| triode_margin_ln | ≥ 0.2 V | 0.09035 ✗ | 0.04721 ✗ | 0.3576 | 0.221 | no | extracted lavco_core |
-| triode_margin_lp | ≥ 0.2 V | 0.225 | 0.1375 ✗ | 0.5151 | 0.4337 | no | extracted lavco_core |
-| triode_margin_tune_ln | ≥ 0.2 V | 0.01893 ✗ | -0.01872 ✗ | 0.1265 ✗ | 0.103 ✗ | no | extracted lavco_core |
-| triode_margin_tune_lp | ≥ 0.2 V | 0.07534 ✗ | 0.01411 ✗ | 0.2513 | 0.2358 | no | extracted lavco_core |
-| startup_band0_ln | ≤ 100 ns | 10.38 | 12.49 | 23.93 | 10.56 | yes | extracted lavco_core |
-| startup_band0_lp | ≤ 100 ns | 11.52 | 13.21 | 29.34 | 12.32 | yes | extracted lavco_core |
-| buffer_band0_ln | ≥ 300 mV | 1104 | 1095 | 764.5 | 1009 | yes | extracted lavco_core |
-| buffer_band0_lp | ≥ 300 mV | 623.6 | 655.2 | 388.6 | 538.7 | yes | extracted lavco_core |
-| power_band7_ln | ≤ 9 mW | 4.892 |  |  |  | yes | extracted lavco_core |
-| power_band7_lp | ≤ 3.6 mW | 3.45 |  |  |  | yes | extracted lavco_core |
-| carrier_floor_ln | ≥ 150 mV | 612.6 | 609 | 346.4 | 548.6 | yes | extracted lavco_core |
-| carrier_floor_lp | ≥ 150 mV | 426.9 | 444.5 | 226.9 | 362.6 | yes | extracted lavco_core |
-| pushing_below_kvco | ≤ 1 | 0.09084 | 0.9198 | 0.4577 | 0.266 | yes | extracted lavco_core |
-| mode_change_floor | ≥ 0.99 | 0.9769 ✗ | 0.9814 ✗ | 0.9775 ✗ | 0.9756 ✗ | no | extracted lavco_core |
-| mode_change_buffer | ≥ 300 mV | 615.9 | 638.1 | 381.4 | 529.9 | yes | extracted lavco_core |
-| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.405 ✗ | no | extracted lavco_core |
-| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.708 | yes | extracted lavco_core |
-| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1843 | yes | extracted lavco_core |
+| iref_pin_lp | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3894 | 0.3103 | yes | extracted lavco_core |
+| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 3.124 | 2.869 | 2.881 | 3.241 | yes | extracted lavco_core |
+| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.194 | 2.063 | 2.02 | 2.213 | yes | extracted lavco_core |
+| triode_margin_ln | ≥ 0.2 V | 0.1001 ✗ | 0.05451 ✗ | 0.3725 | 0.2385 | no | extracted lavco_core |
+| triode_margin_lp | ≥ 0.2 V | 0.2477 | 0.1598 ✗ | 0.5266 | 0.4526 | no | extracted lavco_core |
+| triode_margin_tune_ln | ≥ 0.2 V | 0.02887 ✗ | -0.01147 ✗ | 0.1444 ✗ | 0.1211 ✗ | no | extracted lavco_core |
+| triode_margin_tune_lp | ≥ 0.2 V | 0.09575 ✗ | 0.02587 ✗ | 0.2869 | 0.2781 | no | extracted lavco_core |
+| startup_band0_ln | ≤ 100 ns | 10.64 | 12.94 | 24.86 | 10.8 | yes | extracted lavco_core |
+| startup_band0_lp | ≤ 100 ns | 11.96 | 13.86 | 30.98 | 12.55 | yes | extracted lavco_core |
+| buffer_band0_ln | ≥ 300 mV | 1097 | 1072 | 751.9 | 997.8 | yes | extracted lavco_core |
+| buffer_band0_lp | ≥ 300 mV | 618.2 | 644.5 | 381.5 | 531.5 | yes | extracted lavco_core |
+| power_band7_ln | ≤ 9 mW | 4.894 |  |  |  | yes | extracted lavco_core |
+| power_band7_lp | ≤ 3.6 mW | 3.417 |  |  |  | yes | extracted lavco_core |
+| carrier_floor_ln | ≥ 150 mV | 603.8 | 604.7 | 340.8 | 539.7 | yes | extracted lavco_core |
+| carrier_floor_lp | ≥ 150 mV | 419.6 | 436.3 | 223 | 356.6 | yes | extracted lavco_core |
+| pushing_below_kvco | ≤ 1 | 0.07695 | 0.8549 | 0.3488 | 0.2473 | yes | extracted lavco_core |
+| mode_change_floor | ≥ 0.99 | 0.9748 ✗ | 0.9782 ✗ | 0.9762 ✗ | 0.9745 ✗ | no | extracted lavco_core |
+| mode_change_buffer | ≥ 300 mV | 610.9 | 635.8 | 375.9 | 523.8 | yes | extracted lavco_core |
+| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.411 ✗ | no | extracted lavco_core |
+| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.689 | yes | extracted lavco_core |
+| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1787 | yes | extracted lavco_core |
 
-The mode_change bench read a floor ratio of 0.977 at typical, 0.981 at slow_cold, 0.978 at slow_hot and 0.976 at fast_hot, with at least 381 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 1.05 to 1.51 V over typical, slow_hot and fast_hot (at least 0.3 V).
+The mode_change bench read a floor ratio of 0.975 at typical, 0.978 at slow_cold, 0.976 at slow_hot and 0.974 at fast_hot, with at least 376 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 1.02 to 1.48 V over typical, slow_hot and fast_hot (at least 0.3 V).
 
-The enable-to-core-current delay (tail_delay_ns) is 3.5 ns at fast_hot, 4.6 ns at typical and up to 7.0 ns at the slow corners.
+The enable-to-core-current delay (tail_delay_ns) is 3.7 ns at fast_hot, 4.8 to 5.1 ns at typical and up to 7.4 ns at the slow corners.
 
 ![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
 
@@ -177,7 +177,7 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
-CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, takes 110 s with no other run beside it. The tune run (four 380 ns transients) took 833 s, or 7.6 S, while the corner crossings ran beside it. The stress command runs its three transients side by side, one ngspice thread each, and took 304 s of wall time for both temperatures. The whole CI run of commit 200c7fe, `.ci/run` on a fresh clone with an empty HOME, took 23.9 minutes of wall time and 152 minutes of CPU on 8 cores; the specification rows took 1201 s and the configuration of the drawn core under 2 minutes. The run of commit d037018, with the stress transients one after another, took 31.2 minutes.
+CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its sixteen ngspice runs four at a time and then one device run per mode, one ngspice thread each. The whole CI run of commit ff30ce6, `.ci/run` on a fresh clone with an empty HOME, took 28.1 minutes of wall time and 189 minutes of CPU on 8 cores; the specification rows took 1358 s, the two planted faults of signoff/lavco.toml 170 s and the configuration of the drawn core under 2 minutes.
 
 ## Layout
 
@@ -193,4 +193,4 @@ signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 6` on commit a5681c7 on the extracted core (the uncommitted change then was the start-up plot), held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.344 GHz (ss transistors with bcs passives at -40 C, 0.7% inside the limit) and the high edge at least 2.642 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 16.9 to 19.6 ns, a carrier of 329.5 to 339.3 mV per side and 506 to 551 mVpp from the buffer. The misses are the triode rows, stress_lv at ff, -40 C and 1.32 V, and core_current_ln there, 3.318 mA against 3.3 mA with the pair in triode; signoff/pending lists them.
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 6` on commit ff30ce6 on the extracted core (the uncommitted changes then were this README, the datasheet and the pending list), held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.345 GHz (ss transistors with bcs passives at -40 C, 0.6% inside the limit) and the high edge at least 2.646 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 17.6 to 21.9 ns, a carrier of 319.5 to 328.9 mV per side and 494.6 to 532.3 mVpp from the buffer. The misses are the triode rows, stress_lv at ff, -40 C and 1.32 V, and the core current there with the pair in triode, 3.316 mA in ln against 3.3 mA and 2.320 mA in lp against 2.31 mA; signoff/pending lists them.

@@ -2,8 +2,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from lavco import model  # noqa: E402
 from lavco.measure import Oscillation, MeasureError, time_mean  # noqa: E402
-from stress import (ERROR, GROUND, StressError, bench_instances, band_bits, logical_lines, parse_netlist, pulse_line,  # noqa: E402
-                    simulate, top_cell_text, walk, node_vector)
+from stress import (GROUND, StressError, bench_instances, band_bits, logical_lines, parse_netlist, pulse_line,  # noqa: E402
+                    read_plots, run_deck, simulate, top_cell_text, walk, node_vector)
 
 NS = 1e-9
 ENABLE = 5 * NS
@@ -38,70 +36,8 @@ class ModelBenchError(Exception):
     pass
 
 
-# ngspice raw files with several plots, complex or real
-
-def read_plots(path):
-    """Every plot of an ngspice raw file as {plot name: {vector name: values}}; names keep their spaces."""
-    data = Path(path).read_bytes()
-    plots, position = {}, 0
-    while position < len(data):
-        names, count, points, flags, plot = [], 0, 0, "", ""
-        while True:
-            end = data.index(b"\n", position)
-            line = data[position:end].decode(errors="replace")
-            position = end + 1
-            key, _, value = line.partition(":")
-            key = key.strip().lower()
-            if key == "flags":
-                flags = value.strip().lower()
-            elif key == "no. variables":
-                count = int(value)
-            elif key == "no. points":
-                points = int(value)
-            elif key == "plotname":
-                plot = value.strip().lower()
-            elif key == "variables":
-                for _ in range(count):
-                    end = data.index(b"\n", position)
-                    name = data[position:end].decode().strip().split("\t")[1].lower()
-                    # ngspice can list one generator twice; both copies are kept
-                    while name in names:
-                        name += "#"
-                    names.append(name)
-                    position = end + 1
-            elif key == "binary":
-                break
-            elif key == "values":
-                raise ModelBenchError(f"{path} is an ASCII raw file; the bench reads binary ones")
-        width = 2 if "complex" in flags else 1
-        size = count * points * width * 8
-        table = np.frombuffer(data[position:position + size], dtype="<f8")
-        position += size
-        if table.size != count * points * width:
-            raise ModelBenchError(f"{path} is cut short")
-        table = table.reshape(points, count, width)
-        values = table[:, :, 0] + 1j * table[:, :, 1] if width == 2 else table[:, :, 0]
-        while plot in plots:
-            plot += "'"
-        plots[plot] = {name: values[:, k] for k, name in enumerate(names)}
-    return plots
-
-
 def run(folder, name, deck):
-    deck_path, raw_path = folder / f"{name}.sp", folder / f"{name}.raw"
-    deck_path.write_text(deck)
-    raw_path.unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").is_file():
-        shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or problems or not raw_path.is_file():
-        raise ModelBenchError(f"ngspice failed on {deck_path.name}: {problems[0] if problems else done.returncode}")
-    return read_plots(raw_path)
+    return read_plots(run_deck(folder, name, deck))
 
 
 def plot_named(plots, start, path):

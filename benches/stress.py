@@ -196,12 +196,16 @@ def deepest_below(devices, voltage, substrate="0"):
 
 # ngspice raw file
 
-def read_raw(path):
-    """{vector name: values} of the first transient plot of an ngspice binary or ASCII raw file."""
+def read_plots(path):
+    """Every plot of an ngspice raw file, binary or ASCII, as {plot name: {vector name: values}}.
+
+    Vector names keep their spaces, a name listed twice is kept twice (the second with a #), and
+    a complex plot gives complex values.
+    """
     data = Path(path).read_bytes()
-    position = 0
+    plots, position = {}, 0
     while position < len(data):
-        header, names, count, points, flags = {}, [], 0, 0, ""
+        names, count, points, flags, plot = [], 0, 0, "", ""
         while True:
             end = data.index(b"\n", position)
             line = data[position:end].decode(errors="replace")
@@ -215,30 +219,44 @@ def read_raw(path):
             elif key == "no. points":
                 points = int(value)
             elif key == "plotname":
-                header["plot"] = value.strip().lower()
+                plot = value.strip().lower()
             elif key == "variables":
                 for _ in range(count):
                     end = data.index(b"\n", position)
-                    names.append(data[position:end].decode().split()[1].lower())
+                    name = data[position:end].decode().strip().split("\t")[1].lower()
+                    while name in names:
+                        name += "#"
+                    names.append(name)
                     position = end + 1
             elif key in ("binary", "values"):
                 break
-        if "complex" in flags:
-            raise StressError(f"{path} holds a complex plot")
+        width = 2 if "complex" in flags else 1
         if key == "binary":
-            size = count * points * 8
+            size = count * points * width * 8
             table = np.frombuffer(data[position:position + size], dtype="<f8")
             position += size
         else:
-            words = data[position:].decode().split()
-            numbers = [word for k, word in enumerate(words[:points * (count + 1)]) if k % (count + 1) != 0]
+            words = data[position:].decode().replace(",", " ").split()
+            numbers = [word for k, word in enumerate(words[:points * (count * width + 1)]) if k % (count * width + 1) != 0]
             table = np.array(numbers, dtype=float)
             position = len(data)
-        if table.size != count * points:
+        if table.size != count * points * width:
             raise StressError(f"{path} is cut short")
-        table = table.reshape(points, count)
-        if header.get("plot", "").startswith("transient"):
-            return {name: table[:, k] for k, name in enumerate(names)}
+        table = table.reshape(points, count, width)
+        values = table[:, :, 0] + 1j * table[:, :, 1] if width == 2 else table[:, :, 0]
+        while plot in plots:
+            plot += "#"
+        plots[plot] = {name: values[:, k] for k, name in enumerate(names)}
+    return plots
+
+
+def read_raw(path):
+    """{vector name: values} of the first transient plot of an ngspice raw file."""
+    for plot, vectors in read_plots(path).items():
+        if plot.startswith("transient"):
+            if any(np.iscomplexobj(values) for values in vectors.values()):
+                raise StressError(f"{path} holds a complex transient plot")
+            return vectors
     raise StressError(f"{path} holds no transient plot")
 
 
@@ -329,7 +347,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep
                    r"unable to open|too (few|many) parameters|could not find|unknown subckt|undefined", re.I | re.M)
 
 
-def simulate(folder, name, deck):
+def run_deck(folder, name, deck):
+    """Runs one deck in the folder on one ngspice thread and returns its raw file, which must be there."""
     deck_path = folder / f"{name}.sp"
     raw_path = folder / f"{name}.raw"
     deck_path.write_text(deck)
@@ -345,7 +364,11 @@ def simulate(folder, name, deck):
     if done.returncode != 0 or problems or not raw_path.is_file():
         reason = problems[0] if problems else f"exit code {done.returncode}"
         raise StressError(f"ngspice failed on {deck_path.name}: {reason}")
-    return read_raw(raw_path)
+    return raw_path
+
+
+def simulate(folder, name, deck):
+    return read_raw(run_deck(folder, name, deck))
 
 
 # command

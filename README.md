@@ -53,7 +53,7 @@ The pair's gate bias (vbias) is a replica of pair fingers at the lp current dens
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit ff30ce6 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending and both planted faults were caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md was written from the same run by `make datasheet`.
+Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit ff30ce6 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending and both planted faults were caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, A CI run on a fresh clone of commit 5ee28d8, whose circuits are the same and whose stress and model commands share one raw-file reader, gave the same table, exit 0 in 27.3 minutes, and doc/datasheet.md was written from that run by `make datasheet`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|

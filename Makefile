@@ -18,7 +18,7 @@ tables: $(PYTHON)
 	$(PYTHON) -m lavco.tables build/tables
 
 # the plot is drawn even when a row misses, and the missed row still sets the exit status
-sim: $(PYTHON)
+sim: $(PYTHON) extracted
 	status=0; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup_$(MODE) --corner $(CORNER) --samples 0 || status=$$?; \
 	$(PYTHON) -m lavco.plot build/signoff/lavco.sim.startup_$(MODE)/spec/startup_$(MODE)/$(CORNER)/startup.txt \
 	  build/sim/startup_$(MODE)_$(CORNER).png && exit $$status
@@ -38,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 # outside CI: the corner crossings, two simulations at a time, into doc/crossings.rst
-crossings: $(PYTHON)
+crossings: $(PYTHON) extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m lavco.crossings -j 2 $(if $(CASES),--cases $(CASES))
 
 # the drawn core
@@ -56,7 +56,7 @@ layout: extracted
 	$(KLAYOUT) -r layout/render.py
 
 # the model bench at one corner, then its .noise densities through the model for one mode
-noise: $(PYTHON)
+noise: $(PYTHON) extracted
 	status=0; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 \
 	  --out build/signoff/noise.$(CORNER) || status=$$?; \
 	$(PYTHON) -m lavco.noise build/signoff/noise.$(CORNER)/spec/model/$(CORNER)/model_$(MODE)_inputs.json \

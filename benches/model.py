@@ -12,17 +12,23 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from lavco import model  # noqa: E402
-from lavco.measure import Oscillation, MeasureError, time_mean  # noqa: E402
+from lavco.measure import WINDOW, Oscillation, MeasureError, crossings, time_mean  # noqa: E402
 from stress import (GROUND, StressError, bench_instances, band_bits, logical_lines, parse_netlist, pulse_line,  # noqa: E402
                     read_plots, run_deck, simulate, top_cell_text, walk, node_vector)
 
 NS = 1e-9
 ENABLE = 5 * NS
+# slow_hot settles last, its ln amplitude still moving 0.7% between the last two 10 ns windows
 STOP = 150 * NS
-MAXIMUM_STEP = 5e-12
+# a fixed 10 ps step, which reltol 1e-3 leaves unbroken, gives the three runs of a mode one time
+# grid; against 5 ps it lowers the carrier by 0.2%, the amplitude by 0.1% and the tuning gain by 0.7%
+MAXIMUM_STEP = 10e-12
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3"
 BAND = 4
 VTUNE = 0.55
 VTUNE_STEP = 0.05
+# the core current is stepped by this share of its value at the operating point
+CURRENT_STEP = 0.03
 MODES = {"ln": "{vdd}", "lp": "0"}
 
 TANK_SWEEP = (1.6e9, 3.6e9, 401)
@@ -142,12 +148,17 @@ class Bench:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def transient(self, mode, vtune=VTUNE):
-        lines = [f"* lavco model transient, {mode}, vtune {vtune} V"] + self.circuit(True, mode, vtune, transient=True)
+    def transient(self, mode, vtune=VTUNE, drawn=0.0):
+        """The start-up run to a settled carrier, with an extra current drawn from the centre tap if given."""
+        extra = f", {drawn * 1e6:.4g} uA drawn from the centre tap" if drawn else ""
+        lines = [f"* lavco model transient, {mode}, vtune {vtune} V{extra}"] + self.circuit(True, mode, vtune, transient=True)
+        if drawn:
+            # the tail is off before enable, so the extra current starts with it and does not drag ct down
+            lines.append(f"icore xdut.ct 0 pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1 * NS:.4g} {drawn:.6g})")
         saved = ["v(xdut.dp)", "v(xdut.dn)", f"v({self.pair.nodes['s']})", "v(xdut.ct)", "v(vdd)",
                  "i(l.xdut.xcoils.ld1)", "i(l.xdut.xcoils.ld2)", "i(l.xdut.xcoils.ls1)", "i(l.xdut.xcoils.ls2)"]
         lines.append(".save " + " ".join(saved))
-        lines.append(".options method=trap reltol=1e-4")
+        lines.append(f".options {TRANSIENT_OPTIONS}")
         lines.append(f".tran 2p {STOP:.4g} 0 {MAXIMUM_STEP:.4g}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
@@ -240,17 +251,54 @@ def resonance_of(frequencies, impedance):
         raise ModelBenchError(str(error)) from None
 
 
-def transient_figures(vectors):
+def whole_periods_mean(time, signal, carrier, start, stop):
+    """Mean of a signal from the first to the last rising crossing of the carrier within [start, stop].
+
+    The drain spirals carry the carrier at tens of mA, so a window cut mid-period moves their
+    mean by up to 18 uA, nearly a third of the lp current step.
+    """
+    inside = (time >= start) & (time <= stop)
+    edges = crossings(time[inside], carrier[inside], time_mean(time[inside], carrier[inside]))
+    if len(edges) < 2:
+        raise ModelBenchError(f"the carrier has no whole period between {start / NS:g} and {stop / NS:g} ns")
+    area = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) * np.diff(time) / 2)])
+    return float((np.interp(edges[-1], time, area) - np.interp(edges[0], time, area)) / (edges[-1] - edges[0]))
+
+
+def transient_figures(vectors, name):
+    """Carrier, amplitude and core current of a model transient, all read in its last window."""
     time = vectors["time"]
+    if time[-1] < STOP * (1 - 1e-6):
+        raise ModelBenchError(f"{name} ends at {time[-1] / NS:.4g} ns, before the {STOP / NS:g} ns of its window")
     differential = node_vector(vectors, "xdut.dp") - node_vector(vectors, "xdut.dn")
     carrier = Oscillation(time, differential, STOP)
     if not carrier.valid:
-        raise ModelBenchError(f"the model transient has no settled carrier: {carrier.reason}")
-    window = (time >= STOP - 20 * NS) & (time <= STOP)
-    drains = vectors["i(l.xdut.xcoils.ld1)"] + vectors["i(l.xdut.xcoils.ld2)"]
-    current = time_mean(time[window], drains[window])
-
+        raise ModelBenchError(f"{name} has no settled carrier: {carrier.reason}")
+    drains = vector(vectors, "i(l.xdut.xcoils.ld1)") + vector(vectors, "i(l.xdut.xcoils.ld2)")
+    current = whole_periods_mean(time, drains, differential, STOP - WINDOW, STOP)
     return {"amplitude": carrier.amplitude, "frequency": carrier.frequency, "current": current}
+
+
+def local_gains(results, mode, drawn):
+    """A mode's tuning gain (Hz/V) and current pushing (Hz/A) against its base run, all read in the same window."""
+    runs = {}
+    for suffix, what in (("", "base run"), ("_tuned", "run with vtune stepped"),
+                         ("_current", "run with the core current stepped")):
+        name = f"transient_{mode}{suffix}"
+        if name not in results:
+            raise ModelBenchError(f"the {mode} {what} ({name}) is missing, so there is no local slope to read")
+        runs[suffix] = transient_figures(results[name], name)
+    tuning_gain = (runs["_tuned"]["frequency"] - runs[""]["frequency"]) / VTUNE_STEP
+    try:
+        pushing = model.current_pushing(runs[""], runs["_current"], drawn)
+    except model.ModelError as error:
+        raise ModelBenchError(f"{mode}: {error}") from None
+    return runs[""], tuning_gain, pushing, runs["_current"]["current"] - runs[""]["current"]
+
+
+def operating_current(results, mode):
+    op = plot_named(results[f"op_{mode}"], "operating point", f"op_{mode}")
+    return float(np.real(vector(op, "i(l.xdut.xcoils.ld1)")[0] + vector(op, "i(l.xdut.xcoils.ld2)")[0]))
 
 
 def tank_matrices(results, drain, source):
@@ -297,23 +345,33 @@ def device_figures(results, name, temp):
 
 
 def measure(bench, folder, header, coil_file, coils, corner, temp):
+    # the operating points first, since each mode's current step is a share of its own current
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {f"op_{mode}": pool.submit(run, folder, f"op_{mode}", bench.operating_point(mode)) for mode in MODES}
+        results = {name: future.result() for name, future in futures.items()}
+    drawn = {mode: CURRENT_STEP * operating_current(results, mode) for mode in MODES}
+    for mode, current in drawn.items():
+        if not current > 0:
+            raise ModelBenchError(f"the {mode} core draws {current / CURRENT_STEP * 1e3:.4g} mA at the operating point, "
+                                  "so there is no current to step")
+
     jobs = {}
     for mode in MODES:
         jobs[f"transient_{mode}"] = bench.transient(mode)
         jobs[f"transient_{mode}_tuned"] = bench.transient(mode, VTUNE + VTUNE_STEP)
+        jobs[f"transient_{mode}_current"] = bench.transient(mode, drawn=drawn[mode])
     jobs.update({"tank_drain": bench.tank("drain"), "tank_source": bench.tank("source"),
                  "tank_noise": bench.tank("noise"), "coils": coil_deck(header, coil_file, COIL_CAPACITANCE)})
     for mode in MODES:
         jobs[f"running_drain_{mode}"] = bench.tank("drain", True, mode)
         jobs[f"running_source_{mode}"] = bench.tank("source", True, mode)
-        jobs[f"op_{mode}"] = bench.operating_point(mode)
         jobs[f"core_{mode}"] = bench.core_noise(mode)
 
     # one ngspice thread each, the transients first
     with ThreadPoolExecutor(max_workers=4) as pool:
         futures = {name: pool.submit(simulate if name.startswith("transient") else run, folder, name, deck)
                    for name, deck in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
+        results.update({name: future.result() for name, future in futures.items()})
 
     # coil file alone
     coil_plot = plot_named(results["coils"], "ac analysis", "coils")
@@ -332,11 +390,6 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
     negative = sorted(name for name, density in tank_generators.items()
                       if float(np.interp(drain_tank.frequency, noise_frequencies, density)) < 0)
 
-    transients = {mode: transient_figures(results[f"transient_{mode}"]) for mode in MODES}
-    tuned = {mode: transient_figures(results[f"transient_{mode}_tuned"]) for mode in MODES}
-    pushing = ((transients["ln"]["frequency"] - transients["lp"]["frequency"])
-               / (transients["ln"]["current"] - transients["lp"]["current"]))
-
     lines = []
     for mode in MODES:
         op = plot_named(results[f"op_{mode}"], "operating point", f"op_{mode}")
@@ -347,8 +400,7 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
         bias = {"gate": at(bench.pair.nodes["g"]), "source": at("xdut.sp"), "drain": at("xdut.dp")}
         name = f"device_{mode}"
         device = device_figures(run(folder, name, device_deck(header, bench.pair_device, bias)), name, temp)
-        figures = transients[mode]
-        tuning_gain = (tuned[mode]["frequency"] - figures["frequency"]) / VTUNE_STEP
+        figures, tuning_gain, pushing, step = local_gains(results, mode, drawn[mode])
 
         # with the tail running, the pair's charge; with it off, the loss
         _, running, running_plot = tank_matrices(results, f"running_drain_{mode}", f"running_source_{mode}")
@@ -387,7 +439,9 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
                                "amplitude_model_v": result.amplitude, "amplitude_transient_v": figures["amplitude"],
                                "amp_err_pct": error, "tank_q": result.tank.q,
                                "conduction_half_angle_deg": math.degrees(result.half_angle),
-                               "core_ma": figures["current"] * 1e3, "power_core_mw": power * 1e3},
+                               "core_ma": figures["current"] * 1e3, "power_core_mw": power * 1e3,
+                               "pushing_mhz_per_ma": pushing / 1e9, "pushing_step_ua": step * 1e6,
+                               "kvco_mhz_per_v": tuning_gain / 1e6, "kvco_vtune_v": [VTUNE, VTUNE + VTUNE_STEP]},
                    "curve": {"offset_hz": result.offsets, "total_dbc": model.dbc(result.total),
                              "contributors": {key: model.dbc(values) for key, values in result.shares().items()}}}
         model.write_inputs(folder / f"model_{mode}.json", summary)
@@ -403,10 +457,16 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
                   f"{figures['frequency'] / 1e9:.4g} GHz",
                   f"{mode}: gm {device['gm'] * 1e3:.4g} mS per device, gamma {device['gamma']:.3g}, beta {device['beta']:.4g} A/V2, "
                   f"half conduction angle {math.degrees(result.half_angle):.3g} deg, ISF rms2 {result.isf_rms2:.3g}, ISF dc {result.isf_dc:.3g}",
-                  f"{mode}: tuning gain {tuning_gain / 1e6:.4g} MHz/V, current pushing {pushing / 1e9:.4g} MHz/mA"]
+                  f"{mode}: tuning gain {tuning_gain / 1e6:.4g} MHz/V from vtune {VTUNE:g} to {VTUNE + VTUNE_STEP:g} V, "
+                  f"current pushing {pushing / 1e9:.4g} MHz/mA from {figures['current'] * 1e3:.4g} mA with "
+                  f"{drawn[mode] * 1e6:.3g} uA drawn from the centre tap ({step * 1e6:.3g} uA more in the drain spirals)"]
+        gains = {"(control)": f"{tuning_gain / 1e6:.4g} MHz/V", "(core current)": f"{pushing / 1e9:.4g} MHz/mA"}
         for key, values in sorted(result.contributors.items(), key=lambda item: -result.at(model.OFFSET, item[1])):
-            lines.append(f"{mode}: {key}: {model.dbc(result.at(model.OFFSET, values)):.1f} dBc/Hz at 1 MHz")
-        lines += [f"pn_{mode}_dbc = {pn:.4g}", f"amp_err_{mode}_pct = {error:.4g}"]
+            through = next((f", through {gain}" for suffix, gain in gains.items() if key.endswith(suffix)), "")
+            lines.append(f"{mode}: {key}: {model.dbc(result.at(model.OFFSET, values)):.1f} dBc/Hz at 1 MHz{through}")
+        # pushing as a magnitude, so that no row with a lone max could be met by its sign
+        lines += [f"pn_{mode}_dbc = {pn:.4g}", f"amp_err_{mode}_pct = {error:.4g}",
+                  f"pushing_{mode}_mhz_per_ma = {abs(pushing) / 1e9:.4g}", f"kvco_{mode}_mhz_per_v = {tuning_gain / 1e6:.4g}"]
     lines.append(f"coil check: model Q {result.coil.q:.4g}, .ac Q {coil_tank.q:.4g}, (1 + k1) Q_D {result.coil_q:.4g}")
     if negative:
         lines.append("negative generators at the tank: " + " ".join(negative))

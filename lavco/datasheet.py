@@ -30,6 +30,7 @@ VTUNE_HIGH = 0.9
 IREF_UA = 50
 ENABLE_NS = 5.0
 OFFSET_HZ = 1e6
+SLOW_GAINS = ("pushing_mhz_per_ma", "kvco_mhz_per_v")
 TUNE_PLOT_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
 PLOT_SIZE = (6, 3.5)
 PLOT_DPI = 100
@@ -320,7 +321,43 @@ def read_model(run, corner, mode):
     traces = [curve.get("total_dbc", [])] + list(curve.get("contributors", {}).values())
     if not offsets or any(len(trace) != len(offsets) for trace in traces):
         raise DatasheetError(f"{path} has a phase-noise curve whose offsets and densities differ in length")
+    for name in SLOW_GAINS:
+        value = figures.get(name)
+        if value is not None and (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)):
+            raise DatasheetError(f"{path} gives {name} as {value!r}, which is not a number")
     return record
+
+
+def contributor_at(record, name, offset_hz=OFFSET_HZ):
+    """A contributor of the model's curve at an offset, interpolated on the log of the offset, or None."""
+    curve = record["curve"]
+    trace = curve.get("contributors", {}).get(name)
+    offsets = curve["offset_hz"]
+    if trace is None or not offsets[0] <= offset_hz <= offsets[-1]:
+        return None
+    place = math.log10(offset_hz)
+    for index in range(len(offsets) - 1):
+        low, high = math.log10(offsets[index]), math.log10(offsets[index + 1])
+        if low <= place <= high:
+            share = (place - low) / (high - low) if high > low else 0.0
+            return trace[index] + share * (trace[index + 1] - trace[index])
+    return None
+
+
+def slow_gain_rows(records, corners):
+    """Per mode and corner: core current, local current pushing and tuning gain, each beside the term it carries."""
+    found = []
+    for mode in MODES:
+        for corner in corners:
+            record = records[mode].get(corner)
+            if record is None:
+                found.append([mode, corner] + ["no figure"] * 5)
+                continue
+            figures = record["figures"]
+            found.append([mode, corner] + [number(value) or "no figure" for value in (
+                figures.get("core_ma"), figures.get("pushing_mhz_per_ma"), contributor_at(record, "core current"),
+                figures.get("kvco_mhz_per_v"), contributor_at(record, "varactor control line"))])
+    return found
 
 
 def merit_rows(run):
@@ -682,6 +719,13 @@ def render(run, out, plots):
                   "its devices are silent in transient, so the figure is an estimate and not a simulated phase noise.", ""]
         lines += table(["Mode", "Corner", "Phase noise at 1 MHz (dBc/Hz)", "Model carrier (GHz)", "Model amplitude (V)",
                         "Transient amplitude (V)", "Amplitude error (%)", "Tank Q"], model_rows)
+        lines += ["", "Slow noise sets the figure at 1 MHz. The core current's noise moves the carrier through the local "
+                  "current pushing, and the control line's noise through the tuning gain. The model bench reads both for each "
+                  "mode from three transients at band 4, read over the same last 20 ns: a base run at vtune 0.55 V, one at "
+                  "0.6 V, and one with about 3% more core current drawn from the centre tap. The pushing is negative where "
+                  "the carrier falls as the core current rises. Each gain stands beside the term that it carries.", ""]
+        lines += table(["Mode", "Corner", "Core current (mA)", "Current pushing (MHz/mA)", "Core current term at 1 MHz (dBc/Hz)",
+                        "Tuning gain (MHz/V)", "Control line term at 1 MHz (dBc/Hz)"], slow_gain_rows(model_records, corners))
         lines += [""]
         for mode in MODES:
             if model_records[mode]:

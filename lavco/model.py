@@ -330,6 +330,26 @@ def check_mode(mode, tail_current):
                          f"{low * 1e3:.3g} to {high * 1e3:.3g} mA; the mode and its measured current disagree")
 
 
+# local gains
+
+# a step of the core current that reaches the drain spirals by less than this share of the
+# current drawn from the centre tap is held by something else, and gives no pushing
+SMALLEST_CURRENT_SHARE = 0.5
+
+
+def current_pushing(first, second, drawn):
+    """Carrier change per unit of core current (Hz/A) between two runs that differ in the core current alone.
+
+    Each run gives its carrier frequency and its mean core current read in the same window, and
+    drawn is the extra current that one of them draws from the centre tap.
+    """
+    change = second["current"] - first["current"]
+    if not abs(change) >= SMALLEST_CURRENT_SHARE * abs(drawn) > 0:
+        raise ModelError(f"the core current moved {change * 1e6:.3g} uA for {drawn * 1e6:.3g} uA drawn from the centre tap, "
+                         "so the two runs give no current pushing")
+    return (second["frequency"] - first["frequency"]) / change
+
+
 # phase noise
 
 def half_conduction_angle(tail_current, beta, amplitude):

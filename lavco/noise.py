@@ -18,6 +18,17 @@ def report(estimate, offsets=model.REPORTED_OFFSETS):
     return lines
 
 
+def gains(inputs):
+    """The gains through which the slow noise reaches the carrier, as the model bench measured them."""
+    found = {}
+    for name, (gain, _) in inputs["slow_noise"].items():
+        if name.endswith("(core current)"):
+            found.setdefault("current pushing", set()).add(f"{gain / 1e9:.4g} MHz/mA")
+        elif name.endswith("(control)"):
+            found.setdefault("tuning gain", set()).add(f"{gain / 1e6:.4g} MHz/V")
+    return ", ".join(f"{name} {' and '.join(sorted(values))}" for name, values in found.items())
+
+
 def plot(estimate, title, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -54,6 +65,7 @@ def main(arguments=None):
         return 1
     title = f"{inputs['mode']} at {inputs['corner']}, {model.LABEL}"
     print(title)
+    print(gains(inputs))
     for line in report(estimate):
         print(line)
     plot(estimate, title, options.plot)

@@ -245,3 +245,46 @@ def test_tune_without_carriers_or_waveforms_fails(run):
     log.write_text("f_low_ghz = 2.24\n")
     with pytest.raises(datasheet.DatasheetError, match="tune waveforms .* could not be measured: .*tune_ln_lo.txt is missing"):
         datasheet.tune_carriers(run, "typical")
+
+
+# slow-noise gains
+
+def model_records(run):
+    return {mode: {corner: record for corner in run.corner_names
+                   if (record := datasheet.read_model(run, corner, mode)) is not None} for mode in datasheet.MODES}
+
+
+def test_pushing_and_tuning_gain_stand_beside_their_terms(run):
+    rows = {(row[0], row[1]): row[2:] for row in datasheet.slow_gain_rows(model_records(run), run.corner_names)}
+    assert rows["ln", "typical"] == ["3.1", "-27.2", "-136", "214.9", "-134"]
+    assert rows["ln", "slow_cold"] == rows["lp", "typical"] == ["no figure"] * 5
+
+
+def test_a_term_between_two_offsets_is_read_on_the_log_of_the_offset(run):
+    record = datasheet.read_model(run, "typical", "ln")
+    assert datasheet.contributor_at(record, "core current", 10 ** 5.5) == pytest.approx(-121.0)
+    assert datasheet.contributor_at(record, "varactor control line", 10 ** 6.25) == pytest.approx(-139.0)
+    assert datasheet.contributor_at(record, "core current", 1e8) is None
+    assert datasheet.contributor_at(record, "bias", 1e6) is None
+
+
+def test_a_record_without_the_gains_has_no_figure_there(run):
+    path = run.spec / "model" / "typical" / "model_ln.json"
+    record = json.loads(path.read_text())
+    for name in ("pushing_mhz_per_ma", "kvco_mhz_per_v"):
+        del record["figures"][name]
+    del record["curve"]["contributors"]["core current"]
+    path.write_text(json.dumps(record))
+    rows = {(row[0], row[1]): row[2:] for row in datasheet.slow_gain_rows(model_records(run), run.corner_names)}
+    assert rows["ln", "typical"] == ["3.1", "no figure", "no figure", "no figure", "-134"]
+
+
+@pytest.mark.parametrize("name, value", [("pushing_mhz_per_ma", "-27.2"), ("kvco_mhz_per_v", float("nan")),
+                                         ("kvco_mhz_per_v", True)])
+def test_a_gain_that_is_not_a_number_fails(run, name, value):
+    path = run.spec / "model" / "typical" / "model_ln.json"
+    record = json.loads(path.read_text())
+    record["figures"][name] = value
+    path.write_text(json.dumps(record))
+    with pytest.raises(datasheet.DatasheetError, match=f"gives {name} as .*, which is not a number"):
+        datasheet.read_model(run, "typical", "ln")

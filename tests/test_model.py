@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import json
 import math
 import re
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from lavco import model
+from lavco import model, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 COILS = ROOT / "cells" / "lavco_coils.spice"
@@ -237,3 +238,86 @@ def test_coil_file_not_positive_definite_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(model.ModelError, match="positive definite"):
         model.read_coils(path)
+
+
+# local gains from the model transients
+
+specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+CARRIER, CORE = 2.45e9, 3.0e-3
+PUSHING, TUNING_GAIN = -27e6 / 1e-3, 215e6
+DRAWN = 90e-6
+
+
+def transient(frequency, current, stop=None, step=5e-12):
+    """A settled carrier of 0.6 V per side, with the drain spirals' sum rippling at twice the carrier."""
+    stop = bench.STOP if stop is None else stop
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * math.pi * frequency * time
+    swing = 0.6 * np.sin(phase)
+    spiral = 20e-3 * np.sin(phase + 0.3)
+    ripple = 10e-3 * np.cos(2 * phase + 0.7)
+    return {"time": time, "v(xdut.dp)": 1.2 + swing, "v(xdut.dn)": 1.2 - swing,
+            "i(l.xdut.xcoils.ld1)": current / 2 + spiral + ripple, "i(l.xdut.xcoils.ld2)": current / 2 - spiral + ripple}
+
+
+def transients(base_current, drawn):
+    stepped = base_current + drawn
+    return {"transient_ln": transient(CARRIER, base_current),
+            "transient_ln_tuned": transient(CARRIER + TUNING_GAIN * bench.VTUNE_STEP, base_current),
+            "transient_ln_current": transient(CARRIER + PUSHING * drawn, stepped)}
+
+
+def test_core_current_is_read_over_whole_periods():
+    figures = bench.transient_figures(transient(CARRIER, CORE), "transient_ln")
+    assert figures["current"] == pytest.approx(CORE, abs=0.2e-6)
+    assert figures["frequency"] == pytest.approx(CARRIER, rel=1e-6)
+    assert figures["amplitude"] == pytest.approx(0.6, rel=0.01)
+
+
+@pytest.mark.parametrize("drawn", [DRAWN, -DRAWN])
+def test_local_gains_of_a_known_slope(drawn):
+    """The same slope whether the stepped run carries more current than the base run or less."""
+    base, tuning_gain, pushing, step = bench.local_gains(transients(CORE, drawn), "ln", drawn)
+    assert pushing == pytest.approx(PUSHING, rel=0.01)
+    assert tuning_gain == pytest.approx(TUNING_GAIN, rel=0.01)
+    assert step == pytest.approx(drawn, rel=0.01)
+    assert base["current"] == pytest.approx(CORE, abs=0.2e-6)
+
+
+def test_pushing_is_the_same_in_both_orders():
+    low, high = {"frequency": 2.45e9, "current": 3.0e-3}, {"frequency": 2.4476e9, "current": 3.1e-3}
+    assert model.current_pushing(low, high, 100e-6) == pytest.approx(-24e6 / 1e-3)
+    assert model.current_pushing(high, low, 100e-6) == pytest.approx(-24e6 / 1e-3)
+
+
+@pytest.mark.parametrize("missing, what", [("transient_ln_current", "the core current stepped"),
+                                           ("transient_ln_tuned", "vtune stepped")])
+def test_a_missing_stepped_transient_fails(missing, what):
+    results = transients(CORE, DRAWN)
+    del results[missing]
+    with pytest.raises(bench.ModelBenchError, match=f"ln run with {what} \\({missing}\\) is missing"):
+        bench.local_gains(results, "ln", DRAWN)
+
+
+def test_a_core_current_that_does_not_move_fails():
+    results = transients(CORE, DRAWN)
+    results["transient_ln_current"] = transient(CARRIER + PUSHING * DRAWN, CORE + 5e-6)
+    with pytest.raises(bench.ModelBenchError, match=r"moved 5(\.\d+)? uA for 90 uA drawn"):
+        bench.local_gains(results, "ln", DRAWN)
+
+
+def test_a_stepped_transient_cut_short_fails():
+    results = transients(CORE, DRAWN)
+    results["transient_ln_current"] = transient(CARRIER + PUSHING * DRAWN, CORE + DRAWN, stop=bench.STOP - 30e-9)
+    with pytest.raises(bench.ModelBenchError, match="transient_ln_current ends at 120 ns"):
+        bench.local_gains(results, "ln", DRAWN)
+
+
+def test_noise_report_gives_each_slow_gain():
+    density = np.ones(3)
+    inputs = {"slow_noise": {"bench (control)": (283.1e6, density), "varactor (control)": (283.1e6, density),
+                             "core devices (core current)": (-14.42e9, density), "pair (core current)": (-14.42e9, density)}}
+    assert noise.gains(inputs) == "tuning gain 283.1 MHz/V, current pushing -14.42 MHz/mA"

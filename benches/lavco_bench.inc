@@ -34,10 +34,11 @@ iidiv2 0 iref_div2 dc 50u
 ridiv2 iref_div2 0 1meg
 
 * the same kick at every corner: 0.2 V differential, 10 kohm and 10 fF a side
-vkick_p kick_p 0 pwl(0 0 5n 0 5.1n 0.1)
+.param kick_v=0.1
+vkick_p kick_p 0 pwl(0 0 5n 0 5.1n {kick_v})
 rkick_p kick_p kick_cp 10k
 ckick_p kick_cp xvco.dp 10f
-vkick_n kick_n 0 pwl(0 0 5n 0 5.1n -0.1)
+vkick_n kick_n 0 pwl(0 0 5n 0 5.1n {-kick_v})
 rkick_n kick_n kick_cn 10k
 ckick_n kick_cn xvco.dn 10f
 

@@ -38,10 +38,16 @@ DISABLE = 245 * NS
 STOP = 290 * NS
 EDGE = 0.1 * NS
 MAXIMUM_STEP = 5e-12
-BANDS = (0, 7)
+
+# each band at its own worst vtune
+# band 7 at the top of vtune has the tank's largest resistance, and band 0 at the bottom
+# puts the widest span across the varactors' gate and channel
+TUNED_BANDS = ((0, 0.2), (7, 0.9))
 
 # a band change while running, up and back down, in ln
+# at the top of vtune the bank switches' nodes dip deepest below the substrate after the step
 STEPPED = (0, 7)
+STEPPED_VTUNE = 0.9
 STEP_UP = 70 * NS
 STEP_DOWN = 200 * NS
 
@@ -180,6 +186,11 @@ def worst_by_kind(devices, voltage):
     return worst
 
 
+def larger(kept, found):
+    """The record with the larger first item, the kept one on a tie."""
+    return found if kept is None or found[0] > kept[0] else kept
+
+
 def deepest_below(devices, voltage, substrate="0"):
     """Deepest NMOS source or drain below the substrate: (volts, device, terminal, time index), 0 V when none is below."""
     deepest = (0.0, None, "", 0)
@@ -302,8 +313,9 @@ def band_bits(band):
     return ["{vdd}" if (band >> k) & 1 else "0" for k in (2, 1, 0)]
 
 
-def build_deck(header, netlist, top_text, subcircuits, band, nets, stepped=None):
+def build_deck(header, netlist, top_text, subcircuits, band, vtune, nets, stepped=None):
     title = f"band {band}" if stepped is None else f"band {stepped[0]} stepped to {stepped[1]} and back"
+    title += f", vtune {vtune:g} V"
     lines = [f"* lavco stress at {title}", f'.include "{header}"', f'.include "{netlist}"',
              top_text, "vsupply supply 0 {vdd}", "rsupply supply vdd 0.2", "vdivider divider_supply 0 {vdd}",
              "rdivider divider_supply divider_vdd 0.2"]
@@ -316,7 +328,7 @@ def build_deck(header, netlist, top_text, subcircuits, band, nets, stepped=None)
     else:
         for bit, first, second in zip(("band2", "band1", "band0"), band_bits(stepped[0]), band_bits(stepped[1])):
             lines += pulse_line(bit, bit, [(0, first), (STEP_UP, second), (STEP_DOWN, first)])
-    lines += ["vvtune vtune_drive 0 0.55", "rvtune vtune_drive vtune 10k", "cvtune vtune 0 10p"]
+    lines += [f"vvtune vtune_drive 0 {vtune:g}", "rvtune vtune_drive vtune 10k", "cvtune vtune 0 10p"]
     for pin in ("iref", "divider_iref", "load_iref"):
         lines += [f"i{pin} 0 {pin} 50u", f"r{pin} {pin} 0 1meg"]
 
@@ -334,6 +346,14 @@ def build_deck(header, netlist, top_text, subcircuits, band, nets, stepped=None)
     lines.append(f".tran 2p {STOP:.4g} 0 {MAXIMUM_STEP:.4g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def stress_runs():
+    """(label, file name, band the ln carrier is read at, vtune, band step or None) of each transient."""
+    runs = [(f"band {band} at vtune {vtune:g} V", f"stress_band{band}", band, vtune, None) for band, vtune in TUNED_BANDS]
+    runs.append((f"band {STEPPED[0]} to {STEPPED[1]} at vtune {STEPPED_VTUNE:g} V", "stress_step", STEPPED[1],
+                 STEPPED_VTUNE, STEPPED))
+    return runs
 
 
 def top_cell_text(path):
@@ -402,33 +422,30 @@ def main(arguments=None):
             raise StressError("lavco has no MOS on nets dp and dn, where the kick and the carrier are taken")
         nets.add("iref")
 
-        worst, deepest, iref_disabled, amplitudes = {}, (0.0, None, "", 0), 0.0, []
-        runs = [(f"band {band}", f"stress_band{band}", band, None) for band in BANDS]
-        runs.append((f"band {STEPPED[0]} to {STEPPED[1]}", "stress_step", STEPPED[1], STEPPED))
-        decks = [build_deck(header, netlist, top_text, subcircuits, settled_band, nets, stepped)
-                 for _, _, settled_band, stepped in runs]
+        worst, deepest, iref_disabled, amplitudes = {}, (0.0, None, "", 0.0, ""), 0.0, []
+        runs = stress_runs()
+        decks = [build_deck(header, netlist, top_text, subcircuits, settled_band, vtune, nets, stepped)
+                 for _, _, settled_band, vtune, stepped in runs]
         # the runs are independent, one ngspice thread each, so they run side by side
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             results = list(pool.map(simulate, [folder] * len(runs), [run[1] for run in runs], decks))
-        for (band, name, settled_band, stepped), vectors in zip(runs, results):
+        for (run, _, _, _, _), vectors in zip(runs, results):
             time = vectors["time"]
 
             def voltage(net):
                 return node_vector(vectors, net)
 
             for kind, found in worst_by_kind(devices, voltage).items():
-                if kind not in worst or found[0] > worst[kind][0]:
-                    worst[kind] = (*found[:3], time[found[3]], band)
+                worst[kind] = larger(worst.get(kind), (*found[:3], time[found[3]], run))
             below = deepest_below(devices, voltage)
-            if below[0] > deepest[0]:
-                deepest = (*below[:3], time[below[3]], band)
+            deepest = larger(deepest, (*below[:3], time[below[3]], run))
             disabled = time >= DISABLE
             iref_disabled = max(iref_disabled, float(np.max(voltage("iref")[disabled])))
 
             carrier = Oscillation(time, voltage("xdut.dp") - voltage("xdut.dn"), TO_LOW_POWER, settle=False)
             if not carrier.valid:
-                raise StressError(f"the core does not oscillate in ln at band {band} ({carrier.reason}), so its stress is not representative")
-            amplitudes.append((band, carrier.amplitude, carrier.frequency))
+                raise StressError(f"the core does not oscillate in ln, {run} ({carrier.reason}), so its stress is not representative")
+            amplitudes.append((run, carrier.amplitude, carrier.frequency))
 
         for kind in ("lv", "hv"):
             if kind not in worst:
@@ -439,12 +456,12 @@ def main(arguments=None):
 
     lv_count = sum(device.kind == "lv" for device in devices)
     print(f"devices: {lv_count} lv and {len(devices) - lv_count} hv")
-    for band, amplitude, frequency in amplitudes:
-        print(f"{band} in ln: {amplitude * 1e3:.0f} mV per side at {frequency / 1e9:.4f} GHz")
+    for run, amplitude, frequency in amplitudes:
+        print(f"{run}, ln: {amplitude * 1e3:.0f} mV per side at {frequency / 1e9:.4f} GHz")
     for kind in ("lv", "hv"):
-        volts, device, pair, when, band = worst[kind]
+        volts, device, pair, when, run = worst[kind]
         print(f"{kind}_max_v = {volts:.4g}")
-        print(f"worst {kind} device: {device.path} ({device.model}) {pair} at {when / NS:.2f} ns, {band}")
+        print(f"worst {kind} device: {device.path} ({device.model}) {pair} at {when / NS:.2f} ns, {run}")
     print(f"below_substrate_v = {deepest[0]:.4g}")
     if deepest[1] is not None:
         print(f"deepest nmos terminal: {deepest[1].path} {deepest[2]} at {deepest[3] / NS:.2f} ns, {deepest[4]}")

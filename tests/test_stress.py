@@ -177,3 +177,96 @@ def test_missing_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert stress.main([]) != 0
+
+
+# decks
+
+TOP = """.subckt lavco vdd vss en mode band2 band1 band0 vtune iref outp outn
+.ends
+.subckt lavco_div2 vdd vss inp inn outp outn iref
+.ends
+"""
+
+
+def deck_lines(band, vtune, stepped=None):
+    subcircuits, _ = stress.parse_netlist(TOP)
+    deck = stress.build_deck("header.spice", "cells.spice", "", subcircuits, band, vtune, {"0", "xdut.dp", "iref"}, stepped)
+    return {line.split()[0]: line for line in deck.splitlines() if line and not line.startswith(("*", "."))}, deck
+
+
+def source_points(line):
+    return line.split("pwl(")[1].rstrip(")").split()
+
+
+def test_each_band_runs_at_its_own_vtune():
+    runs = {name: (band, vtune, stepped) for _, name, band, vtune, stepped in stress.stress_runs()}
+    assert runs == {"stress_band0": (0, 0.2, None), "stress_band7": (7, 0.9, None), "stress_step": (7, 0.9, (0, 7))}
+
+
+@pytest.mark.parametrize("band, vtune, bits", [(0, 0.2, ["0", "0", "0"]), (7, 0.9, ["{vdd}"] * 3),
+                                                (5, 0.55, ["{vdd}", "0", "{vdd}"])])
+def test_deck_drives_the_band_and_vtune(band, vtune, bits):
+    lines, deck = deck_lines(band, vtune)
+    assert lines["vvtune"].split()[-1] == f"{vtune:g}"
+    assert [source_points(lines[f"v{bit}"]) for bit in ("band2", "band1", "band0")] == [["0", bit] for bit in bits]
+    assert f"vtune {vtune:g} V" in deck.splitlines()[0]
+
+
+def test_deck_enables_in_ln_and_visits_lp():
+    lines, _ = deck_lines(7, 0.9)
+    mode = source_points(lines["vmode"])
+    assert mode[:2] == ["0", "{vdd}"]
+    assert float(mode[2]) == pytest.approx(stress.TO_LOW_POWER) and mode[5] == "0"
+    assert float(mode[6]) == pytest.approx(stress.TO_LOW_NOISE) and mode[9] == "{vdd}"
+    enable = source_points(lines["ven"])
+    assert float(enable[2]) == pytest.approx(stress.ENABLE) and enable[5] == "{vdd}"
+    assert float(enable[6]) == pytest.approx(stress.DISABLE) and enable[9] == "0"
+
+
+def test_stepped_deck_steps_up_and_back():
+    lines, deck = deck_lines(7, 0.9, (0, 7))
+    for bit in ("band2", "band1", "band0"):
+        points = source_points(lines[f"v{bit}"])
+        assert points[1] == "0" and points[5] == "{vdd}" and points[9] == "0"
+        assert float(points[2]) == pytest.approx(stress.STEP_UP)
+        assert float(points[6]) == pytest.approx(stress.STEP_DOWN)
+    assert lines["vvtune"].split()[-1] == "0.9"
+    assert "stepped to 7 and back, vtune 0.9 V" in deck.splitlines()[0]
+
+
+def test_deck_saves_the_nets_and_kicks_the_drains():
+    lines, deck = deck_lines(0, 0.2)
+    assert ".save v(iref) v(xdut.dp)" in deck and "v(0)" not in deck
+    assert lines["ckickp"].split()[2] == "xdut.dp" and lines["ckickn"].split()[2] == "xdut.dn"
+    assert source_points(lines["vkickp"])[-1] == "0.1" and source_points(lines["vkickn"])[-1] == "-0.1"
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_the_larger_record_is_kept_in_either_order(order):
+    small, big = (1.2, "xa", "g-s", 80e-9, "band 0 at vtune 0.2 V"), (1.5, "xb", "g-b", 15e-9, "band 7 at vtune 0.9 V")
+    kept = stress.larger(small, big) if order == "first" else stress.larger(big, small)
+    assert kept == big
+    assert stress.larger(None, small) == small
+
+
+# start-up without the kick
+
+def parameter_lines(path, name):
+    return [k for k, line in enumerate(path.read_text().lower().splitlines())
+            if line.startswith(".param") and f"{name}=" in line.replace(" ", "")]
+
+
+def test_kick_defaults_to_a_tenth_of_a_volt_a_side():
+    text = (ROOT / "benches" / "lavco_bench.inc").read_text()
+    assert ".param kick_v=0.1" in text
+    assert "pwl(0 0 5n 0 5.1n {kick_v})" in text and "pwl(0 0 5n 0 5.1n {-kick_v})" in text
+
+
+def test_deck_without_the_kick_sets_it_to_zero_after_the_include():
+    # ngspice keeps the last definition, so a zero placed before the include would bring the kick back
+    deck = ROOT / "benches" / "startup_nokick.sp"
+    lines = deck.read_text().lower().splitlines()
+    include = lines.index(".include lavco_bench.inc")
+    zero = [k for k in parameter_lines(deck, "kick_v") if lines[k].replace(" ", "") == ".paramkick_v=0"]
+    assert zero and min(zero) > include
+    assert parameter_lines(deck, "kick_v") == zero

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
      - iref alone charges the gate nets in 48 to 69 ns while the kick decays in 1.8 ns, so t90 in lp at slow_hot reaches 95 to 120 ns.
      - blocks a row
      - The replica carries iref in every state of en, so the gates are biased before enable and en switches only the tail mirror gate.
-     - startup_lp at slow_hot. The run without the kick is not built yet.
+     - startup_lp at slow_hot, and the bench startup_nokick with row startup_lp_without_kick (lp at slow_hot without the kick).
    * - t90 against an unsettled final amplitude
      - A sample that never starts gives t90 near 0, and a creeping start-up reads 99.1 ns against 103.6 ns.
      - blocks a row
@@ -134,3 +134,38 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - blocks a row
      - The divider's latch rail carries 200 uA and 2.4 pF. The lp tail switch's gate line is still kicked above vdd at start-up (Design failures, section Control nodes kicked past the rails).
      - Rows stress_lv_fast_cold, stress_hv_fast_cold and stress_substrate_fast_cold (the stress command at fast_hot and -40 C). stress_lv and stress_lv_fast_cold are on signoff/pending.
+   * - 19. Stress judged below the largest carrier
+     - At ff, -40 C and 1.32 V with vtune 0.9 V, band 7 in ln ran 970 mV per side and put an lv varactor at 1.515 V from gate to substrate, where the stress runs at vtune 0.55 V read 1.411 V.
+     - blocks a row
+     - The stress command runs band 0 at vtune 0.2 V and band 7 at vtune 0.9 V, each through enable in ln, lp, ln and disable, and the band step at vtune 0.9 V.
+     - Rows stress_lv, stress_hv and stress_substrate (fast_hot) and their fast_cold rows. stress_lv_fast_cold is on signoff/pending.
+   * - 20. One fixed tail current per mode: the carrier spans 4.3 to 1
+     - 223 mV per side in lp at slow_hot, band 0 and vtune 0.2 V against 970 mV in ln at ff, -40 C, band 7 and vtune 0.9 V. The class-C pair lifts ct to 0.53 to 0.65 V and leaves saturation at each trough at the cold corners.
+     - blocks a row
+     - Not built. A gate-bias loop on ct was tried and dropped after three attempts, because below the replica's level a fall of the carrier takes the tail out of saturation (Design failures, section Gate-bias loop on the centre tap). A revision with larger source spirals was drawn and not kept (section Revised bias and control chain, not kept). An amplitude loop on the tail current is the next step.
+     - Rows carrier_floor_ln and carrier_floor_lp (smallest carrier over the sixteen tune states) and the triode rows, which stay on signoff/pending.
+   * - 21. Current pushing rises with the core current and sets pn_ln
+     - A DC current added at ct gave -11 MHz/mA at 2.15 mA and -31 MHz/mA at 3.17 mA in ln at typical, while the model bench applied one slope between the two modes to both.
+     - blocks a row
+     - The model bench takes each mode's local pushing from a transient with 3% of its current drawn from ct, and prints it and the tuning gain beside each slow-noise term. Filtered tail lines with a bypass after each switch closes were drawn and not kept (Design failures, section Revised bias and control chain, not kept).
+     - Rows pn_ln and pn_lp at every corner, the figures pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v and kvco_lp_mhz_per_v, and the datasheet's table of both per mode and corner.
+   * - 22. Tail switch gates on vdd
+     - en_high rose 26 mV over vdd at fast_hot, and at the ln to lp step the lp segments' drains followed ct's 80 mV fall and pulled iref down (mode_change_floor 0.974 to 0.978).
+     - blocks a row
+     - Not built. Switch gates on a level under vdd were drawn and not kept (Design failures, section Revised bias and control chain, not kept).
+     - Rows stress_lv and mode_change_floor at every corner, and tail_delay_ns printed by the start-up benches.
+   * - 23. Pin filter nodes are high-impedance victims
+     - en_slow was lifted over vdd by the bit-2 filter node's edge at a band step through 9 fF (stress_lv 1.413 V at fast_hot).
+     - blocks a row
+     - Not built. hv stages after the pin filters were drawn and not kept, because the slower band path let the tune bench read the bands before they settled (Design failures, section Revised bias and control chain, not kept).
+     - Row stress_lv with the band-step run.
+   * - 24. Sources never go below ground
+     - The sources stayed between 0.226 and 0.814 V, with n = 0.28.
+     - specification's technique
+     - Not built. The carrier per side falls roughly as 1 - n for the same current, so a larger n costs the lp carrier floor and the buffer rows at slow_hot, band 0 (Design failures, section Source spirals and the carrier). The sources' lowest level is printed by the start-up benches and the tune bench.
+     - Figures source_min_v of startup_ln and startup_lp and source_min_ln_v and source_min_lp_v of the tune bench. The sources do not reach below ground at every corner, which signoff/pending records.
+   * - 25. make sim fails on a fresh clone
+     - make sim stopped on the missing extraction.
+     - blocks the main command
+     - make sim, make noise and make crossings depend on make extracted.
+     - make sim and make noise MODE=lp on a fresh clone (README, section Results).

@@ -142,3 +142,33 @@ Band 4 read before it settled
 -----------------------------
 
 After the varactor reference's filter was drawn, the tune bench at slow_cold printed no overlap: in ln at vtune 0.2 V band 4 read 2.4041 GHz and band 5 2.4040 GHz (`signoff sim signoff/lavco.toml tune --corner slow_cold`), where the CI run of 9491321 had read 2.3946 and 2.4017 GHz. The step from band 3 to band 4 changes every bit. The bit-2 switch opens first, and for about 10 ns the carrier sits near band 7's 2.51 GHz until the bit-0 and bit-1 switches have closed; it then falls through 2.36 GHz and settles about 30 ns after the step, so the second half of a 30 ns slot averaged a carrier that was still moving (hand run of the same deck, ln at vtune 0.2 V only, with the carrier read every 5 ns). The same hand run with the filter's resistors shorted and its capacitors cut to 0.04 pF read 2.4027 and 2.4034 GHz, and with the 10 kohm varactor feeds back 2.4031 and 2.4025 GHz, so neither part of the filter caused it; the larger core's wiring put 15% more capacitance on the switch gate lines (177 against 152 fF on switch0). The bench now steps the band every 40 ns, and the same hand run read every band in order (band 4 at 2.3632 GHz, band 5 at 2.4045 GHz, band 4 settled at 2.3555 GHz 35 ns after its step). Each tune run is 80 ns longer.
+
+Gate-bias loop on the centre tap
+--------------------------------
+
+In oscillation the class-C pair lowers its own gate-to-source level, so the centre tap rises from about 0.3 V at enable to 0.45 to 0.65 V, and the pair reaches triode at each drain's trough at the cold corners. A loop that senses ct against a target and sinks current from the replica's feed, so that vbias falls while ct sits above the target, was tried on the schematic (hand runs of the start-up decks and of a deck that starts ln at band 7 and vtune 0.9 V and steps the tail to lp at 150 ns, with a copy of signoff/lavco.toml that simulates the schematic of lavco_core). None of the attempts is kept.
+
+Attempt 1 compared ct with a 0.27 V target on an lv PMOS pair and took twice the target side's current from vbias, with 6 pF on vbias as the dominant pole. In ln at slow_cold and band 4 ct settled at 0.28 V within 80 ns and the smallest drain-to-source voltage rose from 0.06 to 0.46 V. With the target at 0.36 V, at slow_cold, band 7 and vtune 0.9 V the error pair's sources reached vdd once ct passed about 0.45 V at 1.08 V, so the loop lost its gain where the carrier is largest, and the tune run there still gave 0.065 V in ln. The lower ct also cost the tail current, since the segments' drains followed it (1.87 mA in lp at slow_hot against the 1.89 mA row).
+
+Attempt 2 sensed half of ct through an rppd divider, which kept the error pair in saturation, with a 0.18 V target, a 90 uA tail and three times the target side's current, on 10 pF. After the start-up overshoot the loop pulled vbias past its target, and at fast_hot ct fell to 0.02 V, the tail left saturation and the carrier died at 100 ns, started again and died again. At slow_cold the step from ln to lp stopped the carrier.
+
+Attempt 3 cut the loop's tail to 30 uA. The carrier survived the step, but at slow_cold ct was still at 0.41 V 150 ns after enable, and at fast_hot the step took the carrier to 317 mV and ct to 0.13 V before it recovered over 50 ns.
+
+The cause is common to all three. Below the replica's level the pair carries the tail current only while the carrier is large, and the tank's envelope follows a change of current within a few nanoseconds, far faster than a loop that must filter the carrier's second harmonic. A fall of the carrier then takes ct down, the tail into triode and the carrier further down. A loop on the tail current, which leaves the gate bias at the replica's level, does not have this hazard and is the next step for the triode rows.
+
+Source spirals and the carrier
+------------------------------
+
+With LS at 0.16 nH each source swings 0.28 of its own drain, so the sources never go below ground and the drain's trough meets the pair's triode edge first. The carrier per side falls roughly as 1 - n for the same current, because the source spiral returns part of the pair's power: at slow_cold in ln and band 4 the drain carrier was 716, 498 and 371 mV per side with LS at 0.16, 0.5 and 0.7 nH, and the smallest drain-to-source voltage 0.06, 0.28 and 0.45 V (hand runs of startup_ln on the extracted core with the coil file changed). With LS at 0.35 nH the lp carrier at slow_hot, band 0 and vtune 0.2 V fell to 158 mV per side and the buffer there to 277 mVpp (tune bench on the schematic). With LS at 0.25 nH and the buffer's input ratio raised from 0.3 to 0.4, the tune bench on the extracted core at slow_hot kept every row, with 196 mV per side and 462 mVpp from the buffer at band 0 in lp, and the model bench gave pn_ln -109.3 dBc/Hz at typical and -107.5 dBc/Hz at slow_cold against -104.9 and -104.7 (`signoff sim signoff/lavco.toml` of the tune and model benches, with the coil file and buffer changed, on the extraction of the present core). That change went into the revision below and is not kept with it.
+
+Revised bias and control chain, not kept
+----------------------------------------
+
+A revision of the core was designed, drawn (422.5 by 522.9 um, clean in DRC and LVS) and run through `signoff run signoff/lavco.toml` on its extraction. It had LS at 0.25 nH and the buffer ratio at 0.4 as above. The tail switches took their gates from a level under vdd, a diode-connected switch copy on 10 kohm fed from pref, so that each switch held its segments' drains at 0.27 V while ct moved. Every pin filter was followed by hv stages only, and the bank's drivers were hv up to the switch gate lines, because an hv stage kicks its output 45 to 70 mV past its rails at an input edge. Each segment group's gate line sat behind 100 kohm with a wide lv bypass that held it on its diode for about 240 ns after its switch closed, since the segments' channel charge lifts the line by about 50 mV when they leave the triode region. The buffer's reference was switched at its PMOS feed, and its load rail carried a 60 uA bleed.
+
+That run met triode_margin_lp at every corner (0.267 V at slow_cold against 0.160 V before), pn_ln at fast_hot (-111.3 dBc/Hz) and stress_lv at fast_hot (1.32 V, against 1.413 V), but it lost rows that the present core meets. The tune bench read the bands out of order at every corner: at typical in ln at vtune 0.2 V band 1 read 2.2443 GHz against 2.2313 GHz for band 0, band 4 read 2.3020 GHz under band 3's 2.3359 GHz, so no overlap was given. The hv drivers and the slow first stages, which were sized to keep their own kicks inside the rails, delayed each bit by 2 to 6 ns more, and the bank switches had not settled when the second half of each 40 ns slot was read. At slow_hot the lp carrier at band 4 was 134 mV per side, under the 150 mV floor. mode_change_floor fell to 0.963 to 0.983, and pn_ln at slow_cold was -109.3 dBc/Hz, set by the filter resistors' own noise through a current pushing of 37 MHz/mA; with 300 kohm filters it read -111.5 dBc/Hz (model bench at slow_cold, `signoff sim`). The model bench's ln transient at slow_hot did not settle within 1% by 150 ns. Since tune_low, tune_high, tune_overlap and carrier_floor_lp are met today, the revision is not kept. The next attempt keeps the hv stages but sizes the bank's path for the slot (or lengthens the slot) and checks the tune bench first.
+
+Varactor gate at the cold crossing
+----------------------------------
+
+With the stress runs at band 7 and vtune 0.9 V, the lv varactor's gate reached 1.515 V over the substrate at ff, -40 C and 1.32 V, about 10 ns after enable in ln, where the carrier overshoots. Its gate sits at vvar and takes 0.41 to 0.60 of the drain swing through its 1.1 pF coupling capacitor. A lower vvar alone lowers the peak by only about 0.67 V per volt, because the varactor turns on at the top of the swing, and 0.3 V less still left 1.33 V with 37 to 44% of the tuning range lost. A smaller coupling capacitor or a larger load capacitor cost the band edges as much. A varactor of 1000 um instead of 230 um behind the same coupling capacitor, with vvar 90 mV lower and without the 0.24 pF fixed capacitors, took the peak to 1.242 V on the schematic, with the band edges 9 to 23 MHz lower and a positive overlap at slow_cold and fast_hot, but the tuning gain at band 4 rose from 242 to 269 MHz/V at typical (stress and tune benches with a copy of signoff/lavco.toml that simulates the schematic of lavco_core). That run also showed the buffer's input pair at 1.465 V from gate to substrate at the same crossing, behind the varactor, with its input ratio raised from 0.3 to 0.4 in that revision. Neither change is drawn, and stress_lv_fast_cold stays on signoff/pending.

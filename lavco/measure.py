@@ -186,6 +186,14 @@ def smallest_vds(time, dp, sp, dn, sn, start, stop):
     return float(min(np.min(dp[inside] - sp[inside]), np.min(dn[inside] - sn[inside])))
 
 
+def lowest_source(time, sp, sn, start, stop):
+    """The pair's lowest source level between start and stop, negative below ground."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples between {start / NS:g} and {stop / NS:g} ns")
+    return float(min(np.min(sp[inside]), np.min(sn[inside])))
+
+
 def smallest_after(time, values, start):
     inside = time >= start
     if not np.any(inside):
@@ -280,6 +288,7 @@ def measure_startup(folder, vdd, enable, iref):
     core = core_current(time, drain1, drain2, current, end - WINDOW, end)
     figures["core_ma"] = core * 1e3
     figures["vds_min_v"] = smallest_vds(time, dp, sp, dn, sn, end - WINDOW, end)
+    figures["source_min_v"] = lowest_source(time, sp, sn, end - WINDOW, end)
 
     # the core current, not the supply's, because the buffer's share grows with the carrier
     delay = tail_delay(time, drain1 + drain2, core, enable)
@@ -340,7 +349,7 @@ def tune_figures(low, high):
 def measure_tune(folder, first_step, slot, vdd, enable, iref, vtune_span):
     figures, notes, per_mode = {}, [], {}
     for mode in ("ln", "lp"):
-        edges, amplitudes, depths, dead = {}, [], [], []
+        edges, amplitudes, depths, sources, dead = {}, [], [], [], []
         for end in ("lo", "hi"):
             time, (dp, dn, sp, sn, outp, outn, supply) = read_waveforms(Path(folder) / TUNE_FILES[mode, end], len(TUNE_COLUMNS))
             carriers = band_carriers(time, dp - dn, first_step, slot)
@@ -348,6 +357,7 @@ def measure_tune(folder, first_step, slot, vdd, enable, iref, vtune_span):
             for band, carrier in enumerate(carriers):
                 stop = first_step + (band + 1) * slot
                 depths.append(smallest_vds(time, dp, sp, dn, sn, stop - slot / 2, stop))
+                sources.append(lowest_source(time, sp, sn, stop - slot / 2, stop))
                 if carrier.valid:
                     figures[f"f_{mode}_{end}_band{band}_ghz"] = carrier.frequency / 1e9
                     amplitudes.append(carrier.amplitude)
@@ -379,7 +389,10 @@ def measure_tune(folder, first_step, slot, vdd, enable, iref, vtune_span):
             notes.append(f"tune: carrier_min_{mode}_mv is not given, because {', '.join(dead)} has no carrier above 150 mV per side")
         else:
             figures[f"carrier_min_{mode}_mv"] = min(amplitudes) * 1e3
+        if amplitudes:
+            figures[f"carrier_max_{mode}_mv"] = max(amplitudes) * 1e3
         figures[f"vds_min_{mode}_v"] = min(depths)
+        figures[f"source_min_{mode}_v"] = min(sources)
 
         if mode == "ln":
             gains = {band: (high - low) / vtune_span for band, (low, high) in enumerate(zip(edges["lo"], edges["hi"]))

@@ -195,6 +195,7 @@ def test_startup_figures(tmp_path, capsys):
     assert found["iref_v"] == pytest.approx(0.51, abs=1e-3)
     assert found["core_ma"] == pytest.approx(4.0, rel=2e-3)
     assert found["vds_min_v"] == pytest.approx(0.30, abs=2e-3)
+    assert found["source_min_v"] == pytest.approx(VDD - 0.45 - 0.30, abs=2e-3)
 
 
 @pytest.mark.parametrize("source_low", [(0.30, 0.25), (0.25, 0.30)])
@@ -202,6 +203,13 @@ def test_startup_vds_takes_the_lower_side(tmp_path, capsys, source_low):
     startup_record(tmp_path, source_low=source_low)
     code, found = figures(capsys, ["startup", "--folder", str(tmp_path), "--vdd", str(VDD)])
     assert found["vds_min_v"] == pytest.approx(0.25, abs=2e-3)
+    assert found["source_min_v"] == pytest.approx(VDD - 0.45 - 0.30, abs=2e-3)
+
+
+def test_startup_source_below_ground_keeps_its_sign(tmp_path, capsys):
+    startup_record(tmp_path, source_low=(0.90, 0.90))
+    code, found = figures(capsys, ["startup", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert found["source_min_v"] == pytest.approx(VDD - 0.45 - 0.90, abs=2e-3)
 
 
 @pytest.mark.parametrize("step_ns", [7.0, 11.0])
@@ -383,6 +391,10 @@ def test_tune_bench_prints_the_worst_tuning_states(tmp_path, capsys, smallest):
     assert found["carrier_min_lp_mv"] == pytest.approx(250, rel=5e-3)
     assert found["vds_min_ln_v"] == pytest.approx(0.12, abs=2e-3)
     assert found["vds_min_lp_v"] == pytest.approx(0.45, abs=2e-3)
+    assert found["carrier_max_ln_mv"] == pytest.approx(900, rel=5e-3)
+    assert found["carrier_max_lp_mv"] == pytest.approx(400, rel=5e-3)
+    assert found["source_min_ln_v"] == pytest.approx(VDD - 0.90 - 0.2, abs=2e-3)
+    assert found["source_min_lp_v"] == pytest.approx(VDD - 0.40 - 0.5, abs=2e-3)
     assert found["kvco_ln_mhz_per_v"] == pytest.approx(49 / 0.7, rel=1e-3)
     assert found["kvco_ln_band0_mhz_per_v"] == pytest.approx(100, rel=1e-3)
     assert "kvco_lp_mhz_per_v" not in found

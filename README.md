@@ -132,7 +132,7 @@ In the tune bench, which reads each band in the second half of its 40 ns slot, t
 The project needs ngspice, GNU make, Python 3 with venv, KLayout, Magic and netgen, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. On a fresh clone:
 
 ```
-make sim              # ln at typical: enable to steady state, plot in build/sim/
+make sim              # ln at typical: draws and extracts the core, then enable to steady state, plot in build/sim/
 make sim MODE=lp CORNER=slow_hot
 make extracted        # draws the core into build/gds and extracts it, with the merged netlist that the benches simulate
 make layout           # the same, and renders the layout plot
@@ -148,16 +148,17 @@ make datasheet        # doc/datasheet.md from the last make test
 
 ## Benches
 
-Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_div2 as that stage's load. vdd comes through 0.2 ohm, en, mode and the band bits through 1 kohm with 100 ps edges, vtune through 10 kohm with 10 pF, and iref and each divider's reference as 50 uA with 1 Mohm in parallel. en rises at 5 ns, and a 0.2 V differential step reaches dp and dn through 10 kohm and 10 fF at the same moment.
+Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_div2 as that stage's load. vdd comes through 0.2 ohm, en, mode and the band bits through 1 kohm with 100 ps edges, vtune through 10 kohm with 10 pF, and iref and each divider's reference as 50 uA with 1 Mohm in parallel. en rises at 5 ns, and a 0.2 V differential step reaches dp and dn through 10 kohm and 10 fF at the same moment (kick_v, 0.1 V a side, which startup_nokick sets to 0).
 
 | Bench | Form | Figures |
 |---|---|---|
-| startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v, core_ma, vds_min_v, tail_delay_ns |
-| tune | four 460 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 180 ns, then band code stepped 1 to 7 every 40 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest carrier and pair drain-to-source voltage over the sixteen states, the tuning gain per band |
+| startup_ln, startup_lp | 205 ns from time zero, band 4, vtune 0.55 V | t90_ns, vpp_mv, power_mw, f_ghz, div_ratio, iref_v, core_ma, vds_min_v, source_min_v, tail_delay_ns |
+| startup_nokick | startup_lp at slow_hot with the enable kick's sources at 0 V | as startup_lp |
+| tune | four 460 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 180 ns, then band code stepped 1 to 7 every 40 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest and largest carrier, the smallest pair drain-to-source voltage and the sources' lowest level over the sixteen states, the tuning gain per band |
 | pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
 | mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 180 ns, lp at 280 ns, 380 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
-| model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, two 150 ns transients (vtune 0.55 and 0.60 V), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, with the model's inputs, amplitude, tank Q and conduction angle |
-| stress | command at fast_hot (and at -40 C for the crossing rows): enable, ln, lp, ln, disable at band 0 and band 7, and a run that steps band 0 to 7 and back in ln | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
+| model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, three 150 ns transients (vtune 0.55 V, vtune 0.60 V, and 3% of the mode's current drawn from ct), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v, kvco_lp_mhz_per_v, with the model's inputs, amplitude, tank Q and conduction angle |
+| stress | command at fast_hot (and at -40 C for the crossing rows): enable in ln, lp, ln and disable at band 0 with vtune 0.2 V and at band 7 with vtune 0.9 V, and a run that steps band 0 to 7 and back in ln at vtune 0.9 V | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
 
@@ -171,11 +172,11 @@ The tank is the coil file's inductance matrix and series loss at the corner's te
 
 The amplitude does not use the (2/π) I of eq. 46. The centre tap is held by 4.8 pF, so at twice the carrier the pair's sum current is free, each device conducts in a pulse near its drain's trough, and the fundamental reaches 0.8 to 0.9 of the tail current. The model drives a .dc table of one pair device (gate-to-source and drain-to-source voltage, at the corner) with (a + n) times the drain swing, where a is the gate coupling from the .ac run and n the source spirals' ratio, sets the bias so that the mean current is the tail's, and solves for the amplitude that the tank returns. The table includes the device's triode region near its drain's trough, and the swing at which the drain meets its own source bounds the result. The tail current is the mean of the drain spirals' currents in the model bench's own transient, which also gives the amplitude that amp_err compares.
 
-The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, bank, resistors and buffer, from .noise with the tail off and referred to the drains) with the stationary weight 1/(2N²), the pair's thermal noise as eq. 45 with γ and β of the pair device from .noise and .op at its bias, and the pair's flicker through the dc value of its effective ISF over the model's own current pulse, which is zero for the symmetric pair. Slow noise moves the carrier directly: the varactors' control voltage (from .noise, including the bench's 10 kohm vtune feed) through the tuning gain of the two transients, and the core current (from .noise of the drain spirals' current) through the current pushing between the two modes' transients. The tail's noise near twice the carrier, shunted by the centre tap's capacitors, is not in the model.
+The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, bank, resistors and buffer, from .noise with the tail off and referred to the drains) with the stationary weight 1/(2N²), the pair's thermal noise as eq. 45 with γ and β of the pair device from .noise and .op at its bias, and the pair's flicker through the dc value of its effective ISF over the model's own current pulse, which is zero for the symmetric pair. Slow noise moves the carrier directly: the varactors' control voltage (from .noise, including the bench's 10 kohm vtune feed) through the tuning gain of the two transients, and the core current (from .noise of the drain spirals' current) through the mode's own current pushing, the carrier's change when 3% of the mode's current is drawn from ct, read over the same last 20 ns as the base transient. The model bench prints each slow contributor with the gain it goes through. The tail's noise near twice the carrier, shunted by the centre tap's capacitors, is not in the model.
 
 ## Simulation settings
 
-The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
+The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, which reads the carrier 0.17% low and the tuning gain 0.6% low against 5 ps, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
 CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its sixteen ngspice runs four at a time and then one device run per mode, one ngspice thread each. The whole CI run of commit ff30ce6, `.ci/run` on a fresh clone with an empty HOME, took 28.1 minutes of wall time and 189 minutes of CPU on 8 cores; the specification rows took 1358 s, the two planted faults of signoff/lavco.toml 170 s and the configuration of the drawn core under 2 minutes.
 

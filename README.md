@@ -53,7 +53,7 @@ The pair's gate bias (vbias) is a replica of pair fingers at the lp current dens
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit ff30ce6 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, where every item that failed is on signoff/pending and both planted faults were caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, A CI run on a fresh clone of commit 5ee28d8, whose circuits are the same and whose stress and model commands share one raw-file reader, gave the same table, exit 0 in 27.3 minutes, and doc/datasheet.md was written from that run by `make datasheet`.
+Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit cf48d92 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 26.6 minutes of wall time and 172 minutes of CPU on 8 cores. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 35 of 43 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
@@ -65,19 +65,19 @@ Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commi
 | startup_ln_mismatch | ≤ 100 ns | 9.513 (5 samples) |  |  |  | yes | extracted lavco_core |
 | startup_lp_mismatch | ≤ 100 ns | 10.33 (5 samples) |  |  |  | yes | extracted lavco_core |
 | stress_lv | ≤ 1.32 V |  |  |  | 1.413 ✗ | no | extracted lavco_core |
-| stress_hv | ≤ 3.6 V |  |  |  | 2.416 | yes | extracted lavco_core |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.1097 | yes | extracted lavco_core |
+| stress_hv | ≤ 3.6 V |  |  |  | 2.402 | yes | extracted lavco_core |
+| stress_substrate | ≤ 0.3 V |  |  |  | 0.1238 | yes | extracted lavco_core |
 | buffer_ln | ≥ 300 mV | 1132 | 1087 | 933.1 | 1081 | yes | extracted lavco_core |
 | buffer_lp | ≥ 300 mV | 662.8 | 659.9 | 510.6 | 606.6 | yes | extracted lavco_core |
-| pn_ln | ≤ -110 dBc/Hz | -106.4 ✗ | -105.2 ✗ | -111.9 | -111.2 | no | model, inputs from extracted lavco_core |
-| pn_lp | ≤ -102 dBc/Hz | -109.7 | -109.3 | -109.6 | -109.9 | yes | model, inputs from extracted lavco_core |
+| pn_ln | ≤ -110 dBc/Hz | -104.9 ✗ | -104.7 ✗ | -111.9 | -107.5 ✗ | no | model, inputs from extracted lavco_core |
+| pn_lp | ≤ -102 dBc/Hz | -111.5 | -111 | -109.6 | -110.2 | yes | model, inputs from extracted lavco_core |
 | power_ln | ≤ 9 mW | 4.891 |  |  |  | yes | extracted lavco_core |
 | power_lp | ≤ 3.6 mW | 3.393 |  |  |  | yes | extracted lavco_core |
-| model_amplitude_ln | ≤ 15 % | 1.845 | 2.193 | 3.307 | 2.407 | yes | model, inputs from extracted lavco_core |
-| model_amplitude_lp | ≤ 15 % | 3.521 | 4.536 | 2.462 | 2.61 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_ln | ≤ 15 % | 1.872 | 2.061 | 2.979 | 2.421 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_lp | ≤ 15 % | 3.475 | 4.807 | 2.677 | 2.404 | yes | model, inputs from extracted lavco_core |
 | function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.483 |  |  |  | yes | extracted lavco_core |
 | function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | extracted lavco_core |
-| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -106.4 ✗ | -105.2 ✗ | -111.9 ✗ | -111.2 ✗ | no | model, inputs from extracted lavco_core |
+| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -104.9 ✗ | -104.7 ✗ | -111.9 ✗ | -107.5 ✗ | no | model, inputs from extracted lavco_core |
 | pushing_stretch (stretch) | ≤ 20 MHz/V | 13.8 | 153.5 ✗ | 63.93 ✗ | 45.6 ✗ | no | extracted lavco_core |
 | iref_pin_ln | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3895 | 0.3106 | yes | extracted lavco_core |
 | iref_pin_lp | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3894 | 0.3103 | yes | extracted lavco_core |
@@ -87,6 +87,7 @@ Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commi
 | triode_margin_lp | ≥ 0.2 V | 0.2477 | 0.1598 ✗ | 0.5266 | 0.4526 | no | extracted lavco_core |
 | triode_margin_tune_ln | ≥ 0.2 V | 0.02887 ✗ | -0.01147 ✗ | 0.1444 ✗ | 0.1211 ✗ | no | extracted lavco_core |
 | triode_margin_tune_lp | ≥ 0.2 V | 0.09575 ✗ | 0.02587 ✗ | 0.2869 | 0.2781 | no | extracted lavco_core |
+| startup_lp_without_kick | ≤ 100 ns |  |  | 23.74 |  | yes | extracted lavco_core |
 | startup_band0_ln | ≤ 100 ns | 10.64 | 12.94 | 24.86 | 10.8 | yes | extracted lavco_core |
 | startup_band0_lp | ≤ 100 ns | 11.96 | 13.86 | 30.98 | 12.55 | yes | extracted lavco_core |
 | buffer_band0_ln | ≥ 300 mV | 1097 | 1072 | 751.9 | 997.8 | yes | extracted lavco_core |
@@ -98,11 +99,13 @@ Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commi
 | pushing_below_kvco | ≤ 1 | 0.07695 | 0.8549 | 0.3488 | 0.2473 | yes | extracted lavco_core |
 | mode_change_floor | ≥ 0.99 | 0.9748 ✗ | 0.9782 ✗ | 0.9762 ✗ | 0.9745 ✗ | no | extracted lavco_core |
 | mode_change_buffer | ≥ 300 mV | 610.9 | 635.8 | 375.9 | 523.8 | yes | extracted lavco_core |
-| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.411 ✗ | no | extracted lavco_core |
-| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.689 | yes | extracted lavco_core |
-| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1787 | yes | extracted lavco_core |
+| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.515 ✗ | no | extracted lavco_core |
+| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.648 | yes | extracted lavco_core |
+| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1935 | yes | extracted lavco_core |
 
 The mode_change bench read a floor ratio of 0.975 at typical, 0.978 at slow_cold, 0.976 at slow_hot and 0.974 at fast_hot, with at least 376 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 1.02 to 1.48 V over typical, slow_hot and fast_hot (at least 0.3 V).
+
+In the same run the sources' lowest level in oscillation was 0.23 to 0.42 V in the start-up benches and 0.18 to 0.39 V over the sixteen tune states, so the sources stay above ground (signoff/pending, sources_below_ground). The largest carrier over the sixteen tune states was 844 mV per side in ln and 715 mV in lp, both at slow_cold. The model bench's local current pushing in ln was 33.0, 39.8, 3.4 and 19.1 MHz/mA in magnitude at typical, slow_cold, slow_hot and fast_hot, against 14.5, 27.9, 7.3 and 2.1 MHz/mA in lp, with tuning gains of 202 to 283 MHz/V in ln and 252 to 368 MHz/V in lp at vtune 0.55 V.
 
 The enable-to-core-current delay (tail_delay_ns) is 3.7 ns at fast_hot, 4.8 to 5.1 ns at typical and up to 7.4 ns at the slow corners.
 
@@ -143,6 +146,8 @@ make datasheet        # doc/datasheet.md from the last make test
 ```
 
 `make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise MODE=lp CORNER=slow_hot` runs the model bench at that corner and prints the model's phase noise at 100 kHz, 1 MHz and 10 MHz with each contributor's share, with a plot under build/noise; its 1 MHz figure is the model bench's pn_lp_dbc. `make datasheet` writes doc/datasheet.md and its plots from the last `make test` (build/signoff, with the commit that build/signoff/run.txt names).
+
+`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit cf48d92, `make noise MODE=lp` built the extraction, printed lp at typical (-111.5 dBc/Hz at 1 MHz) and drew its plot, and exited with status 2 because pn_ln misses at typical, and `make sim` on the same clone ran startup_ln at typical, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses.
 
 `signoff` is the project's sign-off. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdicts.
 

@@ -183,7 +183,7 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, which reads the carrier 0.17% low and the tuning gain 0.6% low against 5 ps, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
-CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its sixteen ngspice runs four at a time and then one device run per mode, one ngspice thread each. The whole CI run of commit ff30ce6, `.ci/run` on a fresh clone with an empty HOME, took 28.1 minutes of wall time and 189 minutes of CPU on 8 cores; the specification rows took 1358 s, the two planted faults of signoff/lavco.toml 170 s and the configuration of the drawn core under 2 minutes.
+CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its ngspice runs four at a time, the operating points first and then one device run per mode, one ngspice thread each. The whole CI run of commit cf48d92, `.ci/run` on a fresh clone with an empty HOME, took 26.6 minutes of wall time and 172 minutes of CPU on 8 cores; the specification rows took 1255 s, the two planted faults of signoff/lavco.toml 146 s and the configuration of the drawn core about 3 minutes.
 
 ## Layout
 

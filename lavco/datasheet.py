@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -335,13 +336,7 @@ def contributor_at(record, name, offset_hz=OFFSET_HZ):
     offsets = curve["offset_hz"]
     if trace is None or not offsets[0] <= offset_hz <= offsets[-1]:
         return None
-    place = math.log10(offset_hz)
-    for index in range(len(offsets) - 1):
-        low, high = math.log10(offsets[index]), math.log10(offsets[index + 1])
-        if low <= place <= high:
-            share = (place - low) / (high - low) if high > low else 0.0
-            return trace[index] + share * (trace[index + 1] - trace[index])
-    return None
+    return float(np.interp(math.log10(offset_hz), np.log10(offsets), trace))
 
 
 def slow_gain_rows(records, corners):

@@ -178,20 +178,22 @@ def core_current(time, drain1, drain2, supply, start, stop):
     return core
 
 
-def smallest_vds(time, dp, sp, dn, sn, start, stop):
-    """The pair's smallest drain-to-source voltage between start and stop."""
+def lowest_of_pair(time, first, second, start, stop):
+    """The lower of two sides' lowest values between start and stop."""
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise MeasureError(f"no pair samples between {start / NS:g} and {stop / NS:g} ns")
-    return float(min(np.min(dp[inside] - sp[inside]), np.min(dn[inside] - sn[inside])))
+    return float(min(np.min(first[inside]), np.min(second[inside])))
+
+
+def smallest_vds(time, dp, sp, dn, sn, start, stop):
+    """The pair's smallest drain-to-source voltage between start and stop."""
+    return lowest_of_pair(time, dp - sp, dn - sn, start, stop)
 
 
 def lowest_source(time, sp, sn, start, stop):
     """The pair's lowest source level between start and stop, negative below ground."""
-    inside = (time >= start) & (time <= stop)
-    if not np.any(inside):
-        raise MeasureError(f"no samples between {start / NS:g} and {stop / NS:g} ns")
-    return float(min(np.min(sp[inside]), np.min(sn[inside])))
+    return lowest_of_pair(time, sp, sn, start, stop)
 
 
 def smallest_after(time, values, start):

@@ -19,7 +19,7 @@ from stress import (GROUND, StressError, bench_instances, band_bits, logical_lin
 NS = 1e-9
 ENABLE = 5 * NS
 # slow_hot settles last, its ln amplitude still moving 0.7% between the last two 10 ns windows
-STOP = 150 * NS
+STOP = 180 * NS
 # a fixed 10 ps step, which reltol 1e-3 leaves unbroken, gives the three runs of a mode one time
 # grid; against 5 ps it lowers the carrier by 0.2%, the amplitude by 0.1% and the tuning gain by 0.7%
 MAXIMUM_STEP = 10e-12
@@ -344,6 +344,22 @@ def device_figures(results, name, temp):
             "table": {"gate": gate, "drain": drain, "current": table.reshape(drains, gates).T}}
 
 
+def each_mode(mode_lines):
+    """Every mode's lines and model result. A mode that fails prints why and no figures, and leaves the other mode's."""
+    lines, results = [], {}
+    for mode in MODES:
+        try:
+            found, result = mode_lines(mode)
+        except (ModelBenchError, MeasureError, model.ModelError) as error:
+            print(f"model: {mode}: {error}", file=sys.stderr)
+            continue
+        lines += found
+        results[mode] = result
+    if not results:
+        raise ModelBenchError("no mode gave figures")
+    return lines, results
+
+
 def measure(bench, folder, header, coil_file, coils, corner, temp):
     # the operating points first, since each mode's current step is a share of its own current
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -390,8 +406,8 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
     negative = sorted(name for name, density in tank_generators.items()
                       if float(np.interp(drain_tank.frequency, noise_frequencies, density)) < 0)
 
-    lines = []
-    for mode in MODES:
+    def mode_lines(mode):
+        lines = []
         op = plot_named(results[f"op_{mode}"], "operating point", f"op_{mode}")
 
         def at(net):
@@ -467,6 +483,10 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
         # pushing as a magnitude, so that no row with a lone max could be met by its sign
         lines += [f"pn_{mode}_dbc = {pn:.4g}", f"amp_err_{mode}_pct = {error:.4g}",
                   f"pushing_{mode}_mhz_per_ma = {abs(pushing) / 1e9:.4g}", f"kvco_{mode}_mhz_per_v = {tuning_gain / 1e6:.4g}"]
+        return lines, result
+
+    lines, results_by_mode = each_mode(mode_lines)
+    result = next(iter(results_by_mode.values()))
     lines.append(f"coil check: model Q {result.coil.q:.4g}, .ac Q {coil_tank.q:.4g}, (1 + k1) Q_D {result.coil_q:.4g}")
     if negative:
         lines.append("negative generators at the tank: " + " ".join(negative))

@@ -3,8 +3,8 @@
 * input dividers
 xcsp inp gp cap_cmim w=8.1u l=8.1u $ 0.1 pF series, 0.07 pF seen by the tank
 xcsn inn gn cap_cmim w=8.1u l=8.1u $ as xcsp
-xcgp gp vss cap_cmim w=11.8u l=11.8u $ 0.21 pF, ratio 0.3 holds a 1.25 V tank peak to 0.38 V
-xcgn gn vss cap_cmim w=11.8u l=11.8u $ as xcgp
+xcgp gp vss cap_cmim w=8.5u l=8.5u $ 0.11 pF, ratio 0.4 holds a 0.9 V tank peak to 0.36 V
+xcgn gn vss cap_cmim w=8.5u l=8.5u $ as xcgp
 xwgp gp vss cparasitic c=2f $ estimated gate route
 xwgn gn vss cparasitic c=2f $ estimated gate route
 
@@ -24,7 +24,10 @@ xrtail tailrep vss vss rppd w=0.5u l=19u $ 10 kohm, puts the tail node near 0.25
 * the gate-drain capacitance otherwise kicks the drain of an off device above vdd.
 
 * load rail
-xrtop vdd rail vss rppd w=4u l=1.3u $ 100 ohm, 60 mV drop at the tail current
+xrtop vdd rail vss rppd w=4u l=1.95u $ 150 ohm, 95 mV drop at the tail current
+* the carrier's collapse at disable kicks the outputs through the pair's gate-drain
+* capacitance, 4 mV over vdd at fast_hot without the bleed, which keeps the rail 9 mV under it
+xrbleed rail vss vss rppd w=0.5u l=40u $ 20 kohm, 60 uA
 xctop rail vss cap_cmim w=14u l=14u $ 0.3 pF, holds the rail at the second harmonic
 
 * pair and loads

@@ -6,14 +6,14 @@
 .model coil_loss r tnom=27 tc1=3.9e-3
 rd1 vdd drain_top1 coil_loss r=1.5331
 rd2 vdd drain_top2 coil_loss r=1.5331
-rs1 sp source_top1 coil_loss r=0.24530
-rs2 sn source_top2 coil_loss r=0.24530
+rs1 sp source_top1 coil_loss r=0.38330
+rs2 sn source_top2 coil_loss r=0.38330
 
 * spirals
 ld1 drain_top1 dp 1n
 ld2 drain_top2 dn 1n
-ls1 source_top1 ct 0.16n
-ls2 source_top2 ct 0.16n
+ls1 source_top1 ct 0.25n
+ls2 source_top2 ct 0.25n
 
 * drain to drain and drain to own source
 kdd ld1 ld2 -0.77

@@ -22,8 +22,8 @@ xvarp vtune varp vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
 xvarn vtune varn vtune vss sg13_lv_nmos w=230u l=0.5u ng=46 $ 0.33 to 1.35 pF
 
 * pin filters
-* a 100 ps pin edge kicks every driver output past the rails through its gate-drain
-* capacitance, so each pin reaches its driver through about 0.5 ns of RC
+* a 100 ps pin edge couples through the first stage's gate-drain capacitance into its
+* output, so each pin reaches it through about 0.5 ns of RC
 xfb0 band0 band0_slow vss rppd w=0.5u l=20u $ 10 kohm
 xfb1 band1 band1_slow vss rppd w=0.5u l=20u $ 10 kohm
 xfb2 band2 band2_slow vss rppd w=0.5u l=20u $ 10 kohm
@@ -32,18 +32,36 @@ xcf1 band1_slow vss cap_cmim w=6u l=6u $ 55 fF
 xcf2 band2_slow vss cap_cmim w=6u l=6u $ 55 fF
 
 * bit drivers
-xi0p gate0 band0_slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the gate line, the hold driver and the edge load
-xi0n gate0 band0_slow vss vss sg13_lv_nmos w=1u l=0.13u $ drives the gate line, the hold driver and the edge load
-xo0p hold0 gate0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
-xo0n hold0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
-xi1p gate1 band1_slow vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice bit 0
-xi1n gate1 band1_slow vss vss sg13_lv_nmos w=2u l=0.13u $ twice bit 0
-xo1p hold1 gate1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
-xo1n hold1 gate1 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
-xi2p gate2 band2_slow vdd vdd sg13_lv_pmos w=8u l=0.13u $ four times bit 0
-xi2n gate2 band2_slow vss vss sg13_lv_nmos w=4u l=0.13u $ four times bit 0
-xo2p hold2 gate2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives only the bias resistors
-xo2n hold2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives only the bias resistors
+* the pin filter nodes are high-impedance victims of any wiring that crosses them, so
+* they meet only thick-oxide gates, and every stage up to the switch gate lines is hv, since
+* an hv stage kicks its output 30 to 70 mV past the rails at each edge
+xb0p band0_inverted band0_slow vdd vdd sg13_hv_pmos w=4u l=0.45u $ sized with the other stages for a 1.08 V supply at -40 C, where the hv threshold leaves 0.3 to 0.4 V of drive
+xb0n band0_inverted band0_slow vss vss sg13_hv_nmos w=2u l=0.45u $ as the PMOS
+xc0p band0_driven band0_inverted vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ keeps the driver's polarity
+xc0n band0_driven band0_inverted vss vss sg13_hv_nmos w=8u l=0.45u $ keeps the driver's polarity
+xcd0 band0_driven vss cap_cmim w=3.7u l=3.7u $ 20 fF edge load, which slows this node toward bit 2's, whose node carries its wider driver's gate instead
+xb1p band1_inverted band1_slow vdd vdd sg13_hv_pmos w=4u l=0.45u $ as bit 0
+xb1n band1_inverted band1_slow vss vss sg13_hv_nmos w=2u l=0.45u $ as bit 0
+xc1p band1_driven band1_inverted vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ as bit 0
+xc1n band1_driven band1_inverted vss vss sg13_hv_nmos w=8u l=0.45u $ as bit 0
+xcd1 band1_driven vss cap_cmim w=3.7u l=3.7u $ as bit 0
+xb2p band2_inverted band2_slow vdd vdd sg13_hv_pmos w=4u l=0.45u $ as bit 0
+xb2n band2_inverted band2_slow vss vss sg13_hv_nmos w=2u l=0.45u $ as bit 0
+xc2p band2_driven band2_inverted vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ as bit 0, loaded by its own driver's gate
+xc2n band2_driven band2_inverted vss vss sg13_hv_nmos w=8u l=0.45u $ as bit 0, loaded by its own driver's gate
+
+xi0p gate0 band0_driven vdd vdd sg13_hv_pmos w=8u l=0.45u $ hv, since a lifted gate line then meets only thick oxide; the gate line's rppd sets the edge
+xi0n gate0 band0_driven vss vss sg13_hv_nmos w=4u l=0.45u $ drives the gate line, the hold driver and the edge load
+xo0p hold0 gate0 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ hv, since its output kicks a few mV past the rails at each edge; wide, since it lifts the bank nodes through 10 kohm and the hv PMOS has 0.3 to 0.4 V of drive at slow_cold
+xo0n hold0 gate0 vss vss sg13_hv_nmos w=8u l=0.45u $ drives the bias resistors and the pull-up's gate
+xi1p gate1 band1_driven vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ twice bit 0
+xi1n gate1 band1_driven vss vss sg13_hv_nmos w=8u l=0.45u $ twice bit 0
+xo1p hold1 gate1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ as bit 0
+xo1n hold1 gate1 vss vss sg13_hv_nmos w=8u l=0.45u $ as bit 0
+xi2p gate2 band2_driven vdd vdd sg13_hv_pmos w=32u l=0.45u ng=4 $ four times bit 0
+xi2n gate2 band2_driven vss vss sg13_hv_nmos w=16u l=0.45u ng=2 $ four times bit 0
+xo2p hold2 gate2 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ as bit 0
+xo2n hold2 gate2 vss vss sg13_hv_nmos w=8u l=0.45u $ as bit 0
 
 * edge loads
 * an input edge couples through a driver's gate-drain capacitance and lifts its output
@@ -62,9 +80,9 @@ xch2 hold2 vss cap_cmim w=6u l=6u $ 55 fF
 xg0 gate0 switch0 vss rppd w=0.5u l=80u $ 40 kohm on 0.15 pF of gate
 xg1 gate1 switch1 vss rppd w=0.5u l=40u $ 20 kohm on 0.3 pF of gate
 xg2 gate2 switch2 vss rppd w=0.5u l=20u $ 10 kohm on 0.6 pF of gate
-xu0 switch0 hold0 vdd vdd sg13_hv_pmos w=2u l=0.45u $ 8 kohm near vdd at typical, 12 kohm at slow_cold; hv, since an open switch's gate follows the tank by about 30 mV
-xu1 switch1 hold1 vdd vdd sg13_hv_pmos w=4u l=0.45u $ twice bit 0
-xu2 switch2 hold2 vdd vdd sg13_hv_pmos w=8u l=0.45u $ four times bit 0
+xu0 switch0 hold0 vdd vdd sg13_hv_pmos w=8u l=0.45u $ 2 kohm near vdd at typical, 3 kohm at slow_cold; hv, since an open switch's gate follows the tank by about 30 mV
+xu1 switch1 hold1 vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 $ twice bit 0
+xu2 switch2 hold2 vdd vdd sg13_hv_pmos w=32u l=0.45u ng=4 $ four times bit 0
 
 * switched bank
 * a set bit opens its switch, so a higher code gives a higher frequency

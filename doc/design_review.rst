@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
    * - Source swing past the substrate limit
      - Sources at 0 V DC with n = 0.355 reach -0.31 V at typical and about -0.42 V at -40 C.
      - blocks a row
-     - The tail lifts the centre tap to about 0.2 V and LS is 0.16 nH (n = 0.28). The buffer's divider is sized for the largest amplitude.
+     - The tail lifts the centre tap to about 0.2 V and LS was 0.16 nH (n = 0.28), now 0.25 nH (n = 0.36, finding 24). The buffer's divider is sized for the largest amplitude.
      - stress bench at fast_hot (stress_substrate) and at ff, -40 C, 1.32 V (stress_substrate_fast_cold).
    * - Gate bias charged from 50 uA, kick lost
      - iref alone charges the gate nets in 48 to 69 ns while the kick decays in 1.8 ns, so t90 in lp at slow_hot reaches 95 to 120 ns.
@@ -142,27 +142,27 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 20. One fixed tail current per mode: the carrier spans 4.3 to 1
      - 223 mV per side in lp at slow_hot, band 0 and vtune 0.2 V against 970 mV in ln at ff, -40 C, band 7 and vtune 0.9 V. The class-C pair lifts ct to 0.53 to 0.65 V and leaves saturation at each trough at the cold corners.
      - blocks a row
-     - Not built. A gate-bias loop on ct was tried and dropped after three attempts, because below the replica's level a fall of the carrier takes the tail out of saturation (Design failures, section Gate-bias loop on the centre tap). A revision with larger source spirals was drawn and not kept (section Revised bias and control chain, not kept). An amplitude loop on the tail current is the next step.
+     - A gate-bias loop on ct was built and dropped after three attempts, because below the replica's level a fall of the carrier takes the tail out of saturation (Design failures, section Gate-bias loop on the centre tap). The source spirals went to 0.25 nH, which takes the drains' trough up by the sources' larger swing. An amplitude loop that trims the ln segments was built on the schematic and not kept, because it takes the core current out of core_current_ln and cannot reach band 7 at slow_cold (section Amplitude loop on the ln segments, not kept).
      - Rows carrier_floor_ln and carrier_floor_lp (smallest carrier over the sixteen tune states) and the triode rows, which stay on signoff/pending.
    * - 21. Current pushing rises with the core current and sets pn_ln
      - A DC current added at ct gave -11 MHz/mA at 2.15 mA and -31 MHz/mA at 3.17 mA in ln at typical, while the model bench applied one slope between the two modes to both.
      - blocks a row
-     - The model bench takes each mode's local pushing from a transient with 3% of its current drawn from ct, and prints it and the tuning gain beside each slow-noise term. Filtered tail lines with a bypass after each switch closes were drawn and not kept (Design failures, section Revised bias and control chain, not kept).
+     - The model bench takes each mode's local pushing from a transient with 3% of its current drawn from ct, and prints it and the tuning gain beside each slow-noise term. The tail segments' gate lines are filtered by 300 kohm, with a bypass that holds them on their diodes for about 240 ns after each switch closes.
      - Rows pn_ln and pn_lp at every corner, the figures pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v and kvco_lp_mhz_per_v, and the datasheet's table of both per mode and corner.
    * - 22. Tail switch gates on vdd
      - en_high rose 26 mV over vdd at fast_hot, and at the ln to lp step the lp segments' drains followed ct's 80 mV fall and pulled iref down (mode_change_floor 0.974 to 0.978).
      - blocks a row
-     - Not built. Switch gates on a level under vdd were drawn and not kept (Design failures, section Revised bias and control chain, not kept).
+     - Both switch gates are driven from a level under vdd, a diode-connected switch copy on 10 kohm fed from pref, so each switch holds its segments' drains at 0.27 V while ct moves.
      - Rows stress_lv and mode_change_floor at every corner, and tail_delay_ns printed by the start-up benches.
    * - 23. Pin filter nodes are high-impedance victims
      - en_slow was lifted over vdd by the bit-2 filter node's edge at a band step through 9 fF (stress_lv 1.413 V at fast_hot).
      - blocks a row
-     - Not built. hv stages after the pin filters were drawn and not kept, because the slower band path let the tune bench read the bands before they settled (Design failures, section Revised bias and control chain, not kept).
+     - Every stage after a pin filter is sg13_hv, and so is every stage that an hv stage drives, since an hv stage kicks its output 30 to 70 mV past the rails. Where an hv stage drives lv gates it runs from rails 0.1 V inside the supply.
      - Row stress_lv with the band-step run.
    * - 24. Sources never go below ground
      - The sources stayed between 0.226 and 0.814 V, with n = 0.28.
      - specification's technique
-     - Not built. The carrier per side falls roughly as 1 - n for the same current, so a larger n costs the lp carrier floor and the buffer rows at slow_hot, band 0 (Design failures, section Source spirals and the carrier). The sources' lowest level is printed by the start-up benches and the tune bench.
+     - LS is 0.25 nH (n = 0.36). The carrier per side falls roughly as 1 - n for the same current, so a larger n would cost the lp carrier floor and the buffer rows at slow_hot, band 0. The sources' lowest level is printed by the start-up benches and the tune bench.
      - Figures source_min_v of startup_ln and startup_lp and source_min_ln_v and source_min_lp_v of the tune bench. The sources do not reach below ground at every corner, which signoff/pending records.
    * - 25. make sim fails on a fresh clone
      - make sim stopped on the missing extraction.

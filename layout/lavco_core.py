@@ -1,3 +1,4 @@
+import math
 import os
 
 import pya
@@ -24,16 +25,29 @@ HOLD_RESISTOR = (0.5, 40.0)
 SWITCH_FINGERS = (15, 30, 60)
 SWITCH_FINGER = 10.0
 PULLDOWN_WIDTHS = (2.0, 4.0, 8.0)
-PULLUP_WIDTHS = (2.0, 4.0, 8.0)
-INPUT_NMOS_WIDTHS = (1.0, 2.0, 4.0)
-HOLD_NMOS_WIDTH = 1.0
+PULLUP_WIDTHS = (8.0, 16.0, 32.0)
+INPUT_NMOS_WIDTHS = (4.0, 8.0, 16.0)
 GATE_RESISTORS = (80.0, 40.0, 20.0)
 FILTER_RESISTOR = 20.0
 FILTER_CAP = 6.0
 GATE_EDGE_CAPS = (6.0, 8.5, 12.0)
 HOLD_EDGE_CAP = 6.0
+DRIVEN_CAPS = (3.7, 3.7, None)
+# each bit's stages: (kit cell, width, length, drain, gate, source, well), {bit} filled in
+BIT_STAGES = [
+    ("pmosHV", 4.0, 0.45, "band{bit}_inverted", "band{bit}_slow", "vdd", "vdd"),
+    ("nmosHV", 2.0, 0.45, "band{bit}_inverted", "band{bit}_slow", "vss", None),
+    ("pmosHV", 16.0, 0.45, "band{bit}_driven", "band{bit}_inverted", "vdd", "vdd"),
+    ("nmosHV", 8.0, 0.45, "band{bit}_driven", "band{bit}_inverted", "vss", None),
+]
+HOLD_STAGE = [
+    ("pmosHV", 16.0, 0.45, "hold{bit}", "gate{bit}", "vdd", "vdd"),
+    ("nmosHV", 8.0, 0.45, "hold{bit}", "gate{bit}", "vss", None),
+]
+# the widest finger of a driver stage
+DRIVER_FINGER = 8.0
 
-# tail: unit finger and length, units per segment; every gate is on iref
+# tail: unit finger and length, units per segment
 TAIL_FINGER = 10.0
 TAIL_LENGTH = 2.0
 TAIL_LP_UNITS = 84
@@ -41,57 +55,70 @@ TAIL_LN_UNITS = 36
 REFERENCE_UNITS = 2
 COPY_UNITS = 1
 LN_REFERENCE_UNITS = 1
-# each segment's gate line: the lp segments on iref, the ln segments on their own reference
-GATES = {"tail_lp": "iref", "tail_ln": "ln_ref"}
+# each segment's gate line, filtered from its reference
+GATES = {"tail_lp": "lp_gate", "tail_ln": "ln_gate"}
 TAIL_CHUNK = 8
 # (width, fingers, gate, source), drains on ct
 TAIL_SWITCHES = [(180.0, 36, "en_high", "tail_lp"), (80.0, 16, "ln_on", "tail_ln")]
 
-# bias: (kit cell, width, length, fingers, drain, gate, source)
+# bias: (kit cell, width, length, fingers, drain, gate, source), and the n-well's net where it is
+# not vdd
 LOGIC_DEVICES = [
-    ("pmos", 2.0, 0.13, 1, "en_low", "en_slow", "vdd"),
-    ("nmos", 1.0, 0.13, 1, "en_low", "en_slow", "vss"),
-    ("pmos", 8.0, 0.13, 1, "en_high", "en_low", "vdd"),
+    ("pmosHV", 2.0, 0.45, 1, "en_low", "en_slow", "logic_high", "logic_high"),
+    ("nmosHV", 8.0, 0.45, 1, "en_low", "en_slow", "logic_low"),
+    ("pmos", 8.0, 0.13, 1, "en_high", "en_low", "switch_level", "switch_level"),
     ("nmos", 4.0, 0.13, 1, "en_high", "en_low", "vss"),
-    ("pmos", 2.0, 0.13, 1, "ln_off", "en_high", "vdd"),
-    ("pmos", 2.0, 0.13, 1, "ln_off", "mode_slow", "vdd"),
-    ("nmos", 2.0, 0.13, 1, "ln_off", "en_high", "ln_stack"),
-    ("nmos", 2.0, 0.13, 1, "ln_stack", "mode_slow", "vss"),
-    ("pmos", 8.0, 0.13, 1, "ln_on", "ln_off", "vdd"),
-    ("nmos", 4.0, 0.13, 1, "ln_on", "ln_off", "vss"),
-    ("pmos", 2.0, 0.13, 1, "buffer_ref", "ln_off", "buffer_ln"),
-    ("nmos", 2.0, 0.13, 1, "buffer_ref", "en_high", "nbuf"),
+    ("pmos", 4.0, 0.13, 1, "nbuf", "en_low", "buffer_feed"),
     ("nmos", 1.0, 0.13, 1, "nbuf", "en_low", "vss"),
+    ("pmosHV", 4.0, 0.45, 1, "ln_off", "en_slow", "logic_high", "logic_high"),
+    ("pmosHV", 4.0, 0.45, 1, "ln_off", "mode_slow", "logic_high", "logic_high"),
+    ("nmosHV", 4.0, 0.45, 1, "ln_off", "en_slow", "ln_stack"),
+    ("nmosHV", 4.0, 0.45, 1, "ln_stack", "mode_slow", "logic_low"),
+    ("pmos", 8.0, 0.13, 1, "ln_on", "ln_off", "switch_level", "switch_level"),
+    ("nmos", 4.0, 0.13, 1, "ln_on", "ln_off", "vss"),
+    ("pmos", 2.0, 0.13, 1, "buffer_feed", "ln_off", "buffer_ln"),
+    ("nmos", 2.0, 0.13, 1, "switch_level", "switch_level", "switch_source"),
 ]
 MIRROR_DEVICES = [
     ("pmos", 20.0, 1.0, 4, "pref", "pref", "vdd"),
     ("pmos", 40.0, 1.0, 8, "vbias", "pref", "vdd"),
     ("pmos", 20.0, 1.0, 4, "vvar_raw", "pref", "vdd"),
-    ("pmos", 24.0, 1.0, 5, "buffer_ref", "pref", "vdd"),
+    ("pmos", 24.0, 1.0, 5, "buffer_feed", "pref", "vdd"),
     ("pmos", 16.0, 1.0, 3, "buffer_ln", "pref", "vdd"),
-    ("pmos", 17.6, 1.0, 4, "ln_ref", "pref", "vdd"),
+    ("pmos", 20.0, 1.0, 4, "ln_ref", "pref", "vdd"),
+    ("pmos", 20.0, 1.0, 4, "switch_level", "pref", "vdd"),
     ("nmosHV", 15.0, 0.45, 6, "vbias", "vbias", "replica_source"),
     ("nmos", 10.0, 1.0, 2, "vvar_raw", "vvar_raw", "var_source"),
-    ("nmos", 2.0, 0.5, 1, "buffer_ref", "buffer_ref", "vss"),
+    ("nmos", 2.0, 0.5, 1, "nbuf", "nbuf", "vss"),
+    ("nmos", 160.0, 0.13, 32, "iref", "bypass_lp", "lp_gate"),
+    ("nmos", 80.0, 0.13, 16, "ln_ref", "bypass_ln", "ln_gate"),
 ]
 # (width, length, first node, second node)
 BIAS_RESISTORS = [
     (0.5, 20.0, "en", "en_slow"), (0.5, 20.0, "mode", "mode_slow"),
     (1.0, 24.5, "replica_source", "vss"),
     (1.0, 64.0, "var_source", "vss"),
+    (0.5, 20.0, "switch_source", "vss"),
     (0.5, 100.0, "vvar_raw", "vvar_f1"), (0.5, 100.0, "vvar_f1", "vvar_f2"),
     (0.5, 100.0, "vvar_f2", "vvar_f3"), (0.5, 100.0, "vvar_f3", "vvar"),
 ]
+DELAY_RESISTORS = [(0.5, 300.0, "en_low", "bypass_lp"), (0.5, 300.0, "ln_off", "bypass_ln")]
+LINE_RESISTORS = [(0.5, 300.0, "iref", "lp_mid"), (0.5, 300.0, "lp_mid", "lp_gate"),
+                  (0.5, 300.0, "ln_ref", "ln_mid"), (0.5, 300.0, "ln_mid", "ln_gate")]
+# (width, length) of each logic rail's upper, middle and lower resistor
+LOGIC_RAIL = ((0.5, 16.0), (0.5, 180.0), (0.5, 16.0))
+LOGIC_RAILS = [("logic_high", "logic_low")]
+LOGIC_CAP = 37.0
 # (side, top plate, bottom plate); the kit's cap_cmim has its top plate first
-BIAS_CAPS = [
-    (8.5, "en_slow", "vss"), (8.5, "mode_slow", "vss"), (6.0, "en_low", "vss"), (14.0, "en_high", "vss"),
-    (6.0, "ln_off", "vss"), (14.0, "ln_on", "vss"),
-]
+BIAS_CAPS = [(6.0, "en_slow", "vss"), (6.0, "mode_slow", "vss")]
 CENTRE_TAP_CAP = 40.0
 VBIAS_CAP = 18.0
 VVAR_CAP = 18.0
 VVAR_FILTER_CAP = 57.7
 IREF_CAP = 26.0
+SWITCH_LEVEL_CAP = 52.0
+BYPASS_CAP = 52.0
+LN_GATE_CAP = 57.7
 
 # tank bus: topmetal1 strips this far from the axis, and every tank capacitor's inner edge
 BUS_INNER = 3.0
@@ -281,11 +308,12 @@ class Item:
 
 
 class MosItem(Item):
-    def __init__(self, kind, width, length, fingers, drain, gate, source, bar=0.3, down=()):
+    def __init__(self, kind, width, length, fingers, drain, gate, source, well=None, bar=0.3, down=()):
         self.kind, self.w, self.l, self.ng = kind, width, length, fingers
         self.drain, self.gate, self.source, self.bar = drain, gate, source, bar
         self.down = frozenset(down)
         self.pmos = kind.startswith("pmos")
+        self.well = (well or "vdd") if self.pmos else None
         self.hv = kind.endswith("HV")
         self.tied = not self.pmos and source == "vss"
         self.finger = width / fingers
@@ -297,7 +325,7 @@ class MosItem(Item):
         if not self.tied:
             names.add(self.source)
         if self.pmos:
-            names.add("vdd")
+            names.add(self.well)
         return names
 
     def size(self, drawing):
@@ -340,7 +368,7 @@ class MosItem(Item):
                         tap_x + 1.4, max(high + margin, tap_y + 1.4))
             drawing.hwire("metal1", tap_x + 0.5, column, tap_y + 0.5, 0.6)
             drawing.stack(column, tap_y + 0.5, 1, 3)
-            pins.append(Pin("vdd", column, tap_y + 0.5, 3))
+            pins.append(Pin(self.well, column, tap_y + 0.5, 3))
         for pin in pins:
             pin.up = pin.net not in self.down
         return pins
@@ -765,12 +793,13 @@ class Floorplan:
     tracks above it. Pins reach their channel in metal3; nets that meet in more than one
     channel, and the ports, run on metal4 spines in the gutters at both sides."""
 
-    def __init__(self, drawing, ports, sides, outermost):
+    def __init__(self, drawing, ports, sides, outermost, reach=None):
         self.drawing = drawing
         self.rows = []
         self.ports = ports
         self.sides = sides
         self.outermost = outermost
+        self.reach = reach
 
     def add(self, items, gap=2.0):
         self.rows.append((items, gap))
@@ -832,14 +861,20 @@ class Floorplan:
             track_y = top + 0.8
             # tracks reached from below first, so that jumpers from above and below do not cross
             # and within each side the pins first and their filtered nets last, with two
-            # empty tracks on either side of a pin or a filtered net
+            # empty tracks on either side of a pin, a filtered net or a quiet line
             ranked = sorted(channels[index], key=lambda net: (
                 (net in above[index]) - (net in below[index]), quietness(net), net))
-            for previous, net in zip([None] + ranked, ranked):
-                if previous is not None and (edgy(previous) or edgy(net)):
-                    track_y += 2 * TRACK
-                tracks[(index, net)] = [track_y, None, None]
-                track_y += TRACK
+            if self.reach is None:
+                for previous, net in zip([None] + ranked, ranked):
+                    if previous is not None and apart(previous, net):
+                        track_y += 2 * TRACK
+                    tracks[(index, net)] = [track_y, None, None]
+                    track_y += TRACK
+            else:
+                slots = self.share(index, ranked, above[index], below[index])
+                for net, slot in slots.items():
+                    tracks[(index, net)] = [track_y + slot * TRACK, None, None]
+                track_y += (max(slots.values(), default=-1) + 1) * TRACK
             y = track_y + 0.4
 
         # jumpers and tracks
@@ -880,8 +915,32 @@ class Floorplan:
         for net, (low, high) in spans.items():
             drawing.vwire("metal4", spine_x[net], low - 0.2, high + 0.2, 0.4)
         self.spine_x, self.spans = spine_x, spans
+        self.track_reach = {key: (track[1], track[2]) for key, track in tracks.items() if track[1] is not None}
         self.box = (-outside, ring_bottom, outside, ring_top + TAP)
         return self
+
+
+    # Tracks whose runs do not overlap share a slot, taken in the ranked order, so that
+    # every net still keeps its order and its empty places to the nets it runs beside.
+    # The nets reached from below stay under those reached from both sides, and these
+    # under those reached from above
+    def share(self, index, ranked, above, below):
+        slots, floor, group = {}, 0, None
+        for net in ranked:
+            kind = (net in above) - (net in below)
+            if kind != group:
+                floor = max(slots.values(), default=-1) + 1
+                group = kind
+            low, high = self.reach[(index, net)]
+            slot = floor
+            for other, other_slot in slots.items():
+                spaced = apart(net, other)
+                margin = 3.0 if spaced else 1.0
+                other_low, other_high = self.reach[(index, other)]
+                if low < other_high + margin and other_low < high + margin:
+                    slot = max(slot, other_slot + (3 if spaced else 1))
+            slots[net] = slot
+        return slots
 
 
 # Spines run the height of the core, so a pin's edge couples into its neighbours. Pins come
@@ -890,9 +949,12 @@ class Floorplan:
 def quietness(net):
     if net in PIN_NETS:
         return 0
+    if net in QUIET_NETS:
+        return 0.5
     if net.endswith("_slow"):
         return 3
-    return 2 if net.startswith(("hold", "gate", "switch", "en_", "ln_o")) else 1
+    driven = ("hold", "gate", "switch", "en_", "ln_o", "band", "logic")
+    return 2 if net.startswith(driven) else 1
 
 
 # pins and their filtered nets carry the pins' edges; they keep two empty places to each neighbour
@@ -900,11 +962,18 @@ def edgy(net):
     return net in PIN_NETS or net.endswith("_slow")
 
 
+# the segment gate filters and the bypass gates are slow, high-impedance lines: they keep two
+# empty places to every neighbour, one another too, since a bypass gate swings the whole
+# supply and an ln segment's drain switch kicks its own gate line
+def apart(first, second):
+    return edgy(first) or edgy(second) or first in QUIET_NETS or second in QUIET_NETS
+
+
 def spine_offsets(nets):
     offsets, x = {}, 0.0
     for previous, net in zip([None] + nets, nets):
         if previous is not None:
-            x += SPINE * (3 if edgy(previous) or edgy(net) else 1)
+            x += SPINE * (3 if apart(previous, net) else 1)
         offsets[net] = x
     return offsets
 
@@ -995,45 +1064,87 @@ def switch_items():
     return left + centre + right
 
 
+def driver_fingers(width):
+    return max(1, math.ceil(width / DRIVER_FINGER - 1e-9))
+
+
 def driver_items():
     items = []
     for bit in range(len(SWITCH_FINGERS)):
         width = INPUT_NMOS_WIDTHS[bit]
+        for kind, size, length, drain, gate, source, well in BIT_STAGES:
+            items.append(MosItem(kind, size, length, driver_fingers(size), drain.format(bit=bit),
+                                 gate.format(bit=bit), source, well))
+        if DRIVEN_CAPS[bit]:
+            items.append(CapItem(DRIVEN_CAPS[bit], f"band{bit}_driven", "vss"))
         items += [
-            MosItem("pmos", 2 * width, 0.13, 1, f"gate{bit}", f"band{bit}_slow", "vdd"),
-            MosItem("nmos", width, 0.13, 1, f"gate{bit}", f"band{bit}_slow", "vss"),
-            MosItem("pmos", 2 * HOLD_NMOS_WIDTH, 0.13, 1, f"hold{bit}", f"gate{bit}", "vdd"),
-            MosItem("nmos", HOLD_NMOS_WIDTH, 0.13, 1, f"hold{bit}", f"gate{bit}", "vss"),
-            MosItem("pmosHV", PULLUP_WIDTHS[bit], 0.45, 1, f"switch{bit}", f"hold{bit}", "vdd"),
+            MosItem("pmosHV", 2 * width, 0.45, driver_fingers(2 * width), f"gate{bit}", f"band{bit}_driven", "vdd"),
+            MosItem("nmosHV", width, 0.45, driver_fingers(width), f"gate{bit}", f"band{bit}_driven", "vss"),
         ]
+        for kind, size, length, drain, gate, source, well in HOLD_STAGE:
+            items.append(MosItem(kind, size, length, driver_fingers(size), drain.format(bit=bit),
+                                 gate.format(bit=bit), source, well))
+        items.append(MosItem("pmosHV", PULLUP_WIDTHS[bit], 0.45, driver_fingers(PULLUP_WIDTHS[bit]),
+                             f"switch{bit}", f"hold{bit}", "vdd"))
     return items + [MosItem(*device) for device in LOGIC_DEVICES]
+
+
+def logic_rail_resistors(middle):
+    resistors = []
+    for high, low in LOGIC_RAILS:
+        upper, centre, lower = LOGIC_RAIL
+        if middle:
+            resistors.append((*centre, high, low))
+        else:
+            resistors += [(*upper, "vdd", high), (*lower, low, "vss")]
+    return resistors
+
+
+def long_resistor_items():
+    return [ResistorBank(LINE_RESISTORS + DELAY_RESISTORS + logic_rail_resistors(True))]
 
 
 def resistor_items():
     resistors = [(0.5, GATE_RESISTORS[bit], f"gate{bit}", f"switch{bit}") for bit in range(len(GATE_RESISTORS))]
     resistors += [(0.5, FILTER_RESISTOR, f"band{bit}", f"band{bit}_slow") for bit in range(len(GATE_RESISTORS))]
-    resistors += BIAS_RESISTORS
+    resistors += BIAS_RESISTORS + logic_rail_resistors(False)
     resistors.sort(key=lambda resistor: -resistor[1])
     longest = resistors[0][1]
     long = [resistor for resistor in resistors if resistor[1] > 0.6 * longest]
     short = [resistor for resistor in resistors if resistor[1] <= 0.6 * longest]
-    return [ResistorBank(long), ResistorBank(short[0::2]), ResistorBank(short[1::2])]
+    # the pins leave into the channel below and their filtered nets into the one above
+    return [ResistorBank(long), ResistorBank(short[0::2], down=PIN_NETS), ResistorBank(short[1::2], down=PIN_NETS)]
 
 
-def small_cap_items():
+def edge_cap_items():
     bits = range(len(SWITCH_FINGERS))
-    caps = [CapItem(FILTER_CAP, f"band{bit}_slow", "vss") for bit in bits]
-    caps += [CapItem(GATE_EDGE_CAPS[bit], f"gate{bit}", "vss") for bit in bits]
-    caps += [CapItem(HOLD_EDGE_CAP, f"hold{bit}", "vss") for bit in bits]
-    caps += [CapItem(side, top, bottom) for side, top, bottom in BIAS_CAPS]
-    return caps
+    caps = [CapItem(GATE_EDGE_CAPS[bit], f"gate{bit}", "vss") for bit in bits]
+    return caps + [CapItem(HOLD_EDGE_CAP, f"hold{bit}", "vss") for bit in bits]
+
+
+def filter_cap_items():
+    caps = [CapItem(FILTER_CAP, f"band{bit}_slow", "vss") for bit in range(len(SWITCH_FINGERS))]
+    return caps + [CapItem(side, top, bottom) for side, top, bottom in BIAS_CAPS]
+
+
+def tall_cap_items():
+    return [CapItem(VVAR_FILTER_CAP, "vvar", "vss"), CapItem(BYPASS_CAP, "bypass_lp", "vss"),
+            CapItem(LN_GATE_CAP, "ln_gate", "vss"), CapItem(BYPASS_CAP, "bypass_ln", "vss"),
+            CapItem(VVAR_FILTER_CAP, "vvar", "vss")]
 
 
 def large_cap_items():
     return [CapItem(CENTRE_TAP_CAP, "ct", "vss"), CapItem(VBIAS_CAP, "vbias", "vss"),
-            CapItem(IREF_CAP, "iref", "vss"), CapItem(IREF_CAP, "ln_ref", "vss"), CapItem(VVAR_CAP, "vvar_raw", "vss"),
-            CapItem(VVAR_FILTER_CAP, "vvar", "vss"), CapItem(VVAR_FILTER_CAP, "vvar", "vss"),
+            CapItem(IREF_CAP, "iref", "vss"), CapItem(SWITCH_LEVEL_CAP, "switch_level", "vss"),
+            CapItem(IREF_CAP, "ln_ref", "vss"), CapItem(VVAR_CAP, "vvar_raw", "vss"),
             CapItem(CENTRE_TAP_CAP, "ct", "vss")]
+
+
+# the logic rails' capacitors beside the cross-coupling capacitors, the tune cell's on the left
+def cross_items():
+    high, low = LOGIC_RAILS[0]
+    left, right = [CapItem(LOGIC_CAP, high, "vss")], [CapItem(LOGIC_CAP, low, "vss")]
+    return left + [CrossItem()] + right
 
 
 def mirror_items():
@@ -1043,16 +1154,22 @@ def mirror_items():
 PORTS = ["vdd", "vss", "en", "mode", "band2", "band1", "band0", "vtune", "iref", "dp", "dn", "sp", "sn", "ct", "nbuf"]
 SIDES = {net: "right" for net in ["vdd", "ct", "nbuf", "iref", "vbias", "switch0", "switch1", "switch2",
                                   "gate0", "gate1", "gate2", "en_high", "en_low", "ln_on", "ln_off",
-                                  "tail_ln", "buffer_ref", "buffer_ln", "pref"]}
+                                  "tail_ln", "buffer_feed", "buffer_ln", "pref", "logic_high", "logic_low",
+                                  "switch_level", "switch_source", "bypass_lp", "bypass_ln",
+                                  "lp_gate", "ln_gate", "hold0", "hold1", "hold2", "var_source",
+                                  "replica_source"]}
 OUTERMOST = ["vss", "vdd", "vtune", "iref", "ct"]
 PIN_NETS = ["en", "mode", "band0", "band1", "band2"]
+QUIET_NETS = {"lp_mid", "ln_mid", "lp_gate", "ln_gate", "bypass_lp", "bypass_ln"}
 
 
-def draw_core(drawing):
-    plan = Floorplan(drawing, PORTS, SIDES, OUTERMOST)
-    plan.add(large_cap_items())
-    plan.add(small_cap_items())
-    plan.add(resistor_items(), gap=3.0)
+def draw_core(drawing, reach=None):
+    plan = Floorplan(drawing, PORTS, SIDES, OUTERMOST, reach)
+    plan.add(tall_cap_items())
+    plan.add(large_cap_items() + edge_cap_items())
+    medium, *short = resistor_items()
+    plan.add(short + filter_cap_items() + [medium], gap=3.0)
+    plan.add(long_resistor_items())
     plan.add(driver_items(), gap=0.6)
     plan.add(mirror_items(), gap=0.6)
     for items in tail_rows():
@@ -1063,7 +1180,7 @@ def draw_core(drawing):
     plan.add(varactor_items())
     plan.add([VaractorCapItem()])
     plan.add([TrimItem()])
-    plan.add([CrossItem()])
+    plan.add(cross_items())
     plan.add(pair_items())
     plan.build()
     clashes = drawing.clashes()
@@ -1087,7 +1204,9 @@ def draw_core(drawing):
 
 
 if __name__ == "__main__":
+    # a first drawing finds where each channel's tracks run, and the second shares their slots
+    reach = draw_core(Drawing("lavco_core")).track_reach
     drawing = Drawing("lavco_core")
-    draw_core(drawing)
+    draw_core(drawing, reach)
     os.makedirs("build/gds", exist_ok=True)
     drawing.layout.write("build/gds/lavco_core.gds")

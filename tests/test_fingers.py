@@ -70,3 +70,20 @@ def test_an_unread_word_fails():
 def test_an_already_multiplied_finger_fails():
     with pytest.raises(ValueError, match="multiplied"):
         merge(["X0 d g s b sg13_hv_nmos w=2.5u l=0.45u m=2"])
+
+
+# the switch level's PMOS sit in an n-well of their own, so a finger's bulk keeps it apart
+def test_fingers_on_another_well_stay_apart():
+    lines = [
+        "X0 d g s vdd sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0",
+        "X1 d g s level sg13_lv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=2u l=0.13u pre_layout=0",
+        "X2 s g d vdd sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0",
+    ]
+    devices = {}
+    for line in merge(lines):
+        nets, _, params = parse_mos(line.replace(" m=", " mult="))
+        devices[nets[3]] = params
+    assert set(devices) == {"vdd", "level"}
+    assert devices["vdd"]["mult"] == "2"
+    assert devices["level"]["mult"] == "1"
+    assert value(devices["level"]["ad"]) == pytest.approx(0.34e-12, rel=1e-6, abs=0)

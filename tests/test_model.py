@@ -305,14 +305,14 @@ def test_a_missing_stepped_transient_fails(missing, what):
 def test_a_core_current_that_does_not_move_fails():
     results = transients(CORE, DRAWN)
     results["transient_ln_current"] = transient(CARRIER + PUSHING * DRAWN, CORE + 5e-6)
-    with pytest.raises(bench.ModelBenchError, match=r"moved 5(\.\d+)? uA for 90 uA drawn"):
+    with pytest.raises(bench.ModelBenchError, match=r"moved (4\.9\d|5|5\.0\d) uA for 90 uA drawn"):
         bench.local_gains(results, "ln", DRAWN)
 
 
 def test_a_stepped_transient_cut_short_fails():
     results = transients(CORE, DRAWN)
     results["transient_ln_current"] = transient(CARRIER + PUSHING * DRAWN, CORE + DRAWN, stop=bench.STOP - 30e-9)
-    with pytest.raises(bench.ModelBenchError, match="transient_ln_current ends at 120 ns"):
+    with pytest.raises(bench.ModelBenchError, match=f"transient_ln_current ends at {(bench.STOP - 30e-9) / 1e-9:.0f} ns"):
         bench.local_gains(results, "ln", DRAWN)
 
 
@@ -321,3 +321,25 @@ def test_noise_report_gives_each_slow_gain():
     inputs = {"slow_noise": {"bench (control)": (283.1e6, density), "varactor (control)": (283.1e6, density),
                              "core devices (core current)": (-14.42e9, density), "pair (core current)": (-14.42e9, density)}}
     assert noise.gains(inputs) == "tuning gain 283.1 MHz/V, current pushing -14.42 MHz/mA"
+
+
+@pytest.mark.parametrize("failing", ["ln", "lp"])
+def test_a_failing_mode_leaves_the_other_modes_figures(failing, capsys):
+    def mode_lines(mode):
+        if mode == failing:
+            raise bench.ModelBenchError(f"transient_{mode} has no settled carrier")
+        return [f"amp_err_{mode}_pct = 3"], mode
+
+    lines, results = bench.each_mode(mode_lines)
+    other = "lp" if failing == "ln" else "ln"
+    assert lines == [f"amp_err_{other}_pct = 3"]
+    assert results == {other: other}
+    assert f"model: {failing}: transient_{failing} has no settled carrier" in capsys.readouterr().err
+
+
+def test_every_mode_failing_fails():
+    def mode_lines(mode):
+        raise bench.ModelBenchError("no carrier")
+
+    with pytest.raises(bench.ModelBenchError, match="no mode gave figures"):
+        bench.each_mode(mode_lines)

@@ -9,7 +9,7 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
 ```
               vdd
                |
-        +------+------+            lavco_coils: LD = 1 nH, LS = 0.16 nH, Q = 10
+        +------+------+            lavco_coils: LD = 1 nH, LS = 0.25 nH, Q = 10
         LD1  k=-0.77  LD2
         |             |
    dp --+--+-------+--+-- dn ----> lavco_buffer ----> outp/outn ----> lavco_div2
@@ -23,14 +23,15 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
         +------+------+
                ct ---- cap_cmim to vss
                |
-      lp switch (en)   ln switch (en and mode)
+      lp switch (en)   ln switch (en and mode)      switch gates driven from the switch level
                |            |
-           42 units     18 units      2 um segments, gates on their references in every state
+           42 units     18 units      2 um segments, gates on their filtered lines in every state
                |            |
               vss          vss
 
-   iref --> diode unit --> lp segment gates
-        --> PMOS copies --> ln diode unit --> ln segment gates
+   iref --> diode unit --> 300 kohm --> lp segment gates
+        --> PMOS copies --> ln diode unit --> 300 kohm --> ln segment gates
+                        --> switch level: switch copy on 10 kohm
                         --> vbias: pair-finger replica on a resistor drop --> rppd feeds --> gates
                         --> vvar: lv diode on a resistor drop --> rppd feeds --> varactor gates
                         --> buffer reference (30 uA in lp, 50 uA in ln)
@@ -41,77 +42,79 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
 | lavco | Top level: core, coils and buffer |
 | lavco_core | Pair, tuning and bias; drawn, and simulated from its extraction |
 | lavco_pair | M1, M2, sg13_hv_nmos, 128 single fingers of 2.5 um by 0.45 um a side |
-| lavco_tune | 0.24 pF fixed cap_cmim on each drain, lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.155 pF units with hv NMOS switches, their drivers, hold resistors, gate pull-ups and node pull-downs |
-| lavco_bias | Diode references for the lp and ln segments, segmented tail with drain switches, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
+| lavco_tune | 0.24 pF fixed cap_cmim on each drain, lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.155 pF units with hv NMOS switches, their thick-oxide drivers, hold resistors, gate pull-ups and node pull-downs |
+| lavco_bias | Pin filters with thick-oxide first stages and their logic rails, diode references for the lp and ln segments, filtered segment gate lines with start-up bypasses, segmented tail with drain switches on the switch level, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
 | lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
 
-The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.405 V over the substrate in the start-up overshoot at ff, -40 C on the extracted core (stress_lv_fast_cold).
+The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.438 V over the substrate in the start-up overshoot at ff, -40 C, band 7 and vtune 0.9 V on the extracted core (stress_lv_fast_cold).
 
 The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
 
+The tail switches' gates are driven from the switch level, a diode-connected copy of the switches at their current density on 10 kohm, fed from pref. In oscillation each switch is then a cascode that holds its segments' drains near 0.27 V while ct moves, and its gate line stays inside the rails. Each segment group's gate line reaches its reference through 300 kohm, which puts its corner near 40 kHz against the references' noise, and a wide lv bypass holds it on its diode for about 240 ns after its switch closes, while the segments' channel charge settles. A pin filter's node is a high-impedance victim of the wiring, so the first stage after each one is sg13_hv, and so is every stage of the bank's path up to the switch gate lines. The hv stages that drive lv gates run from logic rails 0.1 V inside the supply, since an hv stage kicks its output 30 to 70 mV past its rails at each edge.
+
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a fresh clone of commit cf48d92 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 26.6 minutes of wall time and 172 minutes of CPU on 8 cores. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 35 of 43 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
+Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 2d0d3f5 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 36.6 minutes of wall time and 241 minutes of CPU on 8 cores, which is over the 200 minutes that a 2-core machine allows (signoff/pending, ci_cpu_time). Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 38 of 43 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
-| tune_low | ≤ 2.36 GHz | 2.241 | 2.183 | 2.148 | 2.306 | yes | extracted lavco_core |
-| tune_high | ≥ 2.52 GHz | 2.708 | 2.651 | 2.67 | 2.783 | yes | extracted lavco_core |
-| tune_overlap | ≥ 0 MHz | 64.18 | 59.74 | 55.36 | 67.11 | yes | extracted lavco_core |
-| startup_ln | ≤ 100 ns | 9.219 | 11.08 | 18.6 | 9.122 | yes | extracted lavco_core |
-| startup_lp | ≤ 100 ns | 10.03 | 11.85 | 20.92 | 10.14 | yes | extracted lavco_core |
-| startup_ln_mismatch | ≤ 100 ns | 9.513 (5 samples) |  |  |  | yes | extracted lavco_core |
-| startup_lp_mismatch | ≤ 100 ns | 10.33 (5 samples) |  |  |  | yes | extracted lavco_core |
-| stress_lv | ≤ 1.32 V |  |  |  | 1.413 ✗ | no | extracted lavco_core |
-| stress_hv | ≤ 3.6 V |  |  |  | 2.402 | yes | extracted lavco_core |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.1238 | yes | extracted lavco_core |
-| buffer_ln | ≥ 300 mV | 1132 | 1087 | 933.1 | 1081 | yes | extracted lavco_core |
-| buffer_lp | ≥ 300 mV | 662.8 | 659.9 | 510.6 | 606.6 | yes | extracted lavco_core |
-| pn_ln | ≤ -110 dBc/Hz | -104.9 ✗ | -104.7 ✗ | -111.9 | -107.5 ✗ | no | model, inputs from extracted lavco_core |
-| pn_lp | ≤ -102 dBc/Hz | -111.5 | -111 | -109.6 | -110.2 | yes | model, inputs from extracted lavco_core |
-| power_ln | ≤ 9 mW | 4.891 |  |  |  | yes | extracted lavco_core |
-| power_lp | ≤ 3.6 mW | 3.393 |  |  |  | yes | extracted lavco_core |
-| model_amplitude_ln | ≤ 15 % | 1.872 | 2.061 | 2.979 | 2.421 | yes | model, inputs from extracted lavco_core |
-| model_amplitude_lp | ≤ 15 % | 3.475 | 4.807 | 2.677 | 2.404 | yes | model, inputs from extracted lavco_core |
-| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.483 |  |  |  | yes | extracted lavco_core |
+| tune_low | ≤ 2.36 GHz | 2.231 | 2.174 | 2.134 | 2.292 | yes | extracted lavco_core |
+| tune_high | ≥ 2.52 GHz | 2.718 | 2.654 | 2.664 | 2.785 | yes | extracted lavco_core |
+| tune_overlap | ≥ 0 MHz | 64.01 | 53.9 | 53.93 | 66.97 | yes | extracted lavco_core |
+| startup_ln | ≤ 100 ns | 13.13 | 16.8 | 24.43 | 13.4 | yes | extracted lavco_core |
+| startup_lp | ≤ 100 ns | 13.5 | 16 | 27.14 | 14.43 | yes | extracted lavco_core |
+| startup_ln_mismatch | ≤ 100 ns | 12.4 (5 samples) |  |  |  | yes | extracted lavco_core |
+| startup_lp_mismatch | ≤ 100 ns | 12.53 (5 samples) |  |  |  | yes | extracted lavco_core |
+| stress_lv | ≤ 1.32 V |  |  |  | 1.32 | yes | extracted lavco_core |
+| stress_hv | ≤ 3.6 V |  |  |  | 2.194 | yes | extracted lavco_core |
+| stress_substrate | ≤ 0.3 V |  |  |  | 0.09447 | yes | extracted lavco_core |
+| buffer_ln | ≥ 300 mV | 1123 | 1047 | 996.4 | 1106 | yes | extracted lavco_core |
+| buffer_lp | ≥ 300 mV | 665.6 | 643.4 | 568.9 | 635.6 | yes | extracted lavco_core |
+| pn_ln | ≤ -110 dBc/Hz | -111.2 | -111.5 | -111.5 | -111.5 | yes | model, inputs from extracted lavco_core |
+| pn_lp | ≤ -102 dBc/Hz | -111.4 | -113.4 | -108.9 | -109 | yes | model, inputs from extracted lavco_core |
+| power_ln | ≤ 9 mW | 4.799 |  |  |  | yes | extracted lavco_core |
+| power_lp | ≤ 3.6 mW | 3.28 |  |  |  | yes | extracted lavco_core |
+| model_amplitude_ln | ≤ 15 % | 2.669 | 3.329 | 2.8 | 1.867 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_lp | ≤ 15 % | 3.618 | 6.048 | 2.388 | 1.693 | yes | model, inputs from extracted lavco_core |
+| function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.485 |  |  |  | yes | extracted lavco_core |
 | function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | extracted lavco_core |
-| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -104.9 ✗ | -104.7 ✗ | -111.9 ✗ | -107.5 ✗ | no | model, inputs from extracted lavco_core |
-| pushing_stretch (stretch) | ≤ 20 MHz/V | 13.8 | 153.5 ✗ | 63.93 ✗ | 45.6 ✗ | no | extracted lavco_core |
-| iref_pin_ln | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3895 | 0.3106 | yes | extracted lavco_core |
-| iref_pin_lp | ≤ 0.8 V | 0.3661 | 0.4193 | 0.3894 | 0.3103 | yes | extracted lavco_core |
-| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 3.124 | 2.869 | 2.881 | 3.241 | yes | extracted lavco_core |
-| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.194 | 2.063 | 2.02 | 2.213 | yes | extracted lavco_core |
-| triode_margin_ln | ≥ 0.2 V | 0.1001 ✗ | 0.05451 ✗ | 0.3725 | 0.2385 | no | extracted lavco_core |
-| triode_margin_lp | ≥ 0.2 V | 0.2477 | 0.1598 ✗ | 0.5266 | 0.4526 | no | extracted lavco_core |
-| triode_margin_tune_ln | ≥ 0.2 V | 0.02887 ✗ | -0.01147 ✗ | 0.1444 ✗ | 0.1211 ✗ | no | extracted lavco_core |
-| triode_margin_tune_lp | ≥ 0.2 V | 0.09575 ✗ | 0.02587 ✗ | 0.2869 | 0.2781 | no | extracted lavco_core |
-| startup_lp_without_kick | ≤ 100 ns |  |  | 23.74 |  | yes | extracted lavco_core |
-| startup_band0_ln | ≤ 100 ns | 10.64 | 12.94 | 24.86 | 10.8 | yes | extracted lavco_core |
-| startup_band0_lp | ≤ 100 ns | 11.96 | 13.86 | 30.98 | 12.55 | yes | extracted lavco_core |
-| buffer_band0_ln | ≥ 300 mV | 1097 | 1072 | 751.9 | 997.8 | yes | extracted lavco_core |
-| buffer_band0_lp | ≥ 300 mV | 618.2 | 644.5 | 381.5 | 531.5 | yes | extracted lavco_core |
-| power_band7_ln | ≤ 9 mW | 4.894 |  |  |  | yes | extracted lavco_core |
-| power_band7_lp | ≤ 3.6 mW | 3.417 |  |  |  | yes | extracted lavco_core |
-| carrier_floor_ln | ≥ 150 mV | 603.8 | 604.7 | 340.8 | 539.7 | yes | extracted lavco_core |
-| carrier_floor_lp | ≥ 150 mV | 419.6 | 436.3 | 223 | 356.6 | yes | extracted lavco_core |
-| pushing_below_kvco | ≤ 1 | 0.07695 | 0.8549 | 0.3488 | 0.2473 | yes | extracted lavco_core |
-| mode_change_floor | ≥ 0.99 | 0.9748 ✗ | 0.9782 ✗ | 0.9762 ✗ | 0.9745 ✗ | no | extracted lavco_core |
-| mode_change_buffer | ≥ 300 mV | 610.9 | 635.8 | 375.9 | 523.8 | yes | extracted lavco_core |
-| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.515 ✗ | no | extracted lavco_core |
-| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.648 | yes | extracted lavco_core |
-| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1935 | yes | extracted lavco_core |
+| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -111.2 ✗ | -111.5 ✗ | -111.5 ✗ | -111.5 ✗ | no | model, inputs from extracted lavco_core |
+| pushing_stretch (stretch) | ≤ 20 MHz/V | 0.4615 | 90.7 ✗ | 58.9 ✗ | 27.06 ✗ | no | extracted lavco_core |
+| iref_pin_ln | ≤ 0.8 V | 0.366 | 0.4197 | 0.3895 | 0.3098 | yes | extracted lavco_core |
+| iref_pin_lp | ≤ 0.8 V | 0.3657 | 0.4196 | 0.3892 | 0.3095 | yes | extracted lavco_core |
+| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 2.974 | 2.975 | 2.932 | 3.078 | yes | extracted lavco_core |
+| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.014 | 1.987 | 1.968 | 2.054 | yes | extracted lavco_core |
+| triode_margin_ln | ≥ 0.2 V | 0.1675 ✗ | 0.0828 ✗ | 0.4353 | 0.348 | no | extracted lavco_core |
+| triode_margin_lp | ≥ 0.2 V | 0.3739 | 0.2671 | 0.5884 | 0.5582 | yes | extracted lavco_core |
+| triode_margin_tune_ln | ≥ 0.2 V | 0.07047 ✗ | 0.01122 ✗ | 0.2087 | 0.2054 | no | extracted lavco_core |
+| triode_margin_tune_lp | ≥ 0.2 V | 0.2017 | 0.07218 ✗ | 0.3808 | 0.4229 | no | extracted lavco_core |
+| startup_lp_without_kick | ≤ 100 ns |  |  | 26.91 |  | yes | extracted lavco_core |
+| startup_band0_ln | ≤ 100 ns | 15.2 | 19.48 | 36.13 | 16.17 | yes | extracted lavco_core |
+| startup_band0_lp | ≤ 100 ns | 15.93 | 19 | 46.27 | 17.96 | yes | extracted lavco_core |
+| buffer_band0_ln | ≥ 300 mV | 1105 | 1032 | 869 | 1064 | yes | extracted lavco_core |
+| buffer_band0_lp | ≥ 300 mV | 638.4 | 625 | 442.5 | 579.7 | yes | extracted lavco_core |
+| power_band7_ln | ≤ 9 mW | 4.822 |  |  |  | yes | extracted lavco_core |
+| power_band7_lp | ≤ 3.6 mW | 3.314 |  |  |  | yes | extracted lavco_core |
+| carrier_floor_ln | ≥ 150 mV | 528 | 566.1 | 314.4 | 468.8 | yes | extracted lavco_core |
+| carrier_floor_lp | ≥ 150 mV | 349.5 | 378.7 | 190.9 | 297.3 | yes | extracted lavco_core |
+| pushing_below_kvco | ≤ 1 | 0.002495 | 0.4998 | 0.3246 | 0.1433 | yes | extracted lavco_core |
+| mode_change_floor | ≥ 0.99 | 0.9828 ✗ | 0.974 ✗ | 0.9632 ✗ | 0.9741 ✗ | no | extracted lavco_core |
+| mode_change_buffer | ≥ 300 mV | 622.6 | 608.6 | 427.3 | 568.5 | yes | extracted lavco_core |
+| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.438 ✗ | no | extracted lavco_core |
+| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.462 | yes | extracted lavco_core |
+| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1648 | yes | extracted lavco_core |
 
-The mode_change bench read a floor ratio of 0.975 at typical, 0.978 at slow_cold, 0.976 at slow_hot and 0.974 at fast_hot, with at least 376 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 1.02 to 1.48 V over typical, slow_hot and fast_hot (at least 0.3 V).
+The mode_change bench read a floor ratio of 0.983 at typical, 0.974 at slow_cold, 0.963 at slow_hot and 0.974 at fast_hot, with at least 427 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 0.95 to 1.29 V over typical, slow_hot and fast_hot (at least 0.3 V).
 
-In the same run the sources' lowest level in oscillation was 0.23 to 0.42 V in the start-up benches and 0.18 to 0.39 V over the sixteen tune states, so the sources stay above ground (signoff/pending, sources_below_ground). The largest carrier over the sixteen tune states was 844 mV per side in ln and 715 mV in lp, both at slow_cold. The model bench's local current pushing in ln was 33.0, 39.8, 3.4 and 19.1 MHz/mA in magnitude at typical, slow_cold, slow_hot and fast_hot, against 14.5, 27.9, 7.3 and 2.1 MHz/mA in lp, with tuning gains of 202 to 283 MHz/V in ln and 252 to 368 MHz/V in lp at vtune 0.55 V.
+In the same run the sources' lowest level in oscillation was 0.21 to 0.40 V in the start-up benches and 0.16 to 0.36 V over the sixteen tune states, so the sources stay above ground (signoff/pending, sources_below_ground). The largest carrier over the sixteen tune states was 815 mV per side in ln and 646 mV in lp, both at slow_cold, and the smallest 314 mV in ln and 191 mV in lp, both at slow_hot. The model bench's local current pushing in ln was 25.3, 37.1, 1.1 and 6.0 MHz/mA in magnitude at typical, slow_cold, slow_hot and fast_hot, against 3.3, 13.5, 11.3 and 8.4 MHz/mA in lp, with tuning gains of 210 to 300 MHz/V in ln and 278 to 395 MHz/V in lp at vtune 0.55 V.
 
-The enable-to-core-current delay (tail_delay_ns) is 3.7 ns at fast_hot, 4.8 to 5.1 ns at typical and up to 7.4 ns at the slow corners.
+The enable-to-core-current delay (tail_delay_ns) is 5.3 to 6.2 ns at fast_hot, 6.8 to 7.5 ns at typical and up to 18.8 ns at the slow corners, where the switch gate lines charge from the switch level.
 
 ![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
 
-The plot is the start-up in ln at typical from `make sim` on commit a5681c7 (2026-12-23), on the extracted core: the tank, the buffer output and the first divider's output. The carrier overshoots after enable and settles over about 100 ns while the tail's mirror gate recovers from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
+The plot is the start-up in ln at typical from `make sim` on a fresh clone of commit 0017559 (2026-12-24, whose circuits are those of this commit), on the extracted core: the tank, the buffer output and the first divider's output. That `make sim` printed its figures, drew the plot and exited with status 2, because triode_margin_ln misses at typical; `make noise MODE=lp` on the same clone printed both modes' estimates and each contributor, drew its plot and exited 0. The carrier overshoots after enable and settles over about 100 ns while the tail's lines recover from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
 
 ## Ports
 
@@ -147,7 +150,7 @@ make datasheet        # doc/datasheet.md from the last make test
 
 `make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise MODE=lp CORNER=slow_hot` runs the model bench at that corner and prints the model's phase noise at 100 kHz, 1 MHz and 10 MHz with each contributor's share, with a plot under build/noise; its 1 MHz figure is the model bench's pn_lp_dbc. `make datasheet` writes doc/datasheet.md and its plots from the last `make test` (build/signoff, with the commit that build/signoff/run.txt names).
 
-`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit cf48d92, `make noise MODE=lp` built the extraction, printed lp at typical (-111.5 dBc/Hz at 1 MHz) and drew its plot, and exited with status 2 because pn_ln misses at typical, and `make sim` on the same clone ran startup_ln at typical, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses.
+`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit 0017559, `make sim` ran startup_ln at typical on the extraction it built, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses, and `make noise MODE=lp` on the same clone printed lp at typical (-111.4 dBc/Hz at 1 MHz), drew its plot and exited 0.
 
 `signoff` is the project's sign-off. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdicts.
 
@@ -162,7 +165,7 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 | tune | four 460 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 180 ns, then band code stepped 1 to 7 every 40 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest and largest carrier, the smallest pair drain-to-source voltage and the sources' lowest level over the sixteen states, the tuning gain per band |
 | pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
 | mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 180 ns, lp at 280 ns, 380 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
-| model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, three 150 ns transients (vtune 0.55 V, vtune 0.60 V, and 3% of the mode's current drawn from ct), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v, kvco_lp_mhz_per_v, with the model's inputs, amplitude, tank Q and conduction angle |
+| model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, three 180 ns transients (vtune 0.55 V, vtune 0.60 V, and 3% of the mode's current drawn from ct), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v, kvco_lp_mhz_per_v, with the model's inputs, amplitude, tank Q and conduction angle |
 | stress | command at fast_hot (and at -40 C for the crossing rows): enable in ln, lp, ln and disable at band 0 with vtune 0.2 V and at band 7 with vtune 0.9 V, and a run that steps band 0 to 7 and back in ln at vtune 0.9 V | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
@@ -181,17 +184,17 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 ## Simulation settings
 
-The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-4. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, which reads the carrier 0.17% low and the tuning gain 0.6% low against 5 ps, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
+The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-3. Against reltol 1e-4, startup_ln at typical on the extracted core read the carrier 0.19 MHz low (2.48469 against 2.48488 GHz), the same amplitude within 0.01% and took 113 s of CPU against 136 s (hand runs of the deck that `signoff sim` wrote on commit 3162a21, side by side with one thread each), and the pushing deck at slow_cold read 90.70 against 90.74 MHz/V of supply pushing and a ratio to the tuning gain of 0.4998 against 0.4999 (hand run of the deck of the CI run of commit b757491 with reltol 1e-3). The tune bench's four transients take 17 to 21 minutes of one core on the extracted core, so its run is allowed an hour (minutes in signoff/lavco.toml), since a loaded machine stretched the slow_cold run past signoff's default 30 minutes. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, which reads the carrier 0.17% low and the tuning gain 0.6% low against 5 ps, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
 
-CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its ngspice runs four at a time, the operating points first and then one device run per mode, one ngspice thread each. The whole CI run of commit cf48d92, `.ci/run` on a fresh clone with an empty HOME, took 26.6 minutes of wall time and 172 minutes of CPU on 8 cores; the specification rows took 1255 s, the two planted faults of signoff/lavco.toml 146 s and the configuration of the drawn core about 3 minutes.
+CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its ngspice runs four at a time, the operating points first and then one device run per mode, one ngspice thread each. In the CI run of commit 2d0d3f5 (`.ci/run` on a fresh clone with an empty HOME, 36.6 minutes of wall time and 241 minutes of CPU on 8 cores) each run of a deck, one ngspice thread, took from its deck to its last output: tune 19.8 to 21.5 minutes per corner, pushing 7.5 to 8.9, mode_change 3.5 to 4.0, startup_ln 1.8 to 2.1, startup_lp 1.7 to 3.9 and startup_nokick 1.9, and the model command 3.6 to 4.7 minutes on four threads and the stress command 5.7 to 7.1 minutes on three. Those are wall times on a machine that ran more threads than it has cores, so they overstate each run's CPU. The specification rows took 1715 s, the two planted faults of signoff/lavco.toml 242 s and the configuration of the drawn core about 3.5 minutes. The tune bench is a third of the CPU, and CI's 241 minutes are over the 200 minutes that a 2-core machine can spend in CI's 120 minutes (signoff/pending, ci_cpu_time).
 
 ## Layout
 
-layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 418.8 by 435.5 um (182,400 um2); the varactor reference's filter (Phase-noise model) added its 200 kohm of rppd and two 5 pF cap_cmim plates to a drawing of 337.9 by 409.8 um.
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 422.5 by 522.9 um (220,950 um2). The switch level, the logic rails, the segment lines' 300 kohm filters with their bypasses and the wider thick-oxide bank drivers grew it from 418.8 by 435.5 um.
 
-`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 825 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 61 MOS instances and the extraction's 4.07 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. The merged netlist's resonance at band 4 was 0.17% under that of Magic's own in an .ac sweep at typical. tests/test_fingers.py checks the merge on a small netlist.
+`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 919 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 77 MOS instances and the extraction's 5.12 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. tests/test_fingers.py checks the merge on a small netlist.
 
-The extraction gives 94 fF on each drain, 90 fF on each gate, 74 fF on each source and 154 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
+The extraction gives 95 fF on each drain, 91 fF on each gate, 74 fF on each source and 163 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
 
 signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. `make layout` also renders the plot below with layout/render.py.
 
@@ -199,4 +202,4 @@ signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 6` on commit ff30ce6 on the extracted core (the uncommitted changes then were this README, the datasheet and the pending list), held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.345 GHz (ss transistors with bcs passives at -40 C, 0.6% inside the limit) and the high edge at least 2.646 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 17.6 to 21.9 ns, a carrier of 319.5 to 328.9 mV per side and 494.6 to 532.3 mVpp from the buffer. The misses are the triode rows, stress_lv at ff, -40 C and 1.32 V, and the core current there with the pair in triode, 3.316 mA in ln against 3.3 mA and 2.320 mA in lp against 2.31 mA; signoff/pending lists them.
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `make crossings` (`python3 -m lavco.crossings -j 2`) on the extracted core, started on commit b757491 and wrote its page on commit 72b3935, whose circuits and crossing benches are the same. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.334 GHz (ss transistors with bcs passives at -40 C, 1.1% inside the limit) and the high edge at least 2.651 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 23.8 to 31.7 ns, a carrier of 277.0 to 284.5 mV per side and 540.7 to 590.3 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.041 V and triode_margin_lp 0.176 V at ff, -40 C and 1.32 V, triode_margin_ln 0.078 V at ss, -40 C and 1.32 V, and the tune states down to 0.005 V in ln and 0.061 V in lp with bcs passives on ss transistors and 0.195 V in ln with the passives swapped) and stress_lv at ff, -40 C and 1.32 V (1.438 V); signoff/pending lists them.

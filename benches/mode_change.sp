@@ -10,7 +10,7 @@ vmode mode_src 0 pwl(0 0 {to_ln} 0 {to_ln+0.1n} {vlogic} {to_lp} {vlogic} {to_lp
 .save v(xvco.dp) v(xvco.dn) v(outp) v(outn) i(vsupply)
 
 .control
-tran 2p 380n 0 5p
+tran 2p 380n 0 10p
 wrdata mode_change.txt v(xvco.dp) v(xvco.dn) v(outp) v(outn) i(vsupply)
 .endc
 .end

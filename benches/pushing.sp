@@ -11,13 +11,13 @@ lavco frequency pushing and tuning gain, ln mode, band 4, vtune 0.55 V with supp
 .control
 alterparam supply_shift=-0.05
 reset
-tran 2p 205n 0 5p
+tran 2p 205n 0 10p
 wrdata pushing_lo.txt v(xvco.dp) v(xvco.dn)
 destroy all
 
 alterparam supply_shift=0.05
 reset
-tran 2p 205n 0 5p
+tran 2p 205n 0 10p
 wrdata pushing_hi.txt v(xvco.dp) v(xvco.dn)
 destroy all
 
@@ -25,13 +25,13 @@ destroy all
 alterparam supply_shift=0
 alterparam vtune_v=0.2
 reset
-tran 2p 205n 0 5p
+tran 2p 205n 0 10p
 wrdata pushing_vtune_lo.txt v(xvco.dp) v(xvco.dn)
 destroy all
 
 alterparam vtune_v=0.9
 reset
-tran 2p 205n 0 5p
+tran 2p 205n 0 10p
 wrdata pushing_vtune_hi.txt v(xvco.dp) v(xvco.dn)
 .endc
 .end

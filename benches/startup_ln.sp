@@ -11,7 +11,7 @@ lavco start-up from enable, ln mode, band 4, vtune 0.55 V
 + i(l.xvco.xcoils.ld1) i(l.xvco.xcoils.ld2) v(xvco.sp) v(xvco.sn)
 
 .control
-tran 2p 205n 0 5p
+tran 2p 205n 0 10p
 wrdata startup.txt v(xvco.dp) v(xvco.dn) v(outp) v(outn) v(d1p) v(d1n) i(vsupply) v(iref) i(l.xvco.xcoils.ld1) i(l.xvco.xcoils.ld2) v(xvco.sp) v(xvco.sn)
 .endc
 .end

@@ -39,17 +39,17 @@ STOP = 290 * NS
 EDGE = 0.1 * NS
 MAXIMUM_STEP = 5e-12
 
-# each band at its own worst vtune
-# band 7 at the top of vtune has the tank's largest resistance, and band 0 at the bottom
-# puts the widest span across the varactors' gate and channel
-TUNED_BANDS = ((0, 0.2), (7, 0.9))
-
-# a band change while running, up and back down, in ln
-# at the top of vtune the bank switches' nodes dip deepest below the substrate after the step
-STEPPED = (0, 7)
+# each end of the bank at its own worst vtune, both modes in each run: band 0 at the bottom
+# of vtune puts the widest span across the varactors' gate and channel, and band 7 at the
+# top has the tank's largest resistance. Band 7 also steps to band 0 and back while running
+# in ln, after its enable overshoot and before its carrier is read, so that one run holds
+# band 7's enable, both band steps and both modes at band 7; at the top of vtune the bank
+# switches' nodes dip deepest below the substrate after the upward step
+TUNED_BANDS = ((0, 0.2),)
+STEPPED = (7, 0)
 STEPPED_VTUNE = 0.9
-STEP_UP = 70 * NS
-STEP_DOWN = 200 * NS
+STEP_AWAY = 35 * NS
+STEP_BACK = 70 * NS
 
 
 class StressError(Exception):
@@ -327,7 +327,7 @@ def build_deck(header, netlist, top_text, subcircuits, band, vtune, nets, steppe
             lines += pulse_line(bit, bit, [(0, level)])
     else:
         for bit, first, second in zip(("band2", "band1", "band0"), band_bits(stepped[0]), band_bits(stepped[1])):
-            lines += pulse_line(bit, bit, [(0, first), (STEP_UP, second), (STEP_DOWN, first)])
+            lines += pulse_line(bit, bit, [(0, first), (STEP_AWAY, second), (STEP_BACK, first)])
     lines += [f"vvtune vtune_drive 0 {vtune:g}", "rvtune vtune_drive vtune 10k", "cvtune vtune 0 10p"]
     for pin in ("iref", "divider_iref", "load_iref"):
         lines += [f"i{pin} 0 {pin} 50u", f"r{pin} {pin} 0 1meg"]
@@ -351,7 +351,7 @@ def build_deck(header, netlist, top_text, subcircuits, band, vtune, nets, steppe
 def stress_runs():
     """(label, file name, band the ln carrier is read at, vtune, band step or None) of each transient."""
     runs = [(f"band {band} at vtune {vtune:g} V", f"stress_band{band}", band, vtune, None) for band, vtune in TUNED_BANDS]
-    runs.append((f"band {STEPPED[0]} to {STEPPED[1]} at vtune {STEPPED_VTUNE:g} V", "stress_step", STEPPED[1],
+    runs.append((f"band {STEPPED[0]} to {STEPPED[1]} and back at vtune {STEPPED_VTUNE:g} V", "stress_band7", STEPPED[0],
                  STEPPED_VTUNE, STEPPED))
     return runs
 

@@ -23,26 +23,26 @@ vband0 band0_src 0 pwl(0 0 {tfirst+tstep} 0 {tfirst+tstep+0.1n} {vlogic}
 alterparam mode_level=1
 alterparam vtune_v=0.2
 reset
-tran 2p 460n 0 5p
+tran 2p 460n 0 10p
 wrdata tune_ln_lo.txt v(xvco.dp) v(xvco.dn) v(xvco.sp) v(xvco.sn) v(outp) v(outn) i(vsupply)
 destroy all
 
 alterparam vtune_v=0.9
 reset
-tran 2p 460n 0 5p
+tran 2p 460n 0 10p
 wrdata tune_ln_hi.txt v(xvco.dp) v(xvco.dn) v(xvco.sp) v(xvco.sn) v(outp) v(outn) i(vsupply)
 destroy all
 
 alterparam mode_level=0
 alterparam vtune_v=0.2
 reset
-tran 2p 460n 0 5p
+tran 2p 460n 0 10p
 wrdata tune_lp_lo.txt v(xvco.dp) v(xvco.dn) v(xvco.sp) v(xvco.sn) v(outp) v(outn) i(vsupply)
 destroy all
 
 alterparam vtune_v=0.9
 reset
-tran 2p 460n 0 5p
+tran 2p 460n 0 10p
 wrdata tune_lp_hi.txt v(xvco.dp) v(xvco.dn) v(xvco.sp) v(xvco.sn) v(outp) v(outn) i(vsupply)
 .endc
 .end

@@ -99,7 +99,7 @@ Attempt 2 raised the capacitor on iref to 8 pF: 0.824 at typical, with the slowe
 
 Attempt 3, on the extracted core, gave the ln segments a gate line of their own: a one-unit diode fed by a PMOS copy of iref, with 1 pF. The ln segments' edges then kick only their own line, and the lp carrier after the return from ln settles where it was before the change (426.5 against 426.7 mV, where the shared line had left it at 413.7 against 429.8 mV). The floor ratio at typical went from 0.768 to 0.978 (`signoff sim signoff/lavco.toml mode_change --corner typical`). What is left is the lp segments' own drain step: at the ln to lp step ct falls by 80 mV, the lp segments' drains follow it through their switch, and their gate-drain capacitance pulls iref down by 2.8 mV, which the diode recovers over about 30 ns (hand run of the same bench with iref, ct and the segment drains saved). mode_change_floor stays on the pending list with this figure. A cascode level on the lp switch's gate, which would hold the segments' drains while ct moves, is the next step; it needs a regulated level below vdd, which would also take the switch's gate line off the supply (stress_lv).
 
-The switch level is now built (section Revised bias and control chain), and the floor on the redrawn extraction is 0.983 at typical, 0.974 at fast_hot and slow_cold and 0.963 at slow_hot, while the schematic of the same core reads 0.995 at typical (`signoff sim signoff/lavco.toml mode_change` at each corner on commit 3162a21's circuits, and with `--schematic` at typical). Two things are left. The switch level itself steps when a switch gate line is charged from it: at the lp to ln step it fell by 30 mV at fast_hot and was still 18 mV low 100 ns after the return to lp, so the segments' drains sat lower and the lp carrier returned 1 to 2% under its value before the change at the slow corners (hand run of the fast_hot deck with the level, the gate lines and the segment drains saved). And the extraction's wiring couples iref to ct (57 fF) and to the ln segments' drains (20 fF): the same typical deck with every wiring capacitance of iref moved to vss read 0.987, and with those of the lp gate line moved 0.984 (hand runs of the extracted netlist so edited). A switch level at four times the current (100 uA on 2.5 kohm) recovered faster and read 0.987 at typical and 0.970 at slow_hot, where the lp carrier still returned 2.4% under its value before the change with 36 uA less supply current, so a slower memory remains, and the level was left at 25 uA (hand runs of the extracted typical and slow_hot decks with the level's devices and resistor so edited). A route of iref away from ct and the cause of that slower memory are the next steps.
+The switch level is now built (section Revised bias and control chain), and the floor on the redrawn extraction is 0.983 at typical, 0.974 at fast_hot and slow_cold and 0.963 at slow_hot, while the schematic of the same core reads 0.995 at typical (`signoff sim signoff/lavco.toml mode_change` at each corner on the circuits of this revision, and with `--schematic` at typical). Two things are left. The switch level itself steps when a switch gate line is charged from it: at the lp to ln step it fell by 30 mV at fast_hot and was still 18 mV low 100 ns after the return to lp, so the segments' drains sat lower and the lp carrier returned 1 to 2% under its value before the change at the slow corners (hand run of the fast_hot deck with the level, the gate lines and the segment drains saved). And the extraction's wiring couples iref to ct (57 fF) and to the ln segments' drains (20 fF): the same typical deck with every wiring capacitance of iref moved to vss read 0.987, and with those of the lp gate line moved 0.984 (hand runs of the extracted netlist so edited). A switch level at four times the current (100 uA on 2.5 kohm) recovered faster and read 0.987 at typical and 0.970 at slow_hot, where the lp carrier still returned 2.4% under its value before the change with 36 uA less supply current, so a slower memory remains, and the level was left at 25 uA (hand runs of the extracted typical and slow_hot decks with the level's devices and resistor so edited). A route of iref away from ct and the cause of that slower memory are the next steps.
 
 Bands higher on the extracted core
 ----------------------------------
@@ -140,7 +140,7 @@ Attempt 3 uses 200 kohm of rppd and 10 pF of cap_cmim (two 5 pF plates, the kit'
 
 A second circuit fault had to move a model figure. The model's tank is the circuit's own, measured with the tail off and with it running, so a slip in the coil file's values moves the model and the transient together: ten times the source spirals' loss left the model amplitude within 0.9% and 2.3% of the transient at typical and the phase noise within 0.1 dB, and a tenth of the drain spirals' loss gave 13.6% at most (`signoff sim signoff/lavco.toml model` at typical, slow_cold and slow_hot with each patch applied to a copy). Ten times the source inductance and ten times the loss temperature coefficient stopped the carrier, which fails a row without moving a figure. The planted fault is a swap of sp and sn in the coil file's port list: each source then swings against its own drain, which the model's drive of (a + n) times the drain swing does not describe, and its amplitude ran 20.2% over the transient's in ln and 19.5% in lp at typical (same command). model_amplitude_ln fails.
 
-On the revised core (section Revised bias and control chain) the first CI run caught neither fault. The drain-loss patch carried the old source spirals' loss as its context and no longer applied, and it now carries the present coil file's. With the source ports swapped, the lp transient at slow_hot still moved by 3.7% in 10 ns at 180 ns, and the model bench stopped without any figure for that corner, so model_amplitude_ln gave no value there instead of a miss. The model bench now prints why a mode failed and keeps the other mode's figures, whose rows are judged as before, while the failed mode's rows get no value and fail. With the patch applied to a copy, model_amplitude_ln read 46.9% at slow_hot (`signoff sim signoff/lavco.toml model --corner slow_hot` on commit 0017559's benches), against 30.5% at typical, 21.9% at slow_cold and 44.4% at fast_hot in that CI run.
+On the revised core (section Revised bias and control chain) the first CI run caught neither fault. The drain-loss patch carried the old source spirals' loss as its context and no longer applied, and it now carries the present coil file's. With the source ports swapped, the lp transient at slow_hot still moved by 3.7% in 10 ns at 180 ns, and the model bench stopped without any figure for that corner, so model_amplitude_ln gave no value there instead of a miss. The model bench now prints why a mode failed and keeps the other mode's figures, whose rows are judged as before, while the failed mode's rows get no value and fail. With the patch applied to a copy, model_amplitude_ln read 46.9% at slow_hot (`signoff sim signoff/lavco.toml model --corner slow_hot` with the model bench of this revision), against 30.5% at typical, 21.9% at slow_cold and 44.4% at fast_hot in that CI run.
 
 Band 4 read before it settled
 -----------------------------
@@ -172,7 +172,7 @@ The core was revised and drawn again (422.5 by 522.9 um, clean in DRC and LVS). 
 
 Its first full run (`signoff run signoff/lavco.toml` on its extraction, with 100 kohm line filters) met triode_margin_lp at every corner, pn_ln at fast_hot and stress_lv at fast_hot, but the tune bench read the bands out of order at every corner: at typical in ln at vtune 0.2 V band 1 read 2.2443 GHz against 2.2313 GHz for band 0, so no overlap was given. At slow_hot the lp carrier at band 4 was 134 mV per side. The revision was then held back.
 
-The cause was the bank's hv drivers, sized like the lv stages they replaced. A transient of lavco_tune alone at ss, -40 C and 1.08 V with the drains at vdd and every bit stepped at 10 ns showed it: the first stage (0.5 um on 1 um) took 8 ns to move gate0, and the hold driver's 2 um hv PMOS, with 0.3 to 0.4 V of drive, lifted hold0 to only 0.34 V by 49 ns, so an opened bank's nodes stayed near 0.25 V instead of vdd and its switch still loaded the tank. With the lv drivers the same run had lifted the nodes to 1.04 V by 35 ns. Every stage is now sized for that corner, the first stage at 0.45 um, the drivers four times and the hold drivers and gate pull-ups eight and four times wider, in fingers of at most 8 um; the same transient then lifted the nodes to 1.02 V by 35 ns and closed the switch as fast as the lv drivers had. The tune bench on the redrawn extraction read every band in order at all four corners, with the low edge at most 2.2920 GHz (fast_hot), the high edge at least 2.6537 GHz (slow_cold), an overlap of at least 53.9 MHz and the lp carrier at least 190.9 mV per side at slow_hot (`signoff sim signoff/lavco.toml tune` at each corner on commit 3162a21's circuits).
+The cause was the bank's hv drivers, sized like the lv stages they replaced. A transient of lavco_tune alone at ss, -40 C and 1.08 V with the drains at vdd and every bit stepped at 10 ns showed it: the first stage (0.5 um on 1 um) took 8 ns to move gate0, and the hold driver's 2 um hv PMOS, with 0.3 to 0.4 V of drive, lifted hold0 to only 0.34 V by 49 ns, so an opened bank's nodes stayed near 0.25 V instead of vdd and its switch still loaded the tank. With the lv drivers the same run had lifted the nodes to 1.04 V by 35 ns. Every stage is now sized for that corner, the first stage at 0.45 um, the drivers four times and the hold drivers and gate pull-ups eight and four times wider, in fingers of at most 8 um; the same transient then lifted the nodes to 1.02 V by 35 ns and closed the switch as fast as the lv drivers had. The tune bench on the redrawn extraction read every band in order at all four corners, with the low edge at most 2.2920 GHz (fast_hot), the high edge at least 2.6537 GHz (slow_cold), an overlap of at least 53.9 MHz and the lp carrier at least 190.9 mV per side at slow_hot (`signoff sim signoff/lavco.toml tune` at each corner on the circuits of this revision).
 
 On the same circuits the single-bench runs gave triode_margin_lp 0.267 V at slow_cold, triode_margin_ln 0.083 V at slow_cold and 0.167 V at typical (against 0.055 and 0.100 V before), stress_lv 1.32 V at fast_hot, stress_lv_fast_cold 1.438 V (the varactor's gate, against 1.515 V), and pn_ln -111.2 dBc/Hz at typical, -111.5 at slow_cold and -111.5 at slow_hot, where the filter resistors' own noise now shares the core current's term. mode_change_floor stays short, 0.963 to 0.983 (section Carrier settling after enable and at a mode change). The model bench's transients run to 180 ns, since its ln amplitude at slow_hot still moved by 1% in 10 ns at 150 ns.
 
@@ -184,4 +184,4 @@ A first amplitude loop was built on the schematic and not drawn. Two hv follower
 Varactor gate at the cold crossing
 ----------------------------------
 
-With the stress runs at band 7 and vtune 0.9 V, the lv varactor's gate reached 1.515 V over the substrate at ff, -40 C and 1.32 V, about 10 ns after enable in ln, where the carrier overshoots. Its gate sits at vvar and takes 0.41 to 0.60 of the drain swing through its 1.1 pF coupling capacitor. A lower vvar alone lowers the peak by only about 0.67 V per volt, because the varactor turns on at the top of the swing, and 0.3 V less still left 1.33 V with 37 to 44% of the tuning range lost. A smaller coupling capacitor or a larger load capacitor cost the band edges as much. A varactor of 1000 um instead of 230 um behind the same coupling capacitor, with vvar 90 mV lower and without the 0.24 pF fixed capacitors, took the peak to 1.242 V on the schematic, with the band edges 9 to 23 MHz lower and a positive overlap at slow_cold and fast_hot, but the tuning gain at band 4 rose from 242 to 269 MHz/V at typical (stress and tune benches with a copy of signoff/lavco.toml that simulates the schematic of lavco_core). That run also showed the buffer's input pair at 1.465 V from gate to substrate at the same crossing, behind the varactor, with its input ratio raised from 0.3 to 0.4. The larger varactor is not drawn. On the revised core (section Revised bias and control chain) the peak is 1.438 V, with the carrier at ff, -40 C, band 7 and vtune 0.9 V at 911 mV per side against 970 mV with the smaller source spirals (stress command at the crossing on commit 3162a21's circuits), and stress_lv_fast_cold stays on signoff/pending.
+With the stress runs at band 7 and vtune 0.9 V, the lv varactor's gate reached 1.515 V over the substrate at ff, -40 C and 1.32 V, about 10 ns after enable in ln, where the carrier overshoots. Its gate sits at vvar and takes 0.41 to 0.60 of the drain swing through its 1.1 pF coupling capacitor. A lower vvar alone lowers the peak by only about 0.67 V per volt, because the varactor turns on at the top of the swing, and 0.3 V less still left 1.33 V with 37 to 44% of the tuning range lost. A smaller coupling capacitor or a larger load capacitor cost the band edges as much. A varactor of 1000 um instead of 230 um behind the same coupling capacitor, with vvar 90 mV lower and without the 0.24 pF fixed capacitors, took the peak to 1.242 V on the schematic, with the band edges 9 to 23 MHz lower and a positive overlap at slow_cold and fast_hot, but the tuning gain at band 4 rose from 242 to 269 MHz/V at typical (stress and tune benches with a copy of signoff/lavco.toml that simulates the schematic of lavco_core). That run also showed the buffer's input pair at 1.465 V from gate to substrate at the same crossing, behind the varactor, with its input ratio raised from 0.3 to 0.4. The larger varactor is not drawn. On the revised core (section Revised bias and control chain) the peak is 1.438 V, with the carrier at ff, -40 C, band 7 and vtune 0.9 V at 911 mV per side against 970 mV with the smaller source spirals (stress command at the crossing on the circuits of this revision), and stress_lv_fast_cold stays on signoff/pending.

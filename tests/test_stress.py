@@ -200,7 +200,7 @@ def source_points(line):
 
 def test_each_band_runs_at_its_own_vtune():
     runs = {name: (band, vtune, stepped) for _, name, band, vtune, stepped in stress.stress_runs()}
-    assert runs == {"stress_band0": (0, 0.2, None), "stress_band7": (7, 0.9, None), "stress_step": (7, 0.9, (0, 7))}
+    assert runs == {"stress_band0": (0, 0.2, None), "stress_band7": (7, 0.9, (7, 0))}
 
 
 @pytest.mark.parametrize("band, vtune, bits", [(0, 0.2, ["0", "0", "0"]), (7, 0.9, ["{vdd}"] * 3),
@@ -223,15 +223,19 @@ def test_deck_enables_in_ln_and_visits_lp():
     assert float(enable[6]) == pytest.approx(stress.DISABLE) and enable[9] == "0"
 
 
-def test_stepped_deck_steps_up_and_back():
-    lines, deck = deck_lines(7, 0.9, (0, 7))
+def test_stepped_deck_steps_down_and_back_up():
+    lines, deck = deck_lines(7, 0.9, stress.STEPPED)
     for bit in ("band2", "band1", "band0"):
         points = source_points(lines[f"v{bit}"])
-        assert points[1] == "0" and points[5] == "{vdd}" and points[9] == "0"
-        assert float(points[2]) == pytest.approx(stress.STEP_UP)
-        assert float(points[6]) == pytest.approx(stress.STEP_DOWN)
+        assert points[1] == "{vdd}" and points[5] == "0" and points[9] == "{vdd}"
+        assert float(points[2]) == pytest.approx(stress.STEP_AWAY)
+        assert float(points[6]) == pytest.approx(stress.STEP_BACK)
     assert lines["vvtune"].split()[-1] == "0.9"
-    assert "stepped to 7 and back, vtune 0.9 V" in deck.splitlines()[0]
+    assert "band 7 stepped to 0 and back, vtune 0.9 V" in deck.splitlines()[0]
+
+
+def test_band_7_steps_after_its_enable_overshoot_and_before_lp():
+    assert stress.ENABLE + 25 * stress.NS < stress.STEP_AWAY < stress.STEP_BACK < stress.TO_LOW_POWER
 
 
 def test_deck_saves_the_nets_and_kicks_the_drains():

@@ -166,7 +166,7 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 | pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
 | mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 180 ns, lp at 280 ns, 380 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
 | model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, three 180 ns transients (vtune 0.55 V, vtune 0.60 V, and 3% of the mode's current drawn from ct), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v, kvco_lp_mhz_per_v, with the model's inputs, amplitude, tank Q and conduction angle |
-| stress | command at fast_hot (and at -40 C for the crossing rows): enable in ln, lp, ln and disable at band 0 with vtune 0.2 V and at band 7 with vtune 0.9 V, and a run that steps band 0 to 7 and back in ln at vtune 0.9 V | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
+| stress | command at fast_hot (and at -40 C for the crossing rows): enable in ln, lp at 105 ns, ln at 165 ns and disable at 245 ns, once at band 0 with vtune 0.2 V and once at band 7 with vtune 0.9 V, where band 7 also steps to band 0 at 35 ns and back at 70 ns, after its enable overshoot | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
 
@@ -184,7 +184,7 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 ## Simulation settings
 
-The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 5 ps and reltol 1e-3. Against reltol 1e-4, startup_ln at typical on the extracted core read the carrier 0.19 MHz low (2.48469 against 2.48488 GHz), the same amplitude within 0.01% and took 113 s of CPU against 136 s (hand runs of the deck that `signoff sim` wrote on commit 3162a21, side by side with one thread each), and the pushing deck at slow_cold read 90.70 against 90.74 MHz/V of supply pushing and a ratio to the tuning gain of 0.4998 against 0.4999 (hand run of the deck of the CI run of commit b757491 with reltol 1e-3). The tune bench's four transients take 17 to 21 minutes of one core on the extracted core, so its run is allowed an hour (minutes in signoff/lavco.toml), since a loaded machine stretched the slow_cold run past signoff's default 30 minutes. The step was chosen against a reference run of startup_ln at typical with Gear at a 1 ps maximum step (2.43351 GHz). Trapezoidal at 5 ps read 1.0 MHz low, Gear at 5 ps 4.2 MHz low. Those runs were made on the first cut and were not repeated on the present circuit. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, which reads the carrier 0.17% low and the tuning gain 0.6% low against 5 ps, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps, because it judges peak voltages and not the carrier.
+The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 10 ps and reltol 1e-3. A reference run of the startup_ln deck at typical on the extracted core with a 1 ps step and reltol 1e-4 read 2.48606 GHz, 635.7 mV per side, 3.000 mA of core current and 0.1676 V of drain-to-source margin in 1307 s of CPU. At 10 ps the same deck read the carrier 5.2 MHz (0.21%) low, the amplitude 0.19% low, the core current 0.17% low and the margin 0.8 mV high in 104 s; at 5 ps it read the carrier 1.4 MHz low, the amplitude 0.03% low, the core current 0.9% low and the margin 0.1 mV low in 153 s (the deck that `signoff sim signoff/lavco.toml startup_ln --corner typical` wrote, run by hand at 1 ps, and `signoff sim` at each step, on the circuits of commit 6f27b3c). The tune bench at 10 ps read the low and high band edges 2.5 to 5.4 MHz lower than at 5 ps at each of the four corners, the overlap within 0.3 MHz and every drain-to-source margin within 2 mV (`signoff sim` of the tune bench at each corner, against the four-digit figures of an earlier CI run of the same circuits at 5 ps whose commit is not in this history), which the band edges' margins of at least 71 MHz hold many times over, and the mode_change bench at typical read a floor ratio of 0.9825 against 0.9828. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps and reltol 1e-4, because it judges peak voltages: with reltol 1e-3 it read the hv peak at the cold crossing 10 mV lower (2.452 against 2.462 V) and the lv peak 4 mV lower, so that setting was not taken (`signoff sim` of the stress bench at fast_hot, both ways). Band 7's run also steps to band 0 and back, in place of a run of its own and a separate run that stepped band 0 to 7 and back: at fast_hot and at the cold crossing the two runs gave the same lv and hv peaks as the three, with the same devices at the same times, and a substrate dip 0.4 mV shallower at fast_hot (0.09406 against 0.09447 V, and 0.1648 V at the cold crossing both ways), in 1280 s of CPU against 2142 s (`signoff sim` of the stress bench at fast_hot, both ways). The ln carrier that it prints for band 7 is read 35 ns after the return to band 7 and is not settled: 690 against 730 mV per side at fast_hot.
 
 CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its ngspice runs four at a time, the operating points first and then one device run per mode, one ngspice thread each. In the CI run of commit 2d0d3f5 (`.ci/run` on a fresh clone with an empty HOME, 36.6 minutes of wall time and 241 minutes of CPU on 8 cores) each run of a deck, one ngspice thread, took from its deck to its last output: tune 19.8 to 21.5 minutes per corner, pushing 7.5 to 8.9, mode_change 3.5 to 4.0, startup_ln 1.8 to 2.1, startup_lp 1.7 to 3.9 and startup_nokick 1.9, and the model command 3.6 to 4.7 minutes on four threads and the stress command 5.7 to 7.1 minutes on three. Those are wall times on a machine that ran more threads than it has cores, so they overstate each run's CPU. The specification rows took 1715 s, the two planted faults of signoff/lavco.toml 242 s and the configuration of the drawn core about 3.5 minutes. The tune bench is a third of the CPU, and CI's 241 minutes are over the 200 minutes that a 2-core machine can spend in CI's 120 minutes (signoff/pending, ci_cpu_time).
 

@@ -185,3 +185,8 @@ Varactor gate at the cold crossing
 ----------------------------------
 
 With the stress runs at band 7 and vtune 0.9 V, the lv varactor's gate reached 1.515 V over the substrate at ff, -40 C and 1.32 V, about 10 ns after enable in ln, where the carrier overshoots. Its gate sits at vvar and takes 0.41 to 0.60 of the drain swing through its 1.1 pF coupling capacitor. A lower vvar alone lowers the peak by only about 0.67 V per volt, because the varactor turns on at the top of the swing, and 0.3 V less still left 1.33 V with 37 to 44% of the tuning range lost. A smaller coupling capacitor or a larger load capacitor cost the band edges as much. A varactor of 1000 um instead of 230 um behind the same coupling capacitor, with vvar 90 mV lower and without the 0.24 pF fixed capacitors, took the peak to 1.242 V on the schematic, with the band edges 9 to 23 MHz lower and a positive overlap at slow_cold and fast_hot, but the tuning gain at band 4 rose from 242 to 269 MHz/V at typical (stress and tune benches with a copy of signoff/lavco.toml that simulates the schematic of lavco_core). That run also showed the buffer's input pair at 1.465 V from gate to substrate at the same crossing, behind the varactor, with its input ratio raised from 0.3 to 0.4. The larger varactor is not drawn. On the revised core (section Revised bias and control chain) the peak is 1.438 V, with the carrier at ff, -40 C, band 7 and vtune 0.9 V at 911 mV per side against 970 mV with the smaller source spirals (stress command at the crossing on the circuits of this revision), and stress_lv_fast_cold stays on signoff/pending.
+
+CI over its CPU budget
+----------------------
+
+The first CI run of the revised core took 241 minutes of CPU (36.6 minutes of wall time on 8 cores, on an earlier commit of the same circuits that is not in this history), over the 200 minutes that CI's 120 minutes allow on a 2-core machine. The extracted core had grown with the revised bias, every deck ran at a 5 ps step, and the stress command ran three Gear transients at reltol 1e-4 at each of its two conditions. Timed one bench at one corner at a time with `/usr/bin/time` on the circuits of commit 6f27b3c, the stress command took 2142 s for both conditions, the model bench 431 s, startup_ln 153 s and mode_change 257 s at 5 ps, and a hand run of the tune deck at typical alone had taken about 900 s at 5 ps against 505 s at 10 ps. The decks now run at a 10 ps step, checked against a 1 ps reference run (README, section Simulation settings): the tune bench then took 679 to 759 s per corner, pushing 335 s, mode_change 161 s and each start-up run 104 to 118 s. Band 7's stress run now also holds the band step that had a run of its own, with the same peaks, and the stress command took 1280 s. reltol 1e-3 on the stress command would have saved about 600 s more, but it read the peaks up to 10 mV lower, so it was not taken.

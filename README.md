@@ -202,4 +202,4 @@ signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `make crossings` (`python3 -m lavco.crossings -j 2`) on the extracted core, started on commit b757491 and wrote its page on commit 72b3935, whose circuits and crossing benches are the same. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.334 GHz (ss transistors with bcs passives at -40 C, 1.1% inside the limit) and the high edge at least 2.651 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 23.8 to 31.7 ns, a carrier of 277.0 to 284.5 mV per side and 540.7 to 590.3 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.041 V and triode_margin_lp 0.176 V at ff, -40 C and 1.32 V, triode_margin_ln 0.078 V at ss, -40 C and 1.32 V, and the tune states down to 0.005 V in ln and 0.061 V in lp with bcs passives on ss transistors and 0.195 V in ln with the passives swapped) and stress_lv at ff, -40 C and 1.32 V (1.438 V); signoff/pending lists them.
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 4` (the command of `make crossings` with four simulations at a time) on the extracted core, ran on commit 4e86135; its page says "with uncommitted changes" because doc/failures.rst was edited while it ran, and its circuits, benches and configurations were those of that commit. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.331 GHz (ss transistors with bcs passives at -40 C, 1.2% inside the limit) and the high edge at least 2.647 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 23.9 to 29.2 ns, a carrier of 276.7 to 284.1 mV per side and 540.5 to 590.0 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.040 V and triode_margin_lp 0.177 V at ff, -40 C and 1.32 V, triode_margin_ln 0.077 V at ss, -40 C and 1.32 V, and the tune states down to 0.005 V in ln and 0.061 V in lp with bcs passives on ss transistors and 0.196 V in ln with the passives swapped) and stress_lv at ff, -40 C and 1.32 V (1.438 V); signoff/pending lists them.

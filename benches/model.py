@@ -30,6 +30,11 @@ VTUNE_STEP = 0.05
 # the core current is stepped by this share of its value at the operating point
 CURRENT_STEP = 0.03
 MODES = {"ln": "{vdd}", "lp": "0"}
+# signoff runs its corners and benches side by side, a core each, so the command runs its
+# ngspice decks one at a time. With four at a time a CI run held more threads than cores,
+# and the decks took 830 to 1144 s of CPU per corner against 431 s at typical in a run of
+# the bench beside fewer threads than cores
+SIMULATIONS_AT_ONCE = 1
 
 TANK_SWEEP = (1.6e9, 3.6e9, 401)
 SLOW_SWEEP = (1e4, 1e8)
@@ -362,7 +367,7 @@ def each_mode(mode_lines):
 
 def measure(bench, folder, header, coil_file, coils, corner, temp):
     # the operating points first, since each mode's current step is a share of its own current
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
         futures = {f"op_{mode}": pool.submit(run, folder, f"op_{mode}", bench.operating_point(mode)) for mode in MODES}
         results = {name: future.result() for name, future in futures.items()}
     drawn = {mode: CURRENT_STEP * operating_current(results, mode) for mode in MODES}
@@ -384,7 +389,7 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
         jobs[f"core_{mode}"] = bench.core_noise(mode)
 
     # one ngspice thread each, the transients first
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
         futures = {name: pool.submit(simulate if name.startswith("transient") else run, folder, name, deck)
                    for name, deck in jobs.items()}
         results.update({name: future.result() for name, future in futures.items()})

@@ -38,6 +38,7 @@ DISABLE = 245 * NS
 STOP = 290 * NS
 EDGE = 0.1 * NS
 MAXIMUM_STEP = 5e-12
+SIMULATIONS_AT_ONCE = 1
 
 # each end of the bank at its own worst vtune, both modes in each run: band 0 at the bottom
 # of vtune puts the widest span across the varactors' gate and channel, and band 7 at the
@@ -426,8 +427,9 @@ def main(arguments=None):
         runs = stress_runs()
         decks = [build_deck(header, netlist, top_text, subcircuits, settled_band, vtune, nets, stepped)
                  for _, _, settled_band, vtune, stepped in runs]
-        # the runs are independent, one ngspice thread each, so they run side by side
-        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        # one ngspice thread each, one run at a time, since signoff already runs its corners and
+        # benches side by side, a core each
+        with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
             results = list(pool.map(simulate, [folder] * len(runs), [run[1] for run in runs], decks))
         for (run, _, _, _, _), vectors in zip(runs, results):
             time = vectors["time"]

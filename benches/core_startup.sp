@@ -2,7 +2,8 @@ lavco_core start-up alone from a kick, ln mode, band 4, vtune 0.55 V
 .include ../cells/lavco_core.spice
 .include ../cells/lavco_coils.spice
 .include ../cells/lavco_buffer.spice
-.options method=trap reltol=1e-4
+* the whole-circuit decks' step and tolerance (README, section Simulation settings)
+.options method=trap reltol=1e-3 klu
 .save v(dp) v(dn)
 
 * enabled from the operating point, so only the tank has to grow
@@ -37,7 +38,7 @@ xcore vdd 0 en mode band2 band1 band0 vtune iref dp dn sp sn ct nbuf lavco_core
 xcoils vdd dp dn sp sn ct lavco_coils
 
 .control
-tran 2p 30n 0 5p
+tran 2p 30n 0 10p
 let tank = v(dp) - v(dn)
 meas tran high max tank from=24n to=30n
 meas tran low min tank from=24n to=30n

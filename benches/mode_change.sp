@@ -2,7 +2,7 @@ lavco mode change while running, lp to ln and back, band 0, vtune 0.2 V
 .param mode_level=0 band_code=0 vtune_v=0.2
 .include lavco_bench.inc
 .include band_fixed.inc
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 * mode steps, to ln at 180 ns and back to lp at 280 ns
 .param to_ln=180n to_lp=280n

@@ -23,7 +23,7 @@ STOP = 180 * NS
 # a fixed 10 ps step, which reltol 1e-3 leaves unbroken, gives the three runs of a mode one time
 # grid; against 5 ps it lowers the carrier by 0.2%, the amplitude by 0.1% and the tuning gain by 0.7%
 MAXIMUM_STEP = 10e-12
-TRANSIENT_OPTIONS = "method=trap reltol=1e-3"
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3 klu"
 BAND = 4
 VTUNE = 0.55
 VTUNE_STEP = 0.05

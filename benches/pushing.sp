@@ -3,7 +3,7 @@ lavco frequency pushing and tuning gain, ln mode, band 4, vtune 0.55 V with supp
 .include lavco_bench.inc
 .include mode_fixed.inc
 .include band_fixed.inc
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 .save v(xvco.dp) v(xvco.dn)
 
 * the logic levels follow the supply, so only the supply moves. Each run is as long as a

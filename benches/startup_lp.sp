@@ -3,7 +3,7 @@ lavco start-up from enable, lp mode, band 4, vtune 0.55 V
 .include lavco_bench.inc
 .include mode_fixed.inc
 .include band_fixed.inc
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 * an inductor inside a subcircuit is saved as l.<instance path>.<name>, its current positive from vdd into the drain;
 * a hand run that defines lavco_coils inside lavco (cells/lavco.spice) names it l.xvco.l.xcoils.ld1 instead

@@ -3,7 +3,7 @@ lavco start-up from enable without the kick, lp mode, band 4, vtune 0.55 V
 .include lavco_bench.inc
 .include mode_fixed.inc
 .include band_fixed.inc
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 * the kick's sources stay in at 0 V, so the drains keep the same load as in every other bench.
 * ngspice takes the last definition of a parameter, so this line follows the include that sets the kick

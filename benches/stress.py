@@ -343,7 +343,7 @@ def build_deck(header, netlist, top_text, subcircuits, band, vtune, nets, steppe
     saved = sorted(nets - GROUND)
     for start in range(0, len(saved), 20):
         lines.append(".save " + " ".join(f"v({net})" for net in saved[start:start + 20]))
-    lines.append(".options method=gear reltol=1e-4")
+    lines.append(".options method=gear reltol=1e-4 klu")
     lines.append(f".tran 2p {STOP:.4g} 0 {MAXIMUM_STEP:.4g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"

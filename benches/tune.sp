@@ -2,7 +2,7 @@ lavco band and vtune range, both modes, band code stepped every 40 ns
 .param mode_level=1 vtune_v=0.2
 .include lavco_bench.inc
 .include mode_fixed.inc
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 * band code 0 to 7, one step every 40 ns from 180 ns
 * band 0 holds from enable to 180 ns, because the mirror gate's recovery from the

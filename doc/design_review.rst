@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed. Each finding below gives 
      - Band 0 stepped to 7 in ln at fast_hot put the bit-2 switch source 0.569 V below the substrate, and no stress run stepped the band.
      - blocks a row
      - Each switch gate is fed through rppd, so the hold resistors lift the bank nodes before the channel closes (0.033 V in the same run).
-     - The stress bench's band-step run (0 to 7 at 70 ns, back to 0 at 200 ns, in ln).
+     - The stress bench's band 7 run, which steps to band 0 at 35 ns and back to 7 at 70 ns, in ln at vtune 0.9 V.
    * - Centre tap rises in oscillation and the pair enters triode
      - ct sits at 0.46 V in ln at typical and 0.39 V at slow_cold while the core oscillates, against 0.60 V before enable. The smallest drain-to-source voltage of the pair is 0.31 V at typical but 0.11 V at slow_cold, under the 0.2 V margin of the plan, so the pair is in triode near each trough.
      - costs margin
@@ -158,7 +158,7 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - en_slow was lifted over vdd by the bit-2 filter node's edge at a band step through 9 fF (stress_lv 1.413 V at fast_hot).
      - blocks a row
      - Every stage after a pin filter is sg13_hv, and so is every stage that an hv stage drives, since an hv stage kicks its output 30 to 70 mV past the rails. Where an hv stage drives lv gates it runs from rails 0.1 V inside the supply.
-     - Row stress_lv with the band-step run.
+     - Row stress_lv with the band 7 run's band steps.
    * - 24. Sources never go below ground
      - The sources stayed between 0.226 and 0.814 V, with n = 0.28.
      - specification's technique

@@ -170,7 +170,7 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
 
-Each configuration has a planted fault that `signoff run` applies to a copy of the project and must see fail. In signoff/lavco.toml, tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in the coil file, a cell that stays a schematic, and the core then does not oscillate, so function_typical fails. tests/faults/source_ports_swapped.patch swaps the source spirals' ports in the coil file's port list, so each source swings against its own drain; the model still takes the sources in phase and its amplitude runs about 20% over the transient's at typical, so model_amplitude_ln fails. In signoff/lavco_core.toml, tests/faults/crossing_stack_too_deep.patch breaks the layout and LVS must fail (section Layout).
+Each configuration has a planted fault that `signoff run` applies to a copy of the project and must see fail. In signoff/lavco.toml, tests/faults/drain_loss_typo.patch types the second drain spiral's loss as 15.331 ohm for 1.5331 ohm in the coil file, a cell that stays a schematic, and the core then does not oscillate, so function_typical fails. tests/faults/source_ports_swapped.patch swaps the source spirals' ports in the coil file's port list, so each source swings against its own drain; the model still takes the sources in phase and its amplitude runs far over the transient's, so model_amplitude_ln_typical fails, the same figure and limit as model_amplitude_ln at typical alone, so that the fault's run simulates the model bench at one corner and not four. In signoff/lavco_core.toml, tests/faults/crossing_stack_too_deep.patch breaks the layout and LVS must fail (section Layout).
 
 ## Phase-noise model
 
@@ -184,7 +184,7 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 ## Simulation settings
 
-The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 10 ps and reltol 1e-3. A reference run of the startup_ln deck at typical on the extracted core with a 1 ps step and reltol 1e-4 read 2.48606 GHz, 635.7 mV per side, 3.000 mA of core current and 0.1676 V of drain-to-source margin in 1307 s of CPU. At 10 ps the same deck read the carrier 5.2 MHz (0.21%) low, the amplitude 0.19% low, the core current 0.17% low and the margin 0.8 mV high in 104 s; at 5 ps it read the carrier 1.4 MHz low, the amplitude 0.03% low, the core current 0.9% low and the margin 0.1 mV low in 153 s (the deck that `signoff sim signoff/lavco.toml startup_ln --corner typical` wrote, run by hand at 1 ps, and `signoff sim` at each step, on the circuits of commit 6f27b3c). The tune bench at 10 ps read the low and high band edges 2.5 to 5.4 MHz lower than at 5 ps at each of the four corners, the overlap within 0.3 MHz and every drain-to-source margin within 2 mV (`signoff sim` of the tune bench at each corner, against the four-digit figures of an earlier CI run of the same circuits at 5 ps whose commit is not in this history), which the band edges' margins of at least 71 MHz hold many times over, and the mode_change bench at typical read a floor ratio of 0.9825 against 0.9828. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, because the model compares amplitudes and takes slopes between runs of the same step. The stress command keeps Gear at 5 ps and reltol 1e-4, because it judges peak voltages: with reltol 1e-3 it read the hv peak at the cold crossing 10 mV lower (2.452 against 2.462 V) and the lv peak 4 mV lower, so that setting was not taken (`signoff sim` of the stress bench at fast_hot, both ways). Band 7's run also steps to band 0 and back, in place of a run of its own and a separate run that stepped band 0 to 7 and back: at fast_hot and at the cold crossing the two runs gave the same lv and hv peaks as the three, with the same devices at the same times, and a substrate dip 0.4 mV shallower at fast_hot (0.09406 against 0.09447 V, and 0.1648 V at the cold crossing both ways), in 1280 s of CPU against 2142 s (`signoff sim` of the stress bench at fast_hot, both ways). The ln carrier that it prints for band 7 is read 35 ns after the return to band 7 and is not settled: 690 against 730 mV per side at fast_hot.
+The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 10 ps and reltol 1e-3. A reference run of the startup_ln deck at typical on the extracted core with a 1 ps step and reltol 1e-4 read 2.48606 GHz, 635.7 mV per side, 3.000 mA of core current and 0.1676 V of drain-to-source margin in 1307 s of CPU. At 10 ps the same deck read the carrier 5.2 MHz (0.21%) low, the amplitude 0.19% low, the core current 0.17% low and the margin 0.8 mV high in 104 s; at 5 ps it read the carrier 1.4 MHz low, the amplitude 0.03% low, the core current 0.9% low and the margin 0.1 mV low in 153 s (the deck that `signoff sim signoff/lavco.toml startup_ln --corner typical` wrote, run by hand at 1 ps, and `signoff sim` at each step, on the circuits of commit 6f27b3c). The tune bench at 10 ps read the low and high band edges 2.5 to 5.4 MHz lower than at 5 ps at each of the four corners, the overlap within 0.3 MHz and every drain-to-source margin within 2 mV (`signoff sim` of the tune bench at each corner, against the four-digit figures of an earlier CI run of the same circuits at 5 ps whose commit is not in this history), which the band edges' margins of at least 71 MHz hold many times over, and the mode_change bench at typical read a floor ratio of 0.9825 against 0.9828. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, because the model compares amplitudes and takes slopes between runs of the same step; a 20 ps step read pn_ln up to 0.5 dB lower and the ln current pushing 11% lower at slow_cold, and was not taken (`signoff sim` of the model bench at each corner). Every transient, including those of the model and stress commands and the core's own start-up in signoff/lavco_core.toml, factors its matrix with KLU (`.options klu`), which cut the CPU time of a start-up run from 159 to 105 s against ngspice's default Sparse 1.3 with the same carrier and amplitude to 0.01% (hand runs of the startup_ln deck at typical side by side); the same start-up, pushing and mode-change runs at typical read their figures within 0.1% of Sparse's, the mode-change floor and the pushing bench's tuning gain identically, and the stress command the same peaks (`signoff sim` of each bench, both ways). ngspice does not run .noise with KLU, so the model bench's operating-point, .ac and .noise decks keep Sparse. The stress command keeps Gear at 5 ps and reltol 1e-4, because it judges peak voltages: with reltol 1e-3 it read the hv peak at the cold crossing 10 mV lower (2.452 against 2.462 V) and the lv peak 4 mV lower, so that setting was not taken (`signoff sim` of the stress bench at fast_hot, both ways). Band 7's run also steps to band 0 and back, in place of a run of its own and a separate run that stepped band 0 to 7 and back: at fast_hot and at the cold crossing the two runs gave the same lv and hv peaks as the three, with the same devices at the same times, and a substrate dip 0.4 mV shallower at fast_hot (0.09406 against 0.09447 V, and 0.1648 V at the cold crossing both ways), in 1280 s of CPU against 2142 s (`signoff sim` of the stress bench at fast_hot, both ways). The ln carrier that it prints for band 7 is read 35 ns after the return to band 7 and is not settled: 690 against 730 mV per side at fast_hot.
 
 CPU times are user time from `/usr/bin/time`. One 205 ns start-up run (S), startup_ln at typical on the extracted core, took 110 s with no other run beside it on commit 200c7fe. The tune run is four 460 ns transients. The stress command runs its three transients side by side and the model command its ngspice runs four at a time, the operating points first and then one device run per mode, one ngspice thread each. In the CI run of commit 2d0d3f5 (`.ci/run` on a fresh clone with an empty HOME, 36.6 minutes of wall time and 241 minutes of CPU on 8 cores) each run of a deck, one ngspice thread, took from its deck to its last output: tune 19.8 to 21.5 minutes per corner, pushing 7.5 to 8.9, mode_change 3.5 to 4.0, startup_ln 1.8 to 2.1, startup_lp 1.7 to 3.9 and startup_nokick 1.9, and the model command 3.6 to 4.7 minutes on four threads and the stress command 5.7 to 7.1 minutes on three. Those are wall times on a machine that ran more threads than it has cores, so they overstate each run's CPU. The specification rows took 1715 s, the two planted faults of signoff/lavco.toml 242 s and the configuration of the drawn core about 3.5 minutes. The tune bench is a third of the CPU, and CI's 241 minutes are over the 200 minutes that a 2-core machine can spend in CI's 120 minutes (signoff/pending, ci_cpu_time).
 

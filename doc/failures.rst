@@ -190,3 +190,5 @@ CI over its CPU budget
 ----------------------
 
 The first CI run of the revised core took 241 minutes of CPU (36.6 minutes of wall time on 8 cores, on an earlier commit of the same circuits that is not in this history), over the 200 minutes that CI's 120 minutes allow on a 2-core machine. The extracted core had grown with the revised bias, every deck ran at a 5 ps step, and the stress command ran three Gear transients at reltol 1e-4 at each of its two conditions. Timed one bench at one corner at a time with `/usr/bin/time` on the circuits of commit 6f27b3c, the stress command took 2142 s for both conditions, the model bench 431 s, startup_ln 153 s and mode_change 257 s at 5 ps, and a hand run of the tune deck at typical alone had taken about 900 s at 5 ps against 505 s at 10 ps. The decks now run at a 10 ps step, checked against a 1 ps reference run (README, section Simulation settings): the tune bench then took 679 to 759 s per corner, pushing 335 s, mode_change 161 s and each start-up run 104 to 118 s. Band 7's stress run now also holds the band step that had a run of its own, with the same peaks, and the stress command took 1280 s. reltol 1e-3 on the stress command would have saved about 600 s more, but it read the peaks up to 10 mV lower, so it was not taken.
+
+The CI run of commit 3006c65 (`.ci/run` on a fresh clone with an empty HOME) then took 238 minutes of CPU and 40.0 minutes of wall time. The decks' work had fallen, but the model and stress commands ran four and two ngspice decks at a time beside signoff's eight jobs, and the machine held more threads than cores: the model bench's decks took 830 to 1144 s of CPU per corner against 431 s at typical in a run of the bench beside fewer threads than cores. The commands now run their decks one at a time. The CI run of commit 8138018 then took 222 minutes of CPU and 50.6 minutes of wall time, with the model bench at 439 to 556 s per corner; the planted source-port fault ran the model bench at all four corners again, about 33 minutes judged from the bench's CPU time per corner in the same run. That fault is now judged on model_amplitude_ln_typical, the same figure and limit as model_amplitude_ln at typical alone. Every transient now factors its matrix with KLU, which cut a start-up run's CPU time by a third with the same figures (README, section Simulation settings), and the core's own start-up in signoff/lavco_core.toml runs at the decks' step and tolerance. The CI run of commit 1b3cd59 took 122 minutes of CPU and 27.0 minutes of wall time, and the stress command there kept its reltol of 1e-4 (README, section Simulation settings).

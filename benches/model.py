@@ -3,7 +3,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,11 +29,6 @@ VTUNE_STEP = 0.05
 # the core current is stepped by this share of its value at the operating point
 CURRENT_STEP = 0.03
 MODES = {"ln": "{vdd}", "lp": "0"}
-# signoff runs its corners and benches side by side, a core each, so the command runs its
-# ngspice decks one at a time. With four at a time a CI run held more threads than cores,
-# and the decks took 830 to 1144 s of CPU per corner against 431 s at typical in a run of
-# the bench beside fewer threads than cores
-SIMULATIONS_AT_ONCE = 1
 
 TANK_SWEEP = (1.6e9, 3.6e9, 401)
 SLOW_SWEEP = (1e4, 1e8)
@@ -366,10 +360,12 @@ def each_mode(mode_lines):
 
 
 def measure(bench, folder, header, coil_file, coils, corner, temp):
-    # the operating points first, since each mode's current step is a share of its own current
-    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-        futures = {f"op_{mode}": pool.submit(run, folder, f"op_{mode}", bench.operating_point(mode)) for mode in MODES}
-        results = {name: future.result() for name, future in futures.items()}
+    # signoff runs its corners and benches side by side, a core each, so the decks run one at a
+    # time on one ngspice thread each. Four at a time had held more threads than cores in a CI
+    # run, where the decks took 830 to 1144 s of CPU per corner against 431 s at typical in a
+    # run of the bench beside fewer threads than cores.
+    # The operating points come first, since each mode's current step is a share of its own current
+    results = {f"op_{mode}": run(folder, f"op_{mode}", bench.operating_point(mode)) for mode in MODES}
     drawn = {mode: CURRENT_STEP * operating_current(results, mode) for mode in MODES}
     for mode, current in drawn.items():
         if not current > 0:
@@ -388,11 +384,9 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
         jobs[f"running_source_{mode}"] = bench.tank("source", True, mode)
         jobs[f"core_{mode}"] = bench.core_noise(mode)
 
-    # one ngspice thread each, the transients first
-    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-        futures = {name: pool.submit(simulate if name.startswith("transient") else run, folder, name, deck)
-                   for name, deck in jobs.items()}
-        results.update({name: future.result() for name, future in futures.items()})
+    # the transients first
+    for name, deck in jobs.items():
+        results[name] = (simulate if name.startswith("transient") else run)(folder, name, deck)
 
     # coil file alone
     coil_plot = plot_named(results["coils"], "ac analysis", "coils")

@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +37,6 @@ DISABLE = 245 * NS
 STOP = 290 * NS
 EDGE = 0.1 * NS
 MAXIMUM_STEP = 5e-12
-SIMULATIONS_AT_ONCE = 1
 
 # each end of the bank at its own worst vtune, both modes in each run: band 0 at the bottom
 # of vtune puts the widest span across the varactors' gate and channel, and band 7 at the
@@ -429,8 +427,7 @@ def main(arguments=None):
                  for _, _, settled_band, vtune, stepped in runs]
         # one ngspice thread each, one run at a time, since signoff already runs its corners and
         # benches side by side, a core each
-        with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-            results = list(pool.map(simulate, [folder] * len(runs), [run[1] for run in runs], decks))
+        results = [simulate(folder, run[1], deck) for run, deck in zip(runs, decks)]
         for (run, _, _, _, _), vectors in zip(runs, results):
             time = vectors["time"]
 

@@ -56,7 +56,7 @@ The tail switches' gates are driven from the switch level, a diode-connected cop
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 1b3cd59 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 27.0 minutes of wall time and 122 minutes of CPU on 8 cores (user and system time from `/usr/bin/time`). A second CI run the same way on commit 6720259, which changes only documents and the pending list, exited 0 after 23.3 minutes of wall time and 100 minutes of CPU with the same verdicts. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 39 of 44 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
+Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 1b3cd59 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 27.0 minutes of wall time and 122 minutes of CPU on 8 cores (user and system time from `/usr/bin/time`). A second CI run the same way on commit 6720259, which changes only documents and the pending list, exited 0 after 23.3 minutes of wall time and 100 minutes of CPU with the same verdicts. After it, the model and stress commands run their decks in a plain loop in place of a one-worker pool, and `signoff sim` of the model bench at typical and of the stress bench at fast_hot then printed the same figures as that run. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 39 of 44 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|

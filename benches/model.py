@@ -28,6 +28,10 @@ VTUNE = 0.55
 VTUNE_STEP = 0.05
 # the core current is stepped by this share of its value at the operating point
 CURRENT_STEP = 0.03
+# the gate-bias run moves the gates' mean by about this much, with a current drawn from each gate
+# that the operating point's .dc sizes from the gates' own DC resistance
+GATE_STEP = 0.02
+GATE_PROBE_CURRENT = 1e-7
 MODES = {"ln": "{vdd}", "lp": "0"}
 
 TANK_SWEEP = (1.6e9, 3.6e9, 401)
@@ -130,31 +134,51 @@ class Bench:
         return "\n".join(lines) + "\n"
 
     def operating_point(self, mode):
-        """The running core's bias with the tail on, and the slow noise on the varactors' control voltage."""
-        gates = [device.nodes["g"] for device in self.varactors]
-        lines = [f"* lavco operating point and control noise, {mode}"] + self.circuit(True, mode, VTUNE, noise_input="vvtune")
-        lines.append(f"bcontrol control 0 v=0.5*(v({gates[0]})+v({gates[1]}))-v(vtune)")
-        lines.append(".op")
-        lines.append(f".noise v(control) vvtune dec 5 {SLOW_SWEEP[0]:.4g} {SLOW_SWEEP[1]:.4g} 1")
+        """The core's bias with the tail on, before it oscillates, and the gates' DC resistance to a current drawn from both."""
+        lines = [f"* lavco operating point, {mode}"] + self.circuit(True, mode, VTUNE)
+        lines += [f"igate{index} {device.nodes['g']} 0 dc 0" for index, device in enumerate((self.pair, self.mirror))]
+        step = f"0 {GATE_PROBE_CURRENT:.4g} {GATE_PROBE_CURRENT:.4g}"
+        lines += [".op", f".dc igate0 {step} igate1 {step}", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def running_noise(self, mode, output, running):
+        """Slow .noise with the centre tap, and the pair's gates unless they are the output, held at their running means.
+
+        At the operating point the pair carries the whole tail current, ct sits one gate-source
+        voltage under vbias and the tail's switches are in triode, so they pass little of the
+        segments' and their gate lines' noise. In oscillation ct rises by up to 0.4 V.
+        """
+        gates = (self.pair.nodes["g"], self.mirror.nodes["g"])
+        lines = [f"* lavco slow noise at the running bias, {mode}, {output}"] + self.circuit(True, mode, VTUNE, noise_input="vsupply")
+        lines.append(f"vhold_ct xdut.ct 0 dc {running['centre_tap']:.6g}")
+        if output != "gate":
+            lines += [f"vhold_gate{index} {gate} 0 dc {running['gate']:.6g}" for index, gate in enumerate(gates)]
+        if output == "core":
+            # the tail's noise current, which ct's capacitors and the pair pass on in oscillation, into the hold
+            lines.append("hcore core 0 vhold_ct 1")
+        elif output == "gate":
+            lines.append(f"bgate gate 0 v=0.5*(v({gates[0]})+v({gates[1]}))")
+        elif output == "control":
+            varactors = [device.nodes["g"] for device in self.varactors]
+            lines.append(f"bcontrol control 0 v=0.5*(v({varactors[0]})+v({varactors[1]}))-v(vtune)")
+        else:
+            raise ModelBenchError(f"no slow noise output {output!r}")
+        lines.append(f".noise v({output}) vsupply dec 5 {SLOW_SWEEP[0]:.4g} {SLOW_SWEEP[1]:.4g} 1")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def core_noise(self, mode):
-        """Slow noise of the core current, read as the mean drop across the two drain spirals' series loss."""
-        lines = [f"* lavco core current noise, {mode}"] + self.circuit(True, mode, VTUNE, noise_input="vsupply")
-        lines.append("bcore core 0 v=v(vdd)-0.5*(v(xdut.xcoils.drain_top1)+v(xdut.xcoils.drain_top2))")
-        lines.append(f".noise v(core) vsupply dec 5 {SLOW_SWEEP[0]:.4g} {SLOW_SWEEP[1]:.4g} 1")
-        lines.append(".end")
-        return "\n".join(lines) + "\n"
-
-    def transient(self, mode, vtune=VTUNE, drawn=0.0):
-        """The start-up run to a settled carrier, with an extra current drawn from the centre tap if given."""
+    def transient(self, mode, vtune=VTUNE, drawn=0.0, gate_drawn=0.0):
+        """The start-up run to a settled carrier, with an extra current drawn from the centre tap or the gates if given."""
         extra = f", {drawn * 1e6:.4g} uA drawn from the centre tap" if drawn else ""
+        extra += f", {gate_drawn * 1e6:.4g} uA drawn from each gate" if gate_drawn else ""
         lines = [f"* lavco model transient, {mode}, vtune {vtune} V{extra}"] + self.circuit(True, mode, vtune, transient=True)
         if drawn:
             # the tail is off before enable, so the extra current starts with it and does not drag ct down
             lines.append(f"icore xdut.ct 0 pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1 * NS:.4g} {drawn:.6g})")
+        if gate_drawn:
+            lines += [f"igate{index} {device.nodes['g']} 0 dc {gate_drawn:.6g}" for index, device in enumerate((self.pair, self.mirror))]
         saved = ["v(xdut.dp)", "v(xdut.dn)", f"v({self.pair.nodes['s']})", "v(xdut.ct)", "v(vdd)",
+                 f"v({self.pair.nodes['g']})", f"v({self.mirror.nodes['g']})",
                  "i(l.xdut.xcoils.ld1)", "i(l.xdut.xcoils.ld2)", "i(l.xdut.xcoils.ls1)", "i(l.xdut.xcoils.ls2)"]
         lines.append(".save " + " ".join(saved))
         lines.append(f".options {TRANSIENT_OPTIONS}")
@@ -278,6 +302,35 @@ def transient_figures(vectors, name):
     return {"amplitude": carrier.amplitude, "frequency": carrier.frequency, "current": current}
 
 
+def running_bias(vectors, name, gates):
+    """The centre tap's and the pair's gates' means over whole periods of the last window, as .noise holds them."""
+    figures = transient_figures(vectors, name)
+    time = vectors["time"]
+    differential = node_vector(vectors, "xdut.dp") - node_vector(vectors, "xdut.dn")
+    gate = 0.5 * (node_vector(vectors, gates[0]) + node_vector(vectors, gates[1]))
+    return {**figures, "centre_tap": whole_periods_mean(time, node_vector(vectors, "xdut.ct"), differential, STOP - WINDOW, STOP),
+            "gate": whole_periods_mean(time, gate, differential, STOP - WINDOW, STOP)}
+
+
+# a gate step that moves the gates' mean by less than this gives no slope worth reading
+SMALLEST_GATE_STEP = 5e-3
+
+
+def gate_gain(results, mode, gates):
+    """Carrier change per volt of the pair's gate bias (Hz/V), between the base run and one with current drawn from the gates."""
+    runs = {}
+    for suffix, what in (("", "base run"), ("_gate", "run with the gate bias stepped")):
+        name = f"transient_{mode}{suffix}"
+        if name not in results:
+            raise ModelBenchError(f"the {mode} {what} ({name}) is missing, so there is no gate-bias slope to read")
+        runs[suffix] = running_bias(results[name], name, gates)
+    change = runs["_gate"]["gate"] - runs[""]["gate"]
+    if not abs(change) >= SMALLEST_GATE_STEP:
+        raise ModelBenchError(f"the {mode} gates' mean moved {change * 1e3:.3g} mV with current drawn from them, "
+                              "so the two runs give no gate-bias slope")
+    return (runs["_gate"]["frequency"] - runs[""]["frequency"]) / change, change, runs[""]
+
+
 def local_gains(results, mode, drawn):
     """A mode's tuning gain (Hz/V) and current pushing (Hz/A) against its base run, all read in the same window."""
     runs = {}
@@ -293,6 +346,20 @@ def local_gains(results, mode, drawn):
     except model.ModelError as error:
         raise ModelBenchError(f"{mode}: {error}") from None
     return runs[""], tuning_gain, pushing, runs["_current"]["current"] - runs[""]["current"]
+
+
+def gate_resistance(results, mode, gates):
+    """The gates' common DC resistance (ohm) to a current drawn from each, from the operating point's .dc."""
+    name = f"op_{mode}"
+    sweep = plot_named(results[name], "dc transfer", name)
+    mean = 0.5 * (np.real(node_vector(sweep, gates[0])) + np.real(node_vector(sweep, gates[1])))
+    if mean.size != 4:
+        raise ModelBenchError(f"{name} swept {mean.size} points of the gate currents, expected four")
+    # the first point draws nothing and the last draws the probe current from both gates
+    resistance = (mean[0] - mean[-1]) / GATE_PROBE_CURRENT
+    if not resistance > 0:
+        raise ModelBenchError(f"the {mode} gates' mean does not fall when current is drawn from them ({resistance:.4g} ohm)")
+    return resistance
 
 
 def operating_current(results, mode):
@@ -372,21 +439,35 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
             raise ModelBenchError(f"the {mode} core draws {current / CURRENT_STEP * 1e3:.4g} mA at the operating point, "
                                   "so there is no current to step")
 
+    gates = (bench.pair.nodes["g"], bench.mirror.nodes["g"])
+    gate_drawn = {mode: GATE_STEP / gate_resistance(results, mode, gates) for mode in MODES}
     jobs = {}
     for mode in MODES:
         jobs[f"transient_{mode}"] = bench.transient(mode)
         jobs[f"transient_{mode}_tuned"] = bench.transient(mode, VTUNE + VTUNE_STEP)
         jobs[f"transient_{mode}_current"] = bench.transient(mode, drawn=drawn[mode])
+        jobs[f"transient_{mode}_gate"] = bench.transient(mode, gate_drawn=gate_drawn[mode])
     jobs.update({"tank_drain": bench.tank("drain"), "tank_source": bench.tank("source"),
                  "tank_noise": bench.tank("noise"), "coils": coil_deck(header, coil_file, COIL_CAPACITANCE)})
     for mode in MODES:
         jobs[f"running_drain_{mode}"] = bench.tank("drain", True, mode)
         jobs[f"running_source_{mode}"] = bench.tank("source", True, mode)
-        jobs[f"core_{mode}"] = bench.core_noise(mode)
 
     # the transients first
     for name, deck in jobs.items():
         results[name] = (simulate if name.startswith("transient") else run)(folder, name, deck)
+
+    # slow noise at each mode's running bias, from its base transient
+    settled = {}
+    for mode in MODES:
+        name = f"transient_{mode}"
+        try:
+            settled[mode] = running_bias(results[name], name, gates)
+        except (ModelBenchError, MeasureError) as error:
+            print(f"model: {mode}: no running bias for its slow noise: {error}", file=sys.stderr)
+            continue
+        for output in ("core", "gate", "control"):
+            results[f"{output}_{mode}"] = run(folder, f"{output}_{mode}", bench.running_noise(mode, output, settled[mode]))
 
     # coil file alone
     coil_plot = plot_named(results["coils"], "ac analysis", "coils")
@@ -424,23 +505,33 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
         gate_ratio = float(np.interp(figures["frequency"], frequencies, np.abs(
             vector(idle_plot, f"v({bench.pair.nodes['g']})") / vector(idle_plot, "v(xdut.dn)"))))
 
-        control_frequencies, control = generators(plot_named(results[f"op_{mode}"], "noise spectral", f"op_{mode}"),
-                                                  f"op_{mode}", referred=False)
-        core_frequencies, core = generators(plot_named(results[f"core_{mode}"], "noise spectral", f"core_{mode}"),
-                                            f"core_{mode}", referred=False)
-        control, core = device_totals(control), device_totals(core)
-        series = coils.resistance_at(temp)[0]
-        slow = {f"{key} (control)": (tuning_gain, density) for key, density in grouped(bench, control_frequencies, control).items()}
-        slow.update({f"{key} (core current)": (pushing, density * (2 / series) ** 2) for key, density in
-                     grouped(bench, core_frequencies, {k: v for k, v in core.items() if group(bench, k) != "coil loss"}).items()})
+        if mode not in settled:
+            raise ModelBenchError(f"the {mode} base transient gave no running bias, so there is no slow noise")
+        gate_slope, gate_step, _ = gate_gain(results, mode, gates)
+        slow_frequencies, slow, densities = None, {}, {}
+        # in oscillation the tail sets the core current, so the pair's own noise into the hold at ct is left out
+        for output, gain, kept in (("control", tuning_gain, lambda key: True),
+                                   ("core", pushing, lambda key: key not in ("coil loss", "pair")),
+                                   ("gate", gate_slope, lambda key: key != "coil loss")):
+            name = f"{output}_{mode}"
+            frequencies_found, found = generators(plot_named(results[name], "noise spectral", name), name, referred=False)
+            if slow_frequencies is not None and not np.allclose(frequencies_found, slow_frequencies):
+                raise ModelBenchError(f"{name} swept other frequencies than the other slow noise decks")
+            slow_frequencies = frequencies_found
+            label = {"control": "control", "core": "core current", "gate": "gate bias"}[output]
+            parts = {key: density for key, density in grouped(bench, frequencies_found, device_totals(found)).items() if kept(key)}
+            if not parts:
+                raise ModelBenchError(f"{name} gave no noise generators for the {label}")
+            slow.update({f"{key} ({label})": (gain, density) for key, density in parts.items()})
+            densities[output] = float(np.sqrt(np.interp(model.OFFSET, frequencies_found, sum(parts.values()))))
         flicker_frequencies, flicker = device["flicker"]
 
         inputs = {"corner": corner, "mode": mode, "temp": temp, "vdd": at("vdd"), "gate_bias": bias["gate"],
                   "gate_ratio": gate_ratio, "tail_current": figures["current"], "device_table": device["table"],
                   "beta": device["beta"], "gamma": device["gamma"],
                   "tank_frequencies": frequencies, "tank_extra": extra, "tank_noise": tank_noise,
-                  "slow_frequencies": control_frequencies,
-                  "pair_flicker": np.interp(control_frequencies, flicker_frequencies, flicker), "slow_noise": slow,
+                  "slow_frequencies": slow_frequencies,
+                  "pair_flicker": np.interp(slow_frequencies, flicker_frequencies, flicker), "slow_noise": slow,
                   "coil_check": {"capacitance": COIL_CAPACITANCE, "q": coil_tank.q, "frequency": coil_tank.frequency,
                                  "frequencies": coil_frequencies}}
         path = folder / f"model_{mode}_inputs.json"
@@ -456,7 +547,10 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
                                "conduction_half_angle_deg": math.degrees(result.half_angle),
                                "core_ma": figures["current"] * 1e3, "power_core_mw": power * 1e3,
                                "pushing_mhz_per_ma": pushing / 1e9, "pushing_step_ua": step * 1e6,
-                               "kvco_mhz_per_v": tuning_gain / 1e6, "kvco_vtune_v": [VTUNE, VTUNE + VTUNE_STEP]},
+                               "kvco_mhz_per_v": tuning_gain / 1e6, "kvco_vtune_v": [VTUNE, VTUNE + VTUNE_STEP],
+                               "gate_gain_mhz_per_v": gate_slope / 1e6, "running_centre_tap_v": settled[mode]["centre_tap"],
+                               "running_gate_v": settled[mode]["gate"], "core_noise_pa": densities["core"] * 1e12,
+                               "gate_noise_nv": densities["gate"] * 1e9, "control_noise_nv": densities["control"] * 1e9},
                    "curve": {"offset_hz": result.offsets, "total_dbc": model.dbc(result.total),
                              "contributors": {key: model.dbc(values) for key, values in result.shares().items()}}}
         model.write_inputs(folder / f"model_{mode}.json", summary)
@@ -474,14 +568,23 @@ def measure(bench, folder, header, coil_file, coils, corner, temp):
                   f"half conduction angle {math.degrees(result.half_angle):.3g} deg, ISF rms2 {result.isf_rms2:.3g}, ISF dc {result.isf_dc:.3g}",
                   f"{mode}: tuning gain {tuning_gain / 1e6:.4g} MHz/V from vtune {VTUNE:g} to {VTUNE + VTUNE_STEP:g} V, "
                   f"current pushing {pushing / 1e9:.4g} MHz/mA from {figures['current'] * 1e3:.4g} mA with "
-                  f"{drawn[mode] * 1e6:.3g} uA drawn from the centre tap ({step * 1e6:.3g} uA more in the drain spirals)"]
-        gains = {"(control)": f"{tuning_gain / 1e6:.4g} MHz/V", "(core current)": f"{pushing / 1e9:.4g} MHz/mA"}
+                  f"{drawn[mode] * 1e6:.3g} uA drawn from the centre tap ({step * 1e6:.3g} uA more in the drain spirals)",
+                  f"{mode}: gate-bias gain {gate_slope / 1e6:.4g} MHz/V for {gate_step * 1e3:.3g} mV on the gates' mean with "
+                  f"{gate_drawn[mode] * 1e6:.3g} uA drawn from each gate",
+                  f"{mode}: running bias ct {settled[mode]['centre_tap']:.4g} V against {at('xdut.ct'):.4g} V at the operating point, "
+                  f"gates {settled[mode]['gate']:.4g} V",
+                  f"{mode}: slow noise at 1 MHz at the running bias: core current {densities['core'] * 1e12:.4g} pA/rtHz, "
+                  f"gate bias {densities['gate'] * 1e9:.4g} nV/rtHz, control {densities['control'] * 1e9:.4g} nV/rtHz"]
+        gains = {"(control)": f"{tuning_gain / 1e6:.4g} MHz/V", "(core current)": f"{pushing / 1e9:.4g} MHz/mA",
+                 "(gate bias)": f"{gate_slope / 1e6:.4g} MHz/V"}
         for key, values in sorted(result.contributors.items(), key=lambda item: -result.at(model.OFFSET, item[1])):
             through = next((f", through {gain}" for suffix, gain in gains.items() if key.endswith(suffix)), "")
             lines.append(f"{mode}: {key}: {model.dbc(result.at(model.OFFSET, values)):.1f} dBc/Hz at 1 MHz{through}")
         # pushing as a magnitude, so that no row with a lone max could be met by its sign
         lines += [f"pn_{mode}_dbc = {pn:.4g}", f"amp_err_{mode}_pct = {error:.4g}",
-                  f"pushing_{mode}_mhz_per_ma = {abs(pushing) / 1e9:.4g}", f"kvco_{mode}_mhz_per_v = {tuning_gain / 1e6:.4g}"]
+                  f"pushing_{mode}_mhz_per_ma = {abs(pushing) / 1e9:.4g}", f"kvco_{mode}_mhz_per_v = {tuning_gain / 1e6:.4g}",
+                  f"core_noise_{mode}_pa = {densities['core'] * 1e12:.4g}", f"gate_noise_{mode}_nv = {densities['gate'] * 1e9:.4g}",
+                  f"gate_gain_{mode}_mhz_per_v = {abs(gate_slope) / 1e6:.4g}"]
         return lines, result
 
     lines, results_by_mode = each_mode(mode_lines)

@@ -31,7 +31,7 @@ VTUNE_HIGH = 0.9
 IREF_UA = 50
 ENABLE_NS = 5.0
 OFFSET_HZ = 1e6
-SLOW_GAINS = ("pushing_mhz_per_ma", "kvco_mhz_per_v")
+SLOW_GAINS = ("core_noise_pa", "pushing_mhz_per_ma", "gate_gain_mhz_per_v", "kvco_mhz_per_v")
 TUNE_PLOT_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
 PLOT_SIZE = (6, 3.5)
 PLOT_DPI = 100
@@ -340,18 +340,21 @@ def contributor_at(record, name, offset_hz=OFFSET_HZ):
 
 
 def slow_gain_rows(records, corners):
-    """Per mode and corner: core current, local current pushing and tuning gain, each beside the term it carries."""
+    """Per mode and corner: the core current and its noise, the local current pushing, the gate-bias gain and the
+    tuning gain, each gain beside the term it carries."""
     found = []
     for mode in MODES:
         for corner in corners:
             record = records[mode].get(corner)
             if record is None:
-                found.append([mode, corner] + ["no figure"] * 5)
+                found.append([mode, corner] + ["no figure"] * 8)
                 continue
             figures = record["figures"]
             found.append([mode, corner] + [number(value) or "no figure" for value in (
-                figures.get("core_ma"), figures.get("pushing_mhz_per_ma"), contributor_at(record, "core current"),
-                figures.get("kvco_mhz_per_v"), contributor_at(record, "varactor control line"))])
+                figures.get("core_ma"), figures.get("core_noise_pa"), figures.get("pushing_mhz_per_ma"),
+                contributor_at(record, "core current"), figures.get("gate_gain_mhz_per_v"),
+                contributor_at(record, "pair gate bias"), figures.get("kvco_mhz_per_v"),
+                contributor_at(record, "varactor control line"))])
     return found
 
 
@@ -715,12 +718,16 @@ def render(run, out, plots):
         lines += table(["Mode", "Corner", "Phase noise at 1 MHz (dBc/Hz)", "Model carrier (GHz)", "Model amplitude (V)",
                         "Transient amplitude (V)", "Amplitude error (%)", "Tank Q"], model_rows)
         lines += ["", "Slow noise sets the figure at 1 MHz. The core current's noise moves the carrier through the local "
-                  "current pushing, and the control line's noise through the tuning gain. The model bench reads both for each "
-                  "mode from three transients at band 4, read over the same last 20 ns: a base run at vtune 0.55 V, one at "
-                  "0.6 V, and one with about 3% more core current drawn from the centre tap. The pushing is negative where "
-                  "the carrier falls as the core current rises. Each gain stands beside the term that it carries.", ""]
-        lines += table(["Mode", "Corner", "Core current (mA)", "Current pushing (MHz/mA)", "Core current term at 1 MHz (dBc/Hz)",
-                        "Tuning gain (MHz/V)", "Control line term at 1 MHz (dBc/Hz)"], slow_gain_rows(model_records, corners))
+                  "current pushing, the pair's gate bias through the gate-bias gain, and the control line's noise through the "
+                  "tuning gain. The model bench reads each gain for each mode from four transients at band 4, read over the "
+                  "same last 20 ns: a base run at vtune 0.55 V, one at 0.6 V, one with about 3% more core current drawn from "
+                  "the centre tap, and one with the gates' mean about 20 mV lower. Each noise is taken from .noise with the "
+                  "centre tap, and the gates where they are not the output, held at their means in the base run. A gain is "
+                  "negative where the carrier falls as its input rises, and each stands beside the term that it carries. The "
+                  "core current's noise is its density at 1 MHz.", ""]
+        lines += table(["Mode", "Corner", "Core current (mA)", "Core current noise (pA/rtHz)", "Current pushing (MHz/mA)",
+                        "Core current term (dBc/Hz)", "Gate-bias gain (MHz/V)", "Gate-bias term (dBc/Hz)",
+                        "Tuning gain (MHz/V)", "Control line term (dBc/Hz)"], slow_gain_rows(model_records, corners))
         lines += [""]
         for mode in MODES:
             if model_records[mode]:

@@ -29,7 +29,7 @@ COIL_Q_TOLERANCE = 0.02
 # the tail runs 3.0 mA in ln and 2.1 mA in lp; the modes part halfway, at 2.55 mA
 MODE_CURRENT = {"ln": (2.55e-3, 3.6e-3), "lp": (1.6e-3, 2.55e-3)}
 
-LABEL = "estimate from .noise at the operating point"
+LABEL = "estimate from .noise, the slow noise at the running bias"
 
 
 class ModelError(Exception):
@@ -433,6 +433,8 @@ class Estimate:
                 key = "varactor control line"
             elif name.endswith("(core current)"):
                 key = "core current"
+            elif name.endswith("(gate bias)"):
+                key = "pair gate bias"
             elif name.startswith("pair "):
                 key = name
             else:

@@ -26,6 +26,8 @@ def gains(inputs):
             found.setdefault("current pushing", set()).add(f"{gain / 1e9:.4g} MHz/mA")
         elif name.endswith("(control)"):
             found.setdefault("tuning gain", set()).add(f"{gain / 1e6:.4g} MHz/V")
+        elif name.endswith("(gate bias)"):
+            found.setdefault("gate-bias gain", set()).add(f"{gain / 1e6:.4g} MHz/V")
     return ", ".join(f"{name} {' and '.join(sorted(values))}" for name, values in found.items())
 
 

@@ -256,8 +256,8 @@ def model_records(run):
 
 def test_pushing_and_tuning_gain_stand_beside_their_terms(run):
     rows = {(row[0], row[1]): row[2:] for row in datasheet.slow_gain_rows(model_records(run), run.corner_names)}
-    assert rows["ln", "typical"] == ["3.1", "-27.2", "-136", "214.9", "-134"]
-    assert rows["ln", "slow_cold"] == rows["lp", "typical"] == ["no figure"] * 5
+    assert rows["ln", "typical"] == ["3.1", "74.7", "-27.2", "-136", "-75.1", "-143", "214.9", "-134"]
+    assert rows["ln", "slow_cold"] == rows["lp", "typical"] == ["no figure"] * 8
 
 
 def test_a_term_between_two_offsets_is_read_on_the_log_of_the_offset(run):
@@ -271,16 +271,16 @@ def test_a_term_between_two_offsets_is_read_on_the_log_of_the_offset(run):
 def test_a_record_without_the_gains_has_no_figure_there(run):
     path = run.spec / "model" / "typical" / "model_ln.json"
     record = json.loads(path.read_text())
-    for name in ("pushing_mhz_per_ma", "kvco_mhz_per_v"):
+    for name in ("pushing_mhz_per_ma", "kvco_mhz_per_v", "gate_gain_mhz_per_v"):
         del record["figures"][name]
     del record["curve"]["contributors"]["core current"]
     path.write_text(json.dumps(record))
     rows = {(row[0], row[1]): row[2:] for row in datasheet.slow_gain_rows(model_records(run), run.corner_names)}
-    assert rows["ln", "typical"] == ["3.1", "no figure", "no figure", "no figure", "-134"]
+    assert rows["ln", "typical"] == ["3.1", "74.7", "no figure", "no figure", "no figure", "-143", "no figure", "-134"]
 
 
 @pytest.mark.parametrize("name, value", [("pushing_mhz_per_ma", "-27.2"), ("kvco_mhz_per_v", float("nan")),
-                                         ("kvco_mhz_per_v", True)])
+                                         ("kvco_mhz_per_v", True), ("core_noise_pa", "74.7")])
 def test_a_gain_that_is_not_a_number_fails(run, name, value):
     path = run.spec / "model" / "typical" / "model_ln.json"
     record = json.loads(path.read_text())

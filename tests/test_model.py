@@ -343,3 +343,65 @@ def test_every_mode_failing_fails():
 
     with pytest.raises(bench.ModelBenchError, match="no mode gave figures"):
         bench.each_mode(mode_lines)
+
+
+# running bias and the gate-bias slope
+
+GATES = ("xdut.xcore.gp", "xdut.xcore.gn")
+GATE_GAIN = -80e6
+
+
+def running(frequency, centre_tap, gate, stop=None, step=5e-12):
+    """A settled carrier with the centre tap rippling at twice the carrier and the gates swinging in anti-phase."""
+    vectors = transient(frequency, CORE, stop, step)
+    phase = 2 * math.pi * frequency * vectors["time"]
+    vectors["v(xdut.ct)"] = centre_tap + 0.08 * np.cos(2 * phase + 0.4)
+    vectors[f"v({GATES[0]})"] = gate - 0.45 * np.sin(phase) + 0.01 * np.cos(2 * phase)
+    vectors[f"v({GATES[1]})"] = gate + 0.45 * np.sin(phase) + 0.01 * np.cos(2 * phase)
+    return vectors
+
+
+def test_running_bias_reads_each_mean_over_whole_periods():
+    figures = bench.running_bias(running(CARRIER, 0.62, 1.05), "transient_ln", GATES)
+    assert figures["centre_tap"] == pytest.approx(0.62, abs=0.2e-3)
+    assert figures["gate"] == pytest.approx(1.05, abs=0.2e-3)
+    assert figures["frequency"] == pytest.approx(CARRIER, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [-0.02, 0.02])
+def test_gate_gain_of_a_known_slope(change):
+    """The same slope whether the gate run sits below the base run or above it."""
+    results = {"transient_ln": running(CARRIER, 0.62, 1.05),
+               "transient_ln_gate": running(CARRIER + GATE_GAIN * change, 0.62 + change, 1.05 + change)}
+    gain, step, base = bench.gate_gain(results, "ln", GATES)
+    assert gain == pytest.approx(GATE_GAIN, rel=0.01)
+    assert step == pytest.approx(change, rel=0.01)
+    assert base["gate"] == pytest.approx(1.05, abs=0.2e-3)
+
+
+def test_a_missing_gate_transient_fails():
+    with pytest.raises(bench.ModelBenchError, match=r"ln run with the gate bias stepped \(transient_ln_gate\) is missing"):
+        bench.gate_gain({"transient_ln": running(CARRIER, 0.62, 1.05)}, "ln", GATES)
+
+
+def test_a_gate_step_too_small_to_read_fails():
+    results = {"transient_ln": running(CARRIER, 0.62, 1.05), "transient_ln_gate": running(CARRIER - 8e4, 0.62, 1.049)}
+    with pytest.raises(bench.ModelBenchError, match="gates' mean moved -1 mV"):
+        bench.gate_gain(results, "ln", GATES)
+
+
+def gate_sweep(first, last, points=4):
+    mean = np.linspace(first, last, points)
+    return {"op_ln": {"dc transfer characteristic": {f"v({GATES[0]})": mean + 0.001, f"v({GATES[1]})": mean - 0.001}}}
+
+
+def test_gate_resistance_from_the_operating_points_sweep():
+    drop = 100e3 * bench.GATE_PROBE_CURRENT
+    assert bench.gate_resistance(gate_sweep(1.05, 1.05 - drop), "ln", GATES) == pytest.approx(100e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("sweep, message", [(gate_sweep(1.05, 1.06), "does not fall"),
+                                            (gate_sweep(1.05, 1.04, points=3), "swept 3 points")])
+def test_a_gate_sweep_that_gives_no_resistance_fails(sweep, message):
+    with pytest.raises(bench.ModelBenchError, match=message):
+        bench.gate_resistance(sweep, "ln", GATES)

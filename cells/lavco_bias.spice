@@ -38,10 +38,16 @@ xlnhn ln_on ln_off vss vss sg13_lv_nmos w=4u l=0.13u
 * the tail switches' gates sit on a level under vdd, so in oscillation each switch is a
 * cascode that holds its segments' drains near 0.27 V while ct moves, and ct's steps
 * coupled through a switch's channel leave its gate line inside the rails
-xpswitch switch_level pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA, a copy of xpref
-xswitch switch_level switch_level switch_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 12.5 uA/um, the switches' density
+xpswitch switch_raw pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA, a copy of xpref
+xswitch switch_raw switch_raw switch_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 12.5 uA/um, the switches' density
 xrswitch switch_source vss vss rppd w=0.5u l=20u $ 10 kohm, 0.26 V, 30 mV across the lp switch at 0.2 V of ct
-xcswitch switch_level vss cap_cmim w=52u l=52u $ 4 pF, feeds the gate lines' charge at enable
+* a switch's gate noise moves its segments' drains, and they pass it on through their output
+* conductance of about 1 mS, so the level is filtered near 110 kHz. Its capacitors also feed the
+* gate lines' charge at enable, which droops the level by 27 mV at typical for a few microseconds
+xflevel1 switch_raw level_mid vss rppd w=0.5u l=100u $ 50 kohm
+xflevel2 level_mid switch_level vss rppd w=0.5u l=100u $ 50 kohm
+xcswitch switch_level vss cap_cmim w=52u l=52u $ 4 pF
+xclevel vss switch_level vss vss sg13_hv_nmos w=256u l=10u ng=8 $ 10 pF of thick-oxide gate, no gate leakage
 
 * references
 * each drain switch's edge couples through the segments' gate-drain capacitance into their
@@ -91,12 +97,16 @@ xcdln bypass_ln vss cap_cmim w=52u l=52u $ 4 pF
 * same in both modes, because a step in it at a mode change settles over 40 ns
 xcopy pref iref vss vss sg13_lv_nmos w=10u l=2u ng=1 $ half a unit, 25 uA
 xpref pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA near weak inversion
-* the gate nets hang on vbias through their feeds, so its source resistance sets how fast
-* the carrier settles after enable, and the branch runs at 50 uA
-xpbias vbias pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 50 uA into the replica
-xreplica vbias vbias replica_source vss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=6 $ 3.3 uA/um, the pair's lp density
+xpbias vbias_raw pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 50 uA into the replica
+xreplica vbias_raw vbias_raw replica_source vss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=6 $ 3.3 uA/um, the pair's lp density
 xrsource replica_source vss vss rppd w=1u l=24.5u $ 6.4 kohm, 0.32 V
+* the gate bias moves the carrier by up to 95 MHz/V in ln, so the replica's and its feed's
+* noise is filtered near 110 kHz with the gates' own capacitance. ct's steps at enable kick
+* the gates through the pair's gate-source capacitance, and the 10 pF holds vbias within 8 mV
+xfbias1 vbias_raw vbias_mid vss rppd w=0.5u l=100u $ 50 kohm
+xfbias2 vbias_mid vbias vss rppd w=0.5u l=100u $ 50 kohm
 xcbias vbias vss cap_cmim w=18u l=18u $ 0.5 pF
+xcbias_gate vss vbias vss vss sg13_hv_nmos w=256u l=10u ng=8 $ 10 pF of thick-oxide gate
 
 * varactor bias
 * vvar sits a fixed drop above an lv threshold, so the varactor's C-V curve keeps its

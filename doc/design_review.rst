@@ -169,3 +169,8 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - blocks the main command
      - make sim, make noise and make crossings depend on make extracted.
      - make sim and make noise MODE=lp on a fresh clone (README, section Results).
+   * - 26. Slow noise at the idle bias
+     - The tail's noise was read with ct at its idle level, 4.5 dB low (pn_ln -108.7 dBc/Hz).
+     - blocks a row
+     - Noise at the running bias, switch level and vbias filtered.
+     - pn_ln, core_noise_ln, core_noise_lp.

@@ -192,3 +192,16 @@ CI over its CPU budget
 The first CI run of the revised core took 241 minutes of CPU (36.6 minutes of wall time on 8 cores, on an earlier commit of the same circuits that is not in this history), over the 200 minutes that CI's 120 minutes allow on a 2-core machine. The extracted core had grown with the revised bias, every deck ran at a 5 ps step, and the stress command ran three Gear transients at reltol 1e-4 at each of its two conditions. Timed one bench at one corner at a time with `/usr/bin/time` on the circuits of commit 6f27b3c, the stress command took 2142 s for both conditions, the model bench 431 s, startup_ln 153 s and mode_change 257 s at 5 ps, and a hand run of the tune deck at typical alone had taken about 900 s at 5 ps against 505 s at 10 ps. The decks now run at a 10 ps step, checked against a 1 ps reference run (README, section Simulation settings): the tune bench then took 679 to 759 s per corner, pushing 335 s, mode_change 161 s and each start-up run 104 to 118 s. Band 7's stress run now also holds the band step that had a run of its own, with the same peaks, and the stress command took 1280 s. reltol 1e-3 on the stress command would have saved about 600 s more, but it read the peaks up to 10 mV lower, so it was not taken.
 
 The CI run of commit 3006c65 (`.ci/run` on a fresh clone with an empty HOME) then took 238 minutes of CPU and 40.0 minutes of wall time. The decks' work had fallen, but the model and stress commands ran four and two ngspice decks at a time beside signoff's eight jobs, and the machine held more threads than cores: the model bench's decks took 830 to 1144 s of CPU per corner against 431 s at typical in a run of the bench beside fewer threads than cores. The commands now run their decks one at a time. The CI run of commit 8138018 then took 222 minutes of CPU and 50.6 minutes of wall time, with the model bench at 439 to 556 s per corner; the planted source-port fault ran the model bench at all four corners again, about 33 minutes judged from the bench's CPU time per corner in the same run. That fault is now judged on model_amplitude_ln_typical, the same figure and limit as model_amplitude_ln at typical alone. Every transient now factors its matrix with KLU, which cut a start-up run's CPU time by a third with the same figures (README, section Simulation settings), and the core's own start-up in signoff/lavco_core.toml runs at the decks' step and tolerance. The CI run of commit 1b3cd59 took 122 minutes of CPU and 27.0 minutes of wall time, and the stress command there kept its reltol of 1e-4 (README, section Simulation settings).
+
+Slow noise read at the idle bias
+--------------------------------
+
+The model bench took the core current's noise from .noise at ngspice's DC solution with the tail on. There the pair carries the whole tail current at DC, ct sits one gate-source voltage under vbias (0.17 to 0.31 V in ln) and the tail's switches are in triode, so they pass little of the segments' and their gate lines' noise. In oscillation ct sits at 0.36 to 0.62 V, and the tail passes that noise at full gain. At typical in ln the tail's noise at 1 MHz was 90 pA/rtHz into a hold at ct's DC level and 135 pA/rtHz with ct held at its mean in oscillation (hand .noise runs of the model bench's decks), so pn_ln read as met where it was missed.
+
+The model bench now takes every slow noise with ct, and the pair's gates where they are not the output, held at their means over the last 20 ns of its own base transient, and it gives the pair's gate bias a term of its own, from the gates' common noise and a fourth transient per mode with the gates' mean about 20 mV lower. On the previous circuits it read pn_ln at -108.7 dBc/Hz at slow_cold, -109.0 at typical, -111.5 at slow_hot and -109.7 at fast_hot (`signoff sim signoff/lavco.toml model` at each corner on commit 161c4c7). The core current's noise was 106 to 135 pA/rtHz in ln. At typical in ln 110 of its 135 pA/rtHz came from the switch level, whose noise (pref's diode and copy, the level's PMOS, diode and 10 kohm) moves the switches' gates, and in oscillation the switches pass it to the segments' drains, which carry about 1 mS of output conductance. The lp line's two 150 kohm resistors gave 59 pA/rtHz. The gates' common noise was 29 nV/rtHz at typical and 70 nV/rtHz at fast_hot, the replica's PMOS feed and pref on the replica's 7.7 kohm, and through a gate-bias gain of -40 MHz/V it gave -114.3 dBc/Hz at fast_hot (.noise of the model bench's decks with each generator listed).
+
+Attempt 1 put 300 kohm between the switch level's diode and its 4 pF, and 200 kohm with 5 pF of cap_cmim between the replica and the feeds. The noise fell to 75 pA/rtHz and 6.8 nV/rtHz at typical in ln, but charging the lp switch's gate line at enable drooped the level by 88 mV, which recovers with a time constant of about 1.3 us, and the step to ln left it 18 mV lower again. The core current read 2.6% low at 200 ns, and mode_change_floor fell from 0.983 to 0.978 at typical (hand runs of the startup_ln and mode_change decks that `signoff sim` wrote at typical, with the extracted netlist so edited).
+
+Attempt 2 used lv NMOS gates as the capacitors, 20 pF on the level behind 50 kohm and 10 pF on vbias behind 100 kohm, which droops the level by 18 mV at enable. The floor read 0.986 and pn_ln -111.4 to -112.4 dBc/Hz at the four corners (same hand runs, and the model bench on the edited netlist). But the thin oxide leaks: vbias sat 12.6 mV low at typical, and an .op of one 100 um2 device at the fast corner and 105 C read 38 nA of gate current at 0.85 V and 250 nA at 1.2 V, so the filtered levels would move by tens of millivolts with process and temperature. It was not kept.
+
+The filters now use thick-oxide gates, 10 pF of sg13_hv_nmos on each node behind 100 kohm, which have no gate current, with the level's 4 pF of cap_cmim and vbias's 0.5 pF kept. At typical the level droops by 27 mV at enable and vbias by 8 mV (hand run of the startup_ln deck with both saved). On the redrawn extraction pn_ln reads -112.4 dBc/Hz at typical, -112.3 at slow_cold, -111.4 at slow_hot and -111.7 at fast_hot, the core current's noise 59.9 to 73.6 pA/rtHz in ln and 50.3 to 63.5 pA/rtHz in lp, and the gates' common noise 5.8 to 10.3 nV/rtHz (`signoff sim signoff/lavco.toml model` at each corner). What is left of the core current's noise is mostly the lp line's filter resistors. On the same circuits startup_ln read 2.984 mA of core current against 2.994 mA at typical, mode_change_floor 0.985 at typical and 0.964 at slow_hot against 0.983 and 0.963, and pushing_below_kvco 0.419 at slow_cold against 0.497 (`signoff sim` of each bench). The core grew from 422.5 by 522.9 um to 427.3 by 581.5 um.

@@ -58,6 +58,10 @@ LN_REFERENCE_UNITS = 1
 # each segment's gate line, filtered from its reference
 GATES = {"tail_lp": "lp_gate", "tail_ln": "ln_gate"}
 TAIL_CHUNK = 8
+# thick-oxide gate capacitors at both ends of each tail row, the first row's on the switch
+# level and the second's on vbias: (width, length, fingers) of each half
+TAIL_ROW_CAPS = ("switch_level", "vbias")
+GATE_CAP = (128.0, 10.0, 4)
 # (width, fingers, gate, source), drains on ct
 TAIL_SWITCHES = [(180.0, 36, "en_high", "tail_lp"), (80.0, 16, "ln_on", "tail_ln")]
 
@@ -77,17 +81,17 @@ LOGIC_DEVICES = [
     ("pmos", 8.0, 0.13, 1, "ln_on", "ln_off", "switch_level", "switch_level"),
     ("nmos", 4.0, 0.13, 1, "ln_on", "ln_off", "vss"),
     ("pmos", 2.0, 0.13, 1, "buffer_feed", "ln_off", "buffer_ln"),
-    ("nmos", 2.0, 0.13, 1, "switch_level", "switch_level", "switch_source"),
+    ("nmos", 2.0, 0.13, 1, "switch_raw", "switch_raw", "switch_source"),
 ]
 MIRROR_DEVICES = [
     ("pmos", 20.0, 1.0, 4, "pref", "pref", "vdd"),
-    ("pmos", 40.0, 1.0, 8, "vbias", "pref", "vdd"),
+    ("pmos", 40.0, 1.0, 8, "vbias_raw", "pref", "vdd"),
     ("pmos", 20.0, 1.0, 4, "vvar_raw", "pref", "vdd"),
     ("pmos", 24.0, 1.0, 5, "buffer_feed", "pref", "vdd"),
     ("pmos", 16.0, 1.0, 3, "buffer_ln", "pref", "vdd"),
     ("pmos", 20.0, 1.0, 4, "ln_ref", "pref", "vdd"),
-    ("pmos", 20.0, 1.0, 4, "switch_level", "pref", "vdd"),
-    ("nmosHV", 15.0, 0.45, 6, "vbias", "vbias", "replica_source"),
+    ("pmos", 20.0, 1.0, 4, "switch_raw", "pref", "vdd"),
+    ("nmosHV", 15.0, 0.45, 6, "vbias_raw", "vbias_raw", "replica_source"),
     ("nmos", 10.0, 1.0, 2, "vvar_raw", "vvar_raw", "var_source"),
     ("nmos", 2.0, 0.5, 1, "nbuf", "nbuf", "vss"),
     ("nmos", 160.0, 0.13, 32, "iref", "bypass_lp", "lp_gate"),
@@ -101,6 +105,8 @@ BIAS_RESISTORS = [
     (0.5, 20.0, "switch_source", "vss"),
     (0.5, 100.0, "vvar_raw", "vvar_f1"), (0.5, 100.0, "vvar_f1", "vvar_f2"),
     (0.5, 100.0, "vvar_f2", "vvar_f3"), (0.5, 100.0, "vvar_f3", "vvar"),
+    (0.5, 100.0, "switch_raw", "level_mid"), (0.5, 100.0, "level_mid", "switch_level"),
+    (0.5, 100.0, "vbias_raw", "vbias_mid"), (0.5, 100.0, "vbias_mid", "vbias"),
 ]
 DELAY_RESISTORS = [(0.5, 300.0, "en_low", "bypass_lp"), (0.5, 300.0, "ln_off", "bypass_ln")]
 LINE_RESISTORS = [(0.5, 300.0, "iref", "lp_mid"), (0.5, 300.0, "lp_mid", "lp_gate"),
@@ -995,7 +1001,7 @@ def tail_rows():
     """Two rows of tail units about the axis, each with half of both segments, the
     reference in the middle of the first, and the copy and the ln reference in the middle
     of the second. The second row starts with the other segment, and an odd unit goes next
-    to the middle."""
+    to the middle. A gate capacitor closes each row at both ends."""
     rows = []
     centres = ([("iref", "iref", REFERENCE_UNITS)],
                [("pref", "iref", COPY_UNITS), ("ln_ref", "ln_ref", LN_REFERENCE_UNITS)])
@@ -1014,6 +1020,9 @@ def tail_rows():
             items.append(MosItem("nmos", share * TAIL_FINGER, TAIL_LENGTH, share, drain, gate, "vss"))
         items.append(DummyItem("nmos", TAIL_FINGER, TAIL_LENGTH))
         rows.append(items)
+    for items, net in zip(rows, TAIL_ROW_CAPS):
+        items.insert(0, MosItem("nmosHV", *GATE_CAP, "vss", net, "vss"))
+        items.append(MosItem("nmosHV", *GATE_CAP, "vss", net, "vss"))
     return rows
 
 
@@ -1157,7 +1166,7 @@ SIDES = {net: "right" for net in ["vdd", "ct", "nbuf", "iref", "vbias", "switch0
                                   "tail_ln", "buffer_feed", "buffer_ln", "pref", "logic_high", "logic_low",
                                   "switch_level", "switch_source", "bypass_lp", "bypass_ln",
                                   "lp_gate", "ln_gate", "hold0", "hold1", "hold2", "var_source",
-                                  "replica_source"]}
+                                  "replica_source", "switch_raw", "level_mid", "vbias_raw", "vbias_mid"]}
 OUTERMOST = ["vss", "vdd", "vtune", "iref", "ct"]
 PIN_NETS = ["en", "mode", "band0", "band1", "band2"]
 QUIET_NETS = {"lp_mid", "ln_mid", "lp_gate", "ln_gate", "bypass_lp", "bypass_ln"}

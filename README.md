@@ -31,8 +31,9 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
 
    iref --> diode unit --> 300 kohm --> lp segment gates
         --> PMOS copies --> ln diode unit --> 300 kohm --> ln segment gates
-                        --> switch level: switch copy on 10 kohm
-                        --> vbias: pair-finger replica on a resistor drop --> rppd feeds --> gates
+                        --> switch level: switch copy on 10 kohm --> 100 kohm, 14 pF
+                        --> vbias: pair-finger replica on a resistor drop --> 100 kohm, 10.5 pF
+                                   --> rppd feeds --> gates
                         --> vvar: lv diode on a resistor drop --> rppd feeds --> varactor gates
                         --> buffer reference (30 uA in lp, 50 uA in ln)
 ```
@@ -43,16 +44,16 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
 | lavco_core | Pair, tuning and bias; drawn, and simulated from its extraction |
 | lavco_pair | M1, M2, sg13_hv_nmos, 128 single fingers of 2.5 um by 0.45 um a side |
 | lavco_tune | 0.24 pF fixed cap_cmim on each drain, lv NMOS varactor pair behind 1.1 pF cap_cmim with 0.25 pF to vss, 3-bit bank of 0.155 pF units with hv NMOS switches, their thick-oxide drivers, hold resistors, gate pull-ups and node pull-downs |
-| lavco_bias | Pin filters with thick-oxide first stages and their logic rails, diode references for the lp and ln segments, filtered segment gate lines with start-up bypasses, segmented tail with drain switches on the switch level, ln enable gate, centre-tap capacitor, pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
+| lavco_bias | Pin filters with thick-oxide first stages and their logic rails, diode references for the lp and ln segments, filtered segment gate lines with start-up bypasses, segmented tail with drain switches on the filtered switch level, ln enable gate, centre-tap capacitor, filtered pair gate bias, varactor bias, buffer reference, cross-coupling capacitors |
 | lavco_coils | LD1, LD2, LS1, LS2 with series loss and the full coupling matrix |
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
 
 The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.438 V over the substrate in the start-up overshoot at ff, -40 C, band 7 and vtune 0.9 V on the extracted core (stress_lv_fast_cold).
 
-The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
+The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The gate bias moves the carrier by up to 95 MHz/V in ln, so the replica reaches the feeds through 100 kohm with 10 pF of thick-oxide gate capacitance, which with the gates' own capacitance filters its noise near 110 kHz. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
 
-The tail switches' gates are driven from the switch level, a diode-connected copy of the switches at their current density on 10 kohm, fed from pref. In oscillation each switch is then a cascode that holds its segments' drains near 0.27 V while ct moves, and its gate line stays inside the rails. Each segment group's gate line reaches its reference through 300 kohm, which puts its corner near 40 kHz against the references' noise, and a wide lv bypass holds it on its diode for about 240 ns after its switch closes, while the segments' channel charge settles. A pin filter's node is a high-impedance victim of the wiring, so the first stage after each one is sg13_hv, and so is every stage of the bank's path up to the switch gate lines. The hv stages that drive lv gates run from logic rails 0.1 V inside the supply, since an hv stage kicks its output 30 to 70 mV past its rails at each edge.
+The tail switches' gates are driven from the switch level, a diode-connected copy of the switches at their current density on 10 kohm, fed from pref. In oscillation each switch is then a cascode that holds its segments' drains near 0.27 V while ct moves, and its gate line stays inside the rails. A switch's gate noise moves its segments' drains, which pass it to the core current through their output conductance of about 1 mS, so the level reaches the switch drivers through 100 kohm with 4 pF of cap_cmim and 10 pF of thick-oxide gate capacitance, a corner near 110 kHz. Charging the lp switch gate line from it droops the level by 27 mV at enable at typical, and it recovers over a few microseconds. Thin-oxide gate capacitors are not used on these nodes, because their gate current (about 250 nA per 100 um2 at 1.2 V at the fast corner and 105 C) would drop tens of millivolts across the filters. Each segment group's gate line reaches its reference through 300 kohm, which puts its corner near 40 kHz against the references' noise, and a wide lv bypass holds it on its diode for about 240 ns after its switch closes, while the segments' channel charge settles. A pin filter's node is a high-impedance victim of the wiring, so the first stage after each one is sg13_hv, and so is every stage of the bank's path up to the switch gate lines. The hv stages that drive lv gates run from logic rails 0.1 V inside the supply, since an hv stage kicks its output 30 to 70 mV past its rails at each edge.
 
 ## Results
 
@@ -166,7 +167,7 @@ Every bench instantiates lavco, a lavco_div2 on its outputs and a second lavco_d
 | tune | four 460 ns transients (ln and lp, vtune 0.2 and 0.9 V), band 0 from enable to 180 ns, then band code stepped 1 to 7 every 40 ns | f_low_ghz, f_high_ghz, overlap_mhz (worst of both modes); per mode t90 and buffer swing at band 0 with vtune 0.2 V, power at band 7 with vtune 0.9 V, the smallest and largest carrier, the smallest pair drain-to-source voltage and the sources' lowest level over the sixteen states, the tuning gain per band |
 | pushing | ln, band 4: supply 50 mV either side at vtune 0.55 V, and vtune 0.2 and 0.9 V | mhz_per_v, kvco_mhz_per_v, pushing_ratio |
 | mode_change | lp from enable at band 0 and vtune 0.2 V, ln at 180 ns, lp at 280 ns, 380 ns | lp_mv, ln_mv, floor_ratio, vpp_min_mv, supply current per stage |
-| model | command at every corner: per mode an .op, slow .noise on the varactor control and the core current, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, three 180 ns transients (vtune 0.55 V, vtune 0.60 V, and 3% of the mode's current drawn from ct), and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v, kvco_lp_mhz_per_v, with the model's inputs, amplitude, tank Q and conduction angle |
+| model | command at every corner: per mode an .op with a .dc of the gates' resistance, .ac of the tank with the tail on and off, .noise of the tank, a .dc table of one pair device, four 180 ns transients (vtune 0.55 V, vtune 0.60 V, 3% of the mode's current drawn from ct, and the gates' mean about 20 mV lower), slow .noise of the varactor control, the core current and the gate bias at the base transient's mean bias, and an .ac run of the coil file alone | pn_ln_dbc, pn_lp_dbc, amp_err_ln_pct, amp_err_lp_pct, pushing_ln_mhz_per_ma, pushing_lp_mhz_per_ma, kvco_ln_mhz_per_v, kvco_lp_mhz_per_v, core_noise_ln_pa, core_noise_lp_pa, gate_noise_ln_nv, gate_noise_lp_nv, gate_gain_ln_mhz_per_v, gate_gain_lp_mhz_per_v, with the model's inputs, amplitude, tank Q and conduction angle |
 | stress | command at fast_hot (and at -40 C for the crossing rows): enable in ln, lp at 105 ns, ln at 165 ns and disable at 245 ns, once at band 0 with vtune 0.2 V and once at band 7 with vtune 0.9 V, where band 7 also steps to band 0 at 35 ns and back at 70 ns, after its enable overshoot | lv_max_v, hv_max_v, below_substrate_v, iref_disabled_v |
 
 lavco/measure.py turns the waveforms into figures. The final amplitude is the mean envelope over the last 20 ns, and it counts only when it is above 150 mV per side and changes by less than 1% between the last two 10 ns windows. Otherwise no figure is printed and the row fails. core_ma is the mean of the two drain spirals' currents over the last 20 ns, and tail_delay_ns is the time from the enable edge until that current, averaged over 1 ns, first reaches 90% of its final value.
@@ -175,13 +176,13 @@ Each configuration has a planted fault that `signoff run` applies to a copy of t
 
 ## Phase-noise model
 
-lavco/model.py follows the analysis of the three-spiral transformer oscillator paper (67 GHz three-spiral transformer CMOS oscillator, Section 3), with the tank and the pair taken from simulations of the circuit at the same corner. Every phase noise that it prints is an estimate from .noise at the operating point, since ngspice has no periodic noise analysis.
+lavco/model.py follows the analysis of the three-spiral transformer oscillator paper (67 GHz three-spiral transformer CMOS oscillator, Section 3), with the tank and the pair taken from simulations of the circuit at the same corner. Every phase noise that it prints is an estimate from .noise, with the slow noise taken at the running core's mean bias, since ngspice has no periodic noise analysis.
 
 The tank is the coil file's inductance matrix and series loss at the corner's temperature, read from cells/lavco_coils.spice, with everything else on the drains and sources (varactors, bank, pair, buffer, wiring) as a 2 by 2 admittance measured by .ac: its loss with the tail off, so that the pair adds no gain, and its capacitance with the tail running. The pair draws its fundamental from each drain and returns it into its source (Section 3.2, eq. 19 to 23, with the couplings as they are rather than one). Before anything else the model's own tank of the coils alone with 2.4 pF a side is held against an .ac run of the coil file within 2% in Q and frequency, and the tail current against its mode: above 2.55 mA in ln and below it in lp, halfway between the tail's 3.0 and 2.1 mA.
 
 The amplitude does not use the (2/π) I of eq. 46. The centre tap is held by 4.8 pF, so at twice the carrier the pair's sum current is free, each device conducts in a pulse near its drain's trough, and the fundamental reaches 0.8 to 0.9 of the tail current. The model drives a .dc table of one pair device (gate-to-source and drain-to-source voltage, at the corner) with (a + n) times the drain swing, where a is the gate coupling from the .ac run and n the source spirals' ratio, sets the bias so that the mean current is the tail's, and solves for the amplitude that the tank returns. The table includes the device's triode region near its drain's trough, and the swing at which the drain meets its own source bounds the result. The tail current is the mean of the drain spirals' currents in the model bench's own transient, which also gives the amplitude that amp_err compares.
 
-The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, bank, resistors and buffer, from .noise with the tail off and referred to the drains) with the stationary weight 1/(2N²), the pair's thermal noise as eq. 45 with γ and β of the pair device from .noise and .op at its bias, and the pair's flicker through the dc value of its effective ISF over the model's own current pulse, which is zero for the symmetric pair. Slow noise moves the carrier directly: the varactors' control voltage (from .noise, including the bench's 10 kohm vtune feed) through the tuning gain of the two transients, and the core current (from .noise of the drain spirals' current) through the mode's own current pushing, the carrier's change when 3% of the mode's current is drawn from ct, read over the same last 20 ns as the base transient. The model bench prints each slow contributor with the gain it goes through. The tail's noise near twice the carrier, shunted by the centre tap's capacitors, is not in the model.
+The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, bank, resistors and buffer, from .noise with the tail off and referred to the drains) with the stationary weight 1/(2N²), the pair's thermal noise as eq. 45 with γ and β of the pair device from .noise and .op at its bias, and the pair's flicker through the dc value of its effective ISF over the model's own current pulse, which is zero for the symmetric pair. Slow noise moves the carrier directly, through a gain that each mode reads from four transients over the same last 20 ns. The varactors' control voltage (including the bench's 10 kohm vtune feed) goes through the tuning gain, from a run at vtune 0.6 V against the base run at 0.55 V. The core current goes through the mode's own current pushing, the carrier's change when 3% of the mode's current is drawn from ct. The pair's gate bias goes through the carrier's change per volt of the gates' mean, from a run with a current drawn from each gate that the operating point's .dc sizes for a step of about 20 mV. Each slow noise comes from .noise with ct, and the pair's gates where they are not the output, held at their means over the base transient's last 20 ns. At the DC operating point the pair carries the whole tail current and ct sits one gate-source voltage under vbias, up to 0.4 V lower than in oscillation, where the tail's switches leave triode and pass the tail's noise at full gain. The core current's noise is the current into the hold at ct, without the pair's own noise, which in oscillation moves ct and not the tail's current. The model bench prints each slow contributor with the gain it goes through, and the core current's density at 1 MHz, which the rows core_noise_ln and core_noise_lp hold at or under 90 pA/rtHz. The tail's noise near twice the carrier, shunted by the centre tap's capacitors, is not in the model.
 
 ## Simulation settings
 
@@ -191,11 +192,11 @@ CPU times are user time from `/usr/bin/time`. On the circuits and benches of com
 
 ## Layout
 
-layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 422.5 by 522.9 um (220,950 um2). The switch level, the logic rails, the segment lines' 300 kohm filters with their bypasses and the wider thick-oxide bank drivers grew it from 418.8 by 435.5 um.
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 427.3 by 581.5 um (248,500 um2). The filters of the switch level and of vbias, whose thick-oxide gate capacitors close the two tail rows at both ends, grew it from 422.5 by 522.9 um.
 
-`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 919 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 77 MOS instances and the extraction's 5.12 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. tests/test_fingers.py checks the merge on a small netlist.
+`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 939 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 79 MOS instances and the extraction's 6.13 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. tests/test_fingers.py checks the merge on a small netlist.
 
-The extraction gives 95 fF on each drain, 91 fF on each gate, 74 fF on each source and 163 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
+The extraction gives 95 fF on each drain, 91 fF on each gate, 74 fF on each source and 165 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
 
 signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. `make layout` also renders the plot below with layout/render.py.
 

@@ -57,66 +57,68 @@ The tail switches' gates are driven from the switch level, a diode-connected cop
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 1b3cd59 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 27.0 minutes of wall time and 122 minutes of CPU on 8 cores (user and system time from `/usr/bin/time`). A second CI run the same way on commit 6720259, which changes only documents and the pending list, exited 0 after 23.3 minutes of wall time and 100 minutes of CPU with the same verdicts. After it, the model and stress commands run their decks in a plain loop in place of a one-worker pool, and `signoff sim` of the model bench at typical and of the stress bench at fast_hot then printed the same figures as that run. Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 39 of 44 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise at the operating point, with every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
+Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit c84a13e (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 29.7 minutes of wall time and 130 minutes of CPU on 8 cores (user and system time from `/usr/bin/time`). Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 41 of 46 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise, with the slow noise at the running bias and every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
 | tune_low | ≤ 2.36 GHz | 2.229 | 2.171 | 2.131 | 2.289 | yes | extracted lavco_core |
-| tune_high | ≥ 2.52 GHz | 2.713 | 2.65 | 2.659 | 2.78 | yes | extracted lavco_core |
-| tune_overlap | ≥ 0 MHz | 63.75 | 54.11 | 53.73 | 66.69 | yes | extracted lavco_core |
-| startup_ln | ≤ 100 ns | 12.93 | 16.9 | 25.13 | 13.43 | yes | extracted lavco_core |
-| startup_lp | ≤ 100 ns | 13.52 | 16.07 | 27.26 | 14.61 | yes | extracted lavco_core |
-| startup_ln_mismatch | ≤ 100 ns | 12.41 (5 samples) |  |  |  | yes | extracted lavco_core |
-| startup_lp_mismatch | ≤ 100 ns | 12.49 (5 samples) |  |  |  | yes | extracted lavco_core |
+| tune_high | ≥ 2.52 GHz | 2.714 | 2.651 | 2.66 | 2.781 | yes | extracted lavco_core |
+| tune_overlap | ≥ 0 MHz | 63.85 | 53.23 | 53.67 | 66.93 | yes | extracted lavco_core |
+| startup_ln | ≤ 100 ns | 12.51 | 16.21 | 23.78 | 12.8 | yes | extracted lavco_core |
+| startup_lp | ≤ 100 ns | 13.12 | 15.6 | 26.78 | 14.03 | yes | extracted lavco_core |
+| startup_ln_mismatch | ≤ 100 ns | 13.1 (5 samples) |  |  |  | yes | extracted lavco_core |
+| startup_lp_mismatch | ≤ 100 ns | 13.71 (5 samples) |  |  |  | yes | extracted lavco_core |
 | stress_lv | ≤ 1.32 V |  |  |  | 1.32 | yes | extracted lavco_core |
-| stress_hv | ≤ 3.6 V |  |  |  | 2.194 | yes | extracted lavco_core |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.09405 | yes | extracted lavco_core |
-| buffer_ln | ≥ 300 mV | 1124 | 1047 | 996.3 | 1107 | yes | extracted lavco_core |
-| buffer_lp | ≥ 300 mV | 666 | 643.9 | 568.6 | 635.6 | yes | extracted lavco_core |
-| pn_ln | ≤ -110 dBc/Hz | -111.2 | -111.5 | -111.5 | -111.5 | yes | model, inputs from extracted lavco_core |
-| pn_lp | ≤ -102 dBc/Hz | -111.4 | -113.4 | -108.9 | -109 | yes | model, inputs from extracted lavco_core |
-| power_ln | ≤ 9 mW | 4.823 |  |  |  | yes | extracted lavco_core |
-| power_lp | ≤ 3.6 mW | 3.27 |  |  |  | yes | extracted lavco_core |
-| model_amplitude_ln | ≤ 15 % | 2.679 | 3.345 | 2.816 | 1.867 | yes | model, inputs from extracted lavco_core |
-| model_amplitude_lp | ≤ 15 % | 3.621 | 6.047 | 2.385 | 1.693 | yes | model, inputs from extracted lavco_core |
+| stress_hv | ≤ 3.6 V |  |  |  | 2.215 | yes | extracted lavco_core |
+| stress_substrate | ≤ 0.3 V |  |  |  | 0.09475 | yes | extracted lavco_core |
+| buffer_ln | ≥ 300 mV | 1124 | 1046 | 994.1 | 1106 | yes | extracted lavco_core |
+| buffer_lp | ≥ 300 mV | 666.3 | 643.4 | 567.3 | 636.4 | yes | extracted lavco_core |
+| pn_ln | ≤ -110 dBc/Hz | -112.4 | -112.3 | -111.4 | -111.7 | yes | model, inputs from extracted lavco_core |
+| pn_lp | ≤ -102 dBc/Hz | -111.3 | -113.4 | -108.9 | -109.1 | yes | model, inputs from extracted lavco_core |
+| power_ln | ≤ 9 mW | 4.812 |  |  |  | yes | extracted lavco_core |
+| power_lp | ≤ 3.6 mW | 3.266 |  |  |  | yes | extracted lavco_core |
+| model_amplitude_ln | ≤ 15 % | 2.634 | 3.315 | 2.75 | 1.771 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_lp | ≤ 15 % | 3.609 | 6.063 | 2.369 | 1.659 | yes | model, inputs from extracted lavco_core |
 | function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.481 |  |  |  | yes | extracted lavco_core |
 | function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | extracted lavco_core |
-| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -111.2 ✗ | -111.5 ✗ | -111.5 ✗ | -111.5 ✗ | no | model, inputs from extracted lavco_core |
-| pushing_stretch (stretch) | ≤ 20 MHz/V | 0.1344 | 89.89 ✗ | 58.1 ✗ | 26.73 ✗ | no | extracted lavco_core |
-| iref_pin_ln | ≤ 0.8 V | 0.366 | 0.4197 | 0.3895 | 0.3098 | yes | extracted lavco_core |
-| iref_pin_lp | ≤ 0.8 V | 0.3657 | 0.4196 | 0.3892 | 0.3095 | yes | extracted lavco_core |
-| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 2.994 | 2.974 | 2.938 | 3.094 | yes | extracted lavco_core |
-| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.005 | 1.979 | 1.975 | 2.05 | yes | extracted lavco_core |
-| triode_margin_ln | ≥ 0.2 V | 0.1684 ✗ | 0.0828 ✗ | 0.4355 | 0.3488 | no | extracted lavco_core |
-| triode_margin_lp | ≥ 0.2 V | 0.3752 | 0.268 | 0.5885 | 0.5588 | yes | extracted lavco_core |
-| triode_margin_tune_ln | ≥ 0.2 V | 0.07047 ✗ | 0.01091 ✗ | 0.2097 | 0.2068 | no | extracted lavco_core |
-| triode_margin_tune_lp | ≥ 0.2 V | 0.2021 | 0.07255 ✗ | 0.3808 | 0.4248 | no | extracted lavco_core |
-| startup_lp_without_kick | ≤ 100 ns |  |  | 27.27 |  | yes | extracted lavco_core |
-| startup_band0_ln | ≤ 100 ns | 15.02 | 20.09 | 37.77 | 16.19 | yes | extracted lavco_core |
-| startup_band0_lp | ≤ 100 ns | 15.93 | 19.02 | 44 | 17.98 | yes | extracted lavco_core |
-| buffer_band0_ln | ≥ 300 mV | 1105 | 1032 | 868.8 | 1064 | yes | extracted lavco_core |
-| buffer_band0_lp | ≥ 300 mV | 638.4 | 625 | 442 | 579.3 | yes | extracted lavco_core |
-| power_band7_ln | ≤ 9 mW | 4.821 |  |  |  | yes | extracted lavco_core |
-| power_band7_lp | ≤ 3.6 mW | 3.304 |  |  |  | yes | extracted lavco_core |
-| carrier_floor_ln | ≥ 150 mV | 527.3 | 565.1 | 314.2 | 468.3 | yes | extracted lavco_core |
-| carrier_floor_lp | ≥ 150 mV | 349.1 | 378.1 | 190.7 | 297 | yes | extracted lavco_core |
-| pushing_below_kvco | ≤ 1 | 0.0007301 | 0.497 | 0.3216 | 0.1423 | yes | extracted lavco_core |
-| mode_change_floor | ≥ 0.99 | 0.9825 ✗ | 0.9747 ✗ | 0.9631 ✗ | 0.9743 ✗ | no | extracted lavco_core |
-| mode_change_buffer | ≥ 300 mV | 622.8 | 608.9 | 426.9 | 568.1 | yes | extracted lavco_core |
-| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.438 ✗ | no | extracted lavco_core |
-| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.462 | yes | extracted lavco_core |
-| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.165 | yes | extracted lavco_core |
-| model_amplitude_ln_typical | ≤ 15 % | 2.679 |  |  |  | yes | model, inputs from extracted lavco_core |
+| pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -112.4 ✗ | -112.3 ✗ | -111.4 ✗ | -111.7 ✗ | no | model, inputs from extracted lavco_core |
+| pushing_stretch (stretch) | ≤ 20 MHz/V | 1.245 | 76.01 ✗ | 58.81 ✗ | 25.37 ✗ | no | extracted lavco_core |
+| iref_pin_ln | ≤ 0.8 V | 0.3661 | 0.4197 | 0.3896 | 0.3099 | yes | extracted lavco_core |
+| iref_pin_lp | ≤ 0.8 V | 0.3659 | 0.4196 | 0.3894 | 0.3098 | yes | extracted lavco_core |
+| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 2.984 | 2.951 | 2.91 | 3.053 | yes | extracted lavco_core |
+| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.002 | 1.98 | 1.97 | 2.056 | yes | extracted lavco_core |
+| triode_margin_ln | ≥ 0.2 V | 0.1722 ✗ | 0.0862 ✗ | 0.4443 | 0.3578 | no | extracted lavco_core |
+| triode_margin_lp | ≥ 0.2 V | 0.379 | 0.2728 | 0.5953 | 0.5643 | yes | extracted lavco_core |
+| triode_margin_tune_ln | ≥ 0.2 V | 0.07177 ✗ | 0.01183 ✗ | 0.2135 | 0.2143 | no | extracted lavco_core |
+| triode_margin_tune_lp | ≥ 0.2 V | 0.2051 | 0.07373 ✗ | 0.3849 | 0.4265 | no | extracted lavco_core |
+| startup_lp_without_kick | ≤ 100 ns |  |  | 27.01 |  | yes | extracted lavco_core |
+| startup_band0_ln | ≤ 100 ns | 14.55 | 19.37 | 34.96 | 15.3 | yes | extracted lavco_core |
+| startup_band0_lp | ≤ 100 ns | 15.68 | 18.78 | 45.64 | 17.53 | yes | extracted lavco_core |
+| buffer_band0_ln | ≥ 300 mV | 1105 | 1030 | 860.9 | 1062 | yes | extracted lavco_core |
+| buffer_band0_lp | ≥ 300 mV | 638.4 | 624.3 | 437.8 | 579.7 | yes | extracted lavco_core |
+| power_band7_ln | ≤ 9 mW | 4.787 |  |  |  | yes | extracted lavco_core |
+| power_band7_lp | ≤ 3.6 mW | 3.292 |  |  |  | yes | extracted lavco_core |
+| carrier_floor_ln | ≥ 150 mV | 523.9 | 560.1 | 309.5 | 464.1 | yes | extracted lavco_core |
+| carrier_floor_lp | ≥ 150 mV | 347.4 | 375.9 | 188.1 | 296.1 | yes | extracted lavco_core |
+| pushing_below_kvco | ≤ 1 | 0.006746 | 0.4191 | 0.3253 | 0.1348 | yes | extracted lavco_core |
+| mode_change_floor | ≥ 0.99 | 0.9851 ✗ | 0.9782 ✗ | 0.9643 ✗ | 0.9762 ✗ | no | extracted lavco_core |
+| mode_change_buffer | ≥ 300 mV | 622.7 | 608.2 | 422.6 | 568.5 | yes | extracted lavco_core |
+| stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.443 ✗ | no | extracted lavco_core |
+| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.476 | yes | extracted lavco_core |
+| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1686 | yes | extracted lavco_core |
+| model_amplitude_ln_typical | ≤ 15 % | 2.634 |  |  |  | yes | model, inputs from extracted lavco_core |
+| core_noise_ln | ≤ 90 pA/rtHz | 73.58 | 72.6 | 59.89 | 70.27 | yes | model, inputs from extracted lavco_core |
+| core_noise_lp | ≤ 90 pA/rtHz | 62.85 | 63.52 | 50.33 | 58.44 | yes | model, inputs from extracted lavco_core |
 
-The mode_change bench read a floor ratio of 0.983 at typical, 0.975 at slow_cold, 0.963 at slow_hot and 0.974 at fast_hot, with at least 427 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 0.95 to 1.29 V over typical, slow_hot and fast_hot (at least 0.3 V).
+The mode_change bench read a floor ratio of 0.985 at typical, 0.978 at slow_cold, 0.964 at slow_hot and 0.976 at fast_hot, with at least 423 mVpp from the buffer (slow_hot). In signoff/lavco_core.toml the extracted core's differential peak on the lumped coils was 0.94 to 1.29 V over typical, slow_hot and fast_hot (at least 0.3 V).
 
-In the same run the sources' lowest level in oscillation was 0.21 to 0.40 V in the start-up benches and 0.16 to 0.36 V over the sixteen tune states, so the sources stay above ground (signoff/pending, sources_below_ground). The largest carrier over the sixteen tune states was 814 mV per side in ln and 645 mV in lp, both at slow_cold, and the smallest 314 mV in ln and 191 mV in lp, both at slow_hot. The model bench's local current pushing in ln was 25.4, 37.2, 1.0 and 6.0 MHz/mA in magnitude at typical, slow_cold, slow_hot and fast_hot, against 3.3, 13.5, 11.3 and 8.4 MHz/mA in lp, with tuning gains of 210 to 300 MHz/V in ln and 278 to 395 MHz/V in lp at vtune 0.55 V.
+In the same run the sources' lowest level in oscillation was 0.20 to 0.40 V in the start-up benches and 0.16 to 0.36 V over the sixteen tune states, so the sources stay above ground (signoff/pending, sources_below_ground). The largest carrier over the sixteen tune states was 813 mV per side in ln and 645 mV in lp, both at slow_cold, and the smallest 309 mV in ln and 188 mV in lp, both at slow_hot. The model bench's local current pushing in ln was 24.6, 35.5, 1.5 and 5.1 MHz/mA in magnitude at typical, slow_cold, slow_hot and fast_hot, against 3.1, 13.2, 11.7 and 8.6 MHz/mA in lp, with tuning gains of 212 to 302 MHz/V in ln and 279 to 396 MHz/V in lp at vtune 0.55 V. Its gate-bias gain was 17 to 93 MHz/V in magnitude in ln and 0.8 to 17 MHz/V in lp, and the gates' common noise at 1 MHz 5.8 to 10.3 nV/rtHz.
 
-The enable-to-core-current delay (tail_delay_ns) is 5.3 to 6.2 ns at fast_hot, 6.5 to 7.5 ns at typical with the mismatch samples and up to 19.3 ns at the slow corners, where the switch gate lines charge from the switch level.
+The enable-to-core-current delay (tail_delay_ns) is 5.2 to 5.7 ns at fast_hot, 6.5 to 7.3 ns at typical with the mismatch samples and up to 14.8 ns at the slow corners, where the switch gate lines charge from the switch level.
 
 ![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
 
-The plot is the start-up in ln at typical from `make sim` on a fresh clone of commit 1b3cd59 (2026-12-24, with an empty HOME, whose circuits and benches are those of this commit), on the extracted core: the tank, the buffer output and the first divider's output. That `make sim` built the extraction, printed its figures, drew the plot and exited with status 2, because triode_margin_ln misses at typical; `make noise MODE=lp` on the same clone printed both modes' estimates and each contributor, drew its plot and exited 0. The carrier overshoots after enable and settles over about 100 ns while the tail's lines recover from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
+The plot is the start-up in ln at typical from `make sim` on a fresh clone of commit c84a13e (2026-12-24, with an empty HOME, whose circuits and benches are those of this commit), on the extracted core: the tank, the buffer output and the first divider's output. That `make sim` built the extraction, printed its figures, drew the plot and exited with status 2, because triode_margin_ln misses at typical; `make noise MODE=lp` on the same clone printed both modes' estimates and each contributor, drew its plot and exited 0. The carrier overshoots after enable and settles over about 100 ns while the tail's lines recover from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
 
 ## Ports
 
@@ -152,7 +154,7 @@ make datasheet        # doc/datasheet.md from the last make test
 
 `make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise MODE=lp CORNER=slow_hot` runs the model bench at that corner and prints the model's phase noise at 100 kHz, 1 MHz and 10 MHz with each contributor's share, with a plot under build/noise; its 1 MHz figure is the model bench's pn_lp_dbc. `make datasheet` writes doc/datasheet.md and its plots from the last `make test` (build/signoff, with the commit that build/signoff/run.txt names).
 
-`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit 1b3cd59, `make sim` ran startup_ln at typical on the extraction it built, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses, and `make noise MODE=lp` on the same clone printed lp at typical (-111.4 dBc/Hz at 1 MHz), drew its plot and exited 0.
+`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit c84a13e with an empty HOME, `make sim` ran startup_ln at typical on the extraction it built, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses, and `make noise MODE=lp` on the same clone printed lp at typical (-111.3 dBc/Hz at 1 MHz), drew its plot and exited 0.
 
 `signoff` is the project's sign-off. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdicts.
 
@@ -188,7 +190,7 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 10 ps and reltol 1e-3. A reference run of the startup_ln deck at typical on the extracted core with a 1 ps step and reltol 1e-4 read 2.48606 GHz, 635.7 mV per side, 3.000 mA of core current and 0.1676 V of drain-to-source margin in 1307 s of CPU. At 10 ps the same deck read the carrier 5.2 MHz (0.21%) low, the amplitude 0.19% low, the core current 0.17% low and the margin 0.8 mV high in 104 s; at 5 ps it read the carrier 1.4 MHz low, the amplitude 0.03% low, the core current 0.9% low and the margin 0.1 mV low in 153 s (the deck that `signoff sim signoff/lavco.toml startup_ln --corner typical` wrote, run by hand at 1 ps, and `signoff sim` at each step, on the circuits of commit 6f27b3c). The tune bench at 10 ps read the low and high band edges 2.5 to 5.4 MHz lower than at 5 ps at each of the four corners, the overlap within 0.3 MHz and every drain-to-source margin within 2 mV (`signoff sim` of the tune bench at each corner, against the four-digit figures of an earlier CI run of the same circuits at 5 ps whose commit is not in this history), which the band edges' margins of at least 71 MHz hold many times over, and the mode_change bench at typical read a floor ratio of 0.9825 against 0.9828. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, because the model compares amplitudes and takes slopes between runs of the same step; a 20 ps step read pn_ln up to 0.5 dB lower and the ln current pushing 11% lower at slow_cold, and was not taken (`signoff sim` of the model bench at each corner). Every transient, including those of the model and stress commands and the core's own start-up in signoff/lavco_core.toml, factors its matrix with KLU (`.options klu`), which cut the CPU time of a start-up run by a third against ngspice's default Sparse 1.3 with the same carrier and amplitude to 0.01% (105 against 159 s of user time in hand runs of the startup_ln deck at typical side by side outside signoff, and 81 against 104 s under `signoff sim`); the start-up, pushing and mode-change benches at typical read their carriers, amplitudes and currents within 0.1% of Sparse's and t90 within 0.2 ns, the mode-change floor and the pushing bench's tuning gain identically, the tune bench its band edges to four digits, and the stress command the same lv and hv peaks with the substrate dip within 0.2 mV (`signoff sim` of each bench, both ways). ngspice does not run .noise with KLU, so the model bench's operating-point, .ac and .noise decks keep Sparse. The stress command keeps Gear at 5 ps and reltol 1e-4, because it judges peak voltages: with reltol 1e-3 it read the hv peak at the cold crossing 10 mV lower (2.452 against 2.462 V) and the lv peak 4 mV lower, so that setting was not taken (`signoff sim` of the stress bench at fast_hot, both ways). Band 7's run also steps to band 0 and back, in place of a run of its own and a separate run that stepped band 0 to 7 and back: at fast_hot and at the cold crossing the two runs gave the same lv and hv peaks as the three, with the same devices at the same times, and a substrate dip 0.4 mV shallower at fast_hot (0.09406 against 0.09447 V, and 0.1648 V at the cold crossing both ways), in 1280 s of CPU against 2142 s (`signoff sim` of the stress bench at fast_hot, both ways). The ln carrier that it prints for band 7 is read 35 ns after the return to band 7 and is not settled: 690 against 730 mV per side at fast_hot.
 
-CPU times are user time from `/usr/bin/time`. On the circuits and benches of commit 1b3cd59, with KLU on every transient and one bench at one corner at a time beside up to seven other runs on 8 cores (`signoff sim`), one 205 ns start-up run (S), startup_ln at typical on the extracted core, took 81 s. startup_lp took 85 s at typical and startup_nokick 76 s at slow_hot; the tune bench's four 460 ns transients 610 s at typical (7.5 S); pushing's four 205 ns transients 268 s; mode_change's one 380 ns transient 129 s; the model command 389 s at typical and the stress command 925 s for fast_hot and the cold crossing together, each command running its ngspice decks one at a time; and the core's own 30 ns start-up in signoff/lavco_core.toml 76 s at slow_hot. In the CI run of commit 1b3cd59 (`.ci/run` on a fresh clone with an empty HOME, 27.0 minutes of wall time and 122 minutes of CPU on 8 cores) the specification rows of signoff/lavco.toml took 1197 s of wall time and its two planted faults 267 s; each deck took from its deck to its last output: tune 539 to 582 s per corner, pushing 186 to 225 s, mode_change 91 to 106 s, startup_ln 59 to 78 s, startup_lp 67 to 73 s, the ten mismatch samples 55 to 82 s each and startup_nokick 53 s, and the model command's decks 262 to 325 s of CPU per corner and the stress command's 360 s at fast_hot and 433 s at the cold crossing (the ngspice logs' analysis times). That is within the 200 minutes of CPU that CI's 120 minutes allow on a 2-core machine (Design failures, section CI over its CPU budget).
+CPU times are user time from `/usr/bin/time`. On the circuits and benches of commit c84a13e, with KLU on every transient and one bench at one corner at a time beside up to seven other runs on 8 cores (`signoff sim`), one 205 ns start-up run (S), startup_ln at typical on the extracted core, took 61 s. startup_lp took 63 s at typical and startup_nokick 58 s at slow_hot; pushing's four 205 ns transients 229 s at slow_cold; mode_change's one 380 ns transient 112 s at typical; the model command 426 s at typical and the stress command 799 s for fast_hot and the cold crossing together, each command running its ngspice decks one at a time. In the CI run of commit c84a13e (`.ci/run` on a fresh clone with an empty HOME, 29.7 minutes of wall time and 130 minutes of CPU on 8 cores) the specification rows of signoff/lavco.toml took 1248 s of wall time and its two planted faults 379 s; each deck took from its deck to its last output: tune 477 to 530 s per corner, pushing 220 to 249 s, mode_change 95 to 106 s, startup_ln 55 to 73 s, startup_lp 49 to 58 s, the ten mismatch samples 54 to 66 s each and startup_nokick 56 s, and the model command's decks 397 to 421 s of CPU per corner and the stress command's 365 s at fast_hot and 484 s at the cold crossing (the ngspice logs' analysis times). The model command's fourth transient per mode, for the gate-bias gain, adds about a third to its decks. That is within the 200 minutes of CPU that CI's 120 minutes allow on a 2-core machine (Design failures, section CI over its CPU budget).
 
 ## Layout
 
@@ -204,4 +206,4 @@ signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 4` (the command of `make crossings` with four simulations at a time) on the extracted core, ran on commit 4e86135; its page says "with uncommitted changes" because doc/failures.rst was edited while it ran, and its circuits, benches and configurations were those of that commit. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.331 GHz (ss transistors with bcs passives at -40 C, 1.2% inside the limit) and the high edge at least 2.647 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 23.9 to 29.2 ns, a carrier of 276.7 to 284.1 mV per side and 540.5 to 590.0 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.040 V and triode_margin_lp 0.177 V at ff, -40 C and 1.32 V, triode_margin_ln 0.077 V at ss, -40 C and 1.32 V, and the tune states down to 0.005 V in ln and 0.061 V in lp with bcs passives on ss transistors and 0.196 V in ln with the passives swapped) and stress_lv at ff, -40 C and 1.32 V (1.438 V); signoff/pending lists them.
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 4` (the command of `make crossings` with four simulations at a time) on the extracted core, ran on a clean clone of commit c84a13e. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.331 GHz (ss transistors with bcs passives at -40 C, 1.2% inside the limit) and the high edge at least 2.648 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 24.1 to 28.6 ns, a carrier of 275.8 to 282.5 mV per side and 545.1 to 590.0 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.041 V and triode_margin_lp 0.177 V at ff, -40 C and 1.32 V, triode_margin_ln 0.080 V at ss, -40 C and 1.32 V, and the tune states down to 0.007 V in ln and 0.063 V in lp with bcs passives on ss transistors) and stress_lv at ff, -40 C and 1.32 V (1.443 V); signoff/pending lists them.

@@ -198,7 +198,7 @@ Slow noise read at the idle bias
 
 The model bench took the core current's noise from .noise at ngspice's DC solution with the tail on. There the pair carries the whole tail current at DC, ct sits one gate-source voltage under vbias (0.17 to 0.31 V in ln) and the tail's switches are in triode, so they pass little of the segments' and their gate lines' noise. In oscillation ct sits at 0.36 to 0.62 V, and the tail passes that noise at full gain. At typical in ln the tail's noise at 1 MHz was 90 pA/rtHz into a hold at ct's DC level and 135 pA/rtHz with ct held at its mean in oscillation (hand .noise runs of the model bench's decks), so pn_ln read as met where it was missed.
 
-The model bench now takes every slow noise with ct, and the pair's gates where they are not the output, held at their means over the last 20 ns of its own base transient, and it gives the pair's gate bias a term of its own, from the gates' common noise and a fourth transient per mode with the gates' mean about 20 mV lower. On the previous circuits it read pn_ln at -108.7 dBc/Hz at slow_cold, -109.0 at typical, -111.5 at slow_hot and -109.7 at fast_hot (`signoff sim signoff/lavco.toml model` at each corner on commit 161c4c7). The core current's noise was 106 to 135 pA/rtHz in ln. At typical in ln 110 of its 135 pA/rtHz came from the switch level, whose noise (pref's diode and copy, the level's PMOS, diode and 10 kohm) moves the switches' gates, and in oscillation the switches pass it to the segments' drains, which carry about 1 mS of output conductance. The lp line's two 150 kohm resistors gave 59 pA/rtHz. The gates' common noise was 29 nV/rtHz at typical and 70 nV/rtHz at fast_hot, the replica's PMOS feed and pref on the replica's 7.7 kohm, and through a gate-bias gain of -40 MHz/V it gave -114.3 dBc/Hz at fast_hot (.noise of the model bench's decks with each generator listed).
+The model bench now takes every slow noise with ct, and the pair's gates where they are not the output, held at their means over the last 20 ns of its own base transient, and it gives the pair's gate bias a term of its own, from the gates' common noise and a fourth transient per mode with the gates' mean about 20 mV lower. On the previous circuits it read pn_ln at -108.7 dBc/Hz at slow_cold, -109.0 at typical, -111.5 at slow_hot and -109.7 at fast_hot (`signoff sim signoff/lavco.toml model` at each corner on the circuits of commit 161c4c7, with a draft of its model bench that drew a fixed 1.5 uA from each gate, where the commit sizes 1.51 uA at typical from the .dc). The core current's noise was 106 to 135 pA/rtHz in ln. At typical in ln 110 of its 135 pA/rtHz came from the switch level, whose noise (pref's diode and copy, the level's PMOS, diode and 10 kohm) moves the switches' gates, and in oscillation the switches pass it to the segments' drains, which carry about 1 mS of output conductance. The lp line's two 150 kohm resistors gave 59 pA/rtHz. The gates' common noise was 29 nV/rtHz at typical and 70 nV/rtHz at fast_hot, the noise of the replica's PMOS feed and of pref on vbias, which the operating point's .dc put at 4.1 kohm at typical (13.2 kohm at each gate with both gates drawing, through its 5 kohm feed), and through a gate-bias gain of -40 MHz/V it gave -114.3 dBc/Hz at fast_hot (.noise of the model bench's decks with each generator listed).
 
 Attempt 1 put 300 kohm between the switch level's diode and its 4 pF, and 200 kohm with 5 pF of cap_cmim between the replica and the feeds. The noise fell to 75 pA/rtHz and 6.8 nV/rtHz at typical in ln, but charging the lp switch's gate line at enable drooped the level by 88 mV, which recovers with a time constant of about 1.3 us, and the step to ln left it 18 mV lower again. The core current read 2.6% low at 200 ns, and mode_change_floor fell from 0.983 to 0.978 at typical (hand runs of the startup_ln and mode_change decks that `signoff sim` wrote at typical, with the extracted netlist so edited).
 

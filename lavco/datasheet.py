@@ -443,7 +443,7 @@ def plot_phase_noise(records, mode, path):
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_ylim(*PHASE_NOISE_RANGE)
-    axes.set_title(f"Phase noise, {mode} ({MODES[mode]}), {label}", fontsize=9)
+    axes.set_title(f"Phase noise, {mode} ({MODES[mode]})\n{label}", fontsize=9)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=6)
     save(figure, path)

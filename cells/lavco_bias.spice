@@ -94,7 +94,8 @@ xcdln bypass_ln vss cap_cmim w=52u l=52u $ 4 pF
 * one pair finger group at the lp density sits on a resistor drop, fed from a PMOS copy
 * of iref, so ct starts near 0.3 V at typical whatever vdd does. At the slow corners on
 * 1.08 V the PMOS leaves saturation and vbias stops 80 mV under vdd. The level is the
-* same in both modes, because a step in it at a mode change settles over 40 ns
+* same in both modes, because a step in it at a mode change would settle through its
+* filter over microseconds
 xcopy pref iref vss vss sg13_lv_nmos w=10u l=2u ng=1 $ half a unit, 25 uA
 xpref pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA near weak inversion
 xpbias vbias_raw pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 50 uA into the replica

@@ -459,9 +459,9 @@ def main(arguments=None):
         print(f"{run}, ln: {amplitude * 1e3:.0f} mV per side at {frequency / 1e9:.4f} GHz")
     for kind in ("lv", "hv"):
         volts, device, pair, when, run = worst[kind]
-        print(f"{kind}_max_v = {volts:.4g}")
+        print(f"{kind}_max_v = {volts:.6g}")
         print(f"worst {kind} device: {device.path} ({device.model}) {pair} at {when / NS:.2f} ns, {run}")
-    print(f"below_substrate_v = {deepest[0]:.4g}")
+    print(f"below_substrate_v = {deepest[0]:.6g}")
     if deepest[1] is not None:
         print(f"deepest nmos terminal: {deepest[1].path} {deepest[2]} at {deepest[3] / NS:.2f} ns, {deepest[4]}")
     print(f"iref_disabled_v = {iref_disabled:.4g}")

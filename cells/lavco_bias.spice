@@ -126,13 +126,16 @@ xcfvar1 vvar vss cap_cmim w=57.7u l=57.7u $ 5 pF, two for the kit's largest MIM
 xcfvar2 vvar vss cap_cmim w=57.7u l=57.7u $ 5 pF
 
 * buffer tail reference
-* the feed is switched at its source end, where en_low turns an lv PMOS fully on and off
+* the feed is switched at its source end, where en_low turns an lv PMOS fully on and off.
+* While disabled nbuf rests on logic_low, not vss: en_low's fall at enable couples through
+* both switches' gate-drain capacitance into nbuf, and from vss that dip would take the
+* switch's drain more than vdd from its n-well
 xpbuffer buffer_feed pref vdd vdd sg13_lv_pmos w=24u l=1u ng=5 $ 30 uA in lp
 xpbuffer_ln buffer_ln pref vdd vdd sg13_lv_pmos w=16u l=1u ng=3 $ 20 uA more in ln
 xpbuffer_sw buffer_feed ln_off buffer_ln vdd sg13_lv_pmos w=2u l=0.13u $ static switch
 xpbuffer_en nbuf en_low buffer_feed vdd sg13_lv_pmos w=4u l=0.13u $ static switch
 xbuffer_unit nbuf nbuf vss vss sg13_lv_nmos w=2u l=0.5u $ the buffer's unit
-xdownn nbuf en_low vss vss sg13_lv_nmos w=1u l=0.13u $ static switch, gate load only
+xdownn nbuf en_low logic_low vss sg13_lv_nmos w=1u l=0.13u $ static switch, gate load only; at 0.1 V the buffer's tail leaks 3 uA at fast_hot
 
 * cross coupling
 xccp dn gp cap_cmim w=31.6u l=31.6u $ 1.5 pF, 0.75 of the drain swing on the gate with its wiring

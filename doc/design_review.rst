@@ -174,3 +174,8 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - blocks a row
      - Noise at the running bias, switch level and vbias filtered.
      - pn_ln, core_noise_ln, core_noise_lp.
+   * - 27. Buffer reference under vss at enable
+     - nbuf, resting on vss, dipped 0.4 mV under it at enable (stress_lv 1.32035 V at fast_hot).
+     - blocks a row
+     - nbuf rests on logic_low, 0.1 V over vss.
+     - stress_lv, printed to six digits.

@@ -205,3 +205,10 @@ Attempt 1 put 300 kohm between the switch level's diode and its 4 pF, and 200 ko
 Attempt 2 used lv NMOS gates as the capacitors, 20 pF on the level behind 50 kohm and 10 pF on vbias behind 100 kohm, which droops the level by 18 mV at enable. The floor read 0.986 and pn_ln -111.4 to -112.4 dBc/Hz at the four corners (same hand runs, and the model bench on the edited netlist). But the thin oxide leaks: vbias sat 12.6 mV low at typical, and an .op of one 100 um2 device at the fast corner and 105 C read 38 nA of gate current at 0.85 V and 250 nA at 1.2 V, so the filtered levels would move by tens of millivolts with process and temperature. It was not kept.
 
 The filters now use thick-oxide gates, 10 pF of sg13_hv_nmos on each node behind 100 kohm, which have no gate current, with the level's 4 pF of cap_cmim and vbias's 0.5 pF kept. At typical the level droops by 27 mV at enable and vbias by 8 mV (hand run of the startup_ln deck with both saved). On the redrawn extraction pn_ln reads -112.4 dBc/Hz at typical, -112.3 at slow_cold, -111.4 at slow_hot and -111.7 at fast_hot, the core current's noise 59.9 to 73.6 pA/rtHz in ln and 50.3 to 63.5 pA/rtHz in lp, and the gates' common noise 5.8 to 10.3 nV/rtHz (`signoff sim signoff/lavco.toml model` at each corner). What is left of the core current's noise is mostly the lp line's filter resistors. On the same circuits startup_ln read 2.984 mA of core current against 2.994 mA at typical, mode_change_floor 0.985 at typical and 0.964 at slow_hot against 0.983 and 0.963, and pushing_below_kvco 0.419 at slow_cold against 0.497 (`signoff sim` of each bench). The core grew from 422.5 by 522.9 um to 427.3 by 581.5 um.
+
+Buffer reference under vss at enable
+------------------------------------
+
+At fast_hot the stress command read 1.32035 V from drain to n-well on the lv PMOS that switches the buffer's reference feed into nbuf, at 6.59 ns, 1.6 ns after en rose (`signoff sim signoff/lavco.toml stress --corner fast_hot` on commit 50c5c1e). While the block was disabled nbuf rested on vss through its lv NMOS pull-down. As en_low fell at enable, it coupled through the gate-drain capacitance of both switches into nbuf while the pull-down was still on and the PMOS not yet, and nbuf dipped 0.6 mV from its rest, to 0.4 mV under vss, while vdd stood at 1.31995 V behind the supply's 0.2 ohm. At this corner every lv device whose terminals span the rails sits at the limit in steady state, so any dip under vss on such a node passes it. The command printed its figures with four significant digits, so 1.32035 was printed as 1.32 and judged met; it now prints six.
+
+The pull-down's source now sits on logic_low, 0.1 V over vss, the rail that the hv stages driving lv gates already run from, so nbuf rests there while disabled and the same dip leaves the PMOS 1.22 V from drain to n-well. At fast_hot the largest lv figure is now 1.30949 V, the buffer's input NMOS from drain to substrate at the end of the run, and no lv pair came within 10 mV of the limit at any edge of en, mode or the band bits (the same command on the redrawn extraction, and the same run's raw files read for every lv pair over 1.305 V). At 0.1 V on nbuf the buffer's tail leaks 3 uA: an .op of the stress deck at fast_hot with en low read 257.4 uA of supply current against 254.3 uA with nbuf on vss. The pull-down's gate-source capacitance now couples en_low's fall into logic_low, 1.4 mV at typical, which lowers en_low's low level by as much for some tens of nanoseconds. At 200 ns after enable in ln at typical the switch gate line sat 5 mV lower and the core current 10 uA lower (2.974 against 2.984 mA), and t90 read 12.73 against 12.51 ns (`signoff sim` of startup_ln at typical on this circuit and on commit 50c5c1e, and the same decks run again with the bias nodes saved). triode_margin_ln read 0.0861 V at slow_cold against 0.0862, and mode_change_floor 0.9851 at typical and 0.9639 at slow_hot against 0.9851 and 0.9643 (`signoff sim` of each bench). The core's area did not change, and it is clean in DRC and LVS.

@@ -73,7 +73,7 @@ LOGIC_DEVICES = [
     ("pmos", 8.0, 0.13, 1, "en_high", "en_low", "switch_level", "switch_level"),
     ("nmos", 4.0, 0.13, 1, "en_high", "en_low", "vss"),
     ("pmos", 4.0, 0.13, 1, "nbuf", "en_low", "buffer_feed"),
-    ("nmos", 1.0, 0.13, 1, "nbuf", "en_low", "vss"),
+    ("nmos", 1.0, 0.13, 1, "nbuf", "en_low", "logic_low"),
     ("pmosHV", 4.0, 0.45, 1, "ln_off", "en_slow", "logic_high", "logic_high"),
     ("pmosHV", 4.0, 0.45, 1, "ln_off", "mode_slow", "logic_high", "logic_high"),
     ("nmosHV", 4.0, 0.45, 1, "ln_off", "en_slow", "ln_stack"),

@@ -1,5 +1,9 @@
 * whole vco with its divider and the divider's load, as every bench drives it
 * the deck gives vtune_v and drives mode_src and band2_src to band0_src
+
+* the operating point starts from gmin stepping: on one mismatch sample a plain Newton solve
+* from zero settled on a false point, a band pin's filter node at -5e14 V behind its rppd
+.options noopiter
 .include ../cells/lavco.spice
 .include ../cells/lavco_div2.spice
 

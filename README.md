@@ -190,6 +190,8 @@ The phase noise is eq. 42 of Section 3.4: the tank's noise (coils, varactors, ba
 
 The start-up, tune, pushing and mode-change decks integrate with the trapezoidal method at a maximum step of 10 ps and reltol 1e-3. A reference run of the startup_ln deck at typical on the extracted core with a 1 ps step and reltol 1e-4 read 2.48606 GHz, 635.7 mV per side, 3.000 mA of core current and 0.1676 V of drain-to-source margin in 1307 s of CPU. At 10 ps the same deck read the carrier 5.2 MHz (0.21%) low, the amplitude 0.19% low, the core current 0.17% low and the margin 0.8 mV high in 104 s; at 5 ps it read the carrier 1.4 MHz low, the amplitude 0.03% low, the core current 0.9% low and the margin 0.1 mV low in 153 s (the deck that `signoff sim signoff/lavco.toml startup_ln --corner typical` wrote, run by hand at 1 ps, and `signoff sim` at each step, on the circuits of commit 6f27b3c). The tune bench at 10 ps read the low and high band edges 2.5 to 5.4 MHz lower than at 5 ps at each of the four corners, the overlap within 0.3 MHz and every drain-to-source margin within 2 mV (`signoff sim` of the tune bench at each corner, against the four-digit figures of an earlier CI run of the same circuits at 5 ps whose commit is not in this history), which the band edges' margins of at least 71 MHz hold many times over, and the mode_change bench at typical read a floor ratio of 0.9825 against 0.9828. The model bench's transients run at a fixed 10 ps step and reltol 1e-3, because the model compares amplitudes and takes slopes between runs of the same step; a 20 ps step read pn_ln up to 0.5 dB lower and the ln current pushing 11% lower at slow_cold, and was not taken (`signoff sim` of the model bench at each corner). Every transient, including those of the model and stress commands and the core's own start-up in signoff/lavco_core.toml, factors its matrix with KLU (`.options klu`), which cut the CPU time of a start-up run by a third against ngspice's default Sparse 1.3 with the same carrier and amplitude to 0.01% (105 against 159 s of user time in hand runs of the startup_ln deck at typical side by side outside signoff, and 81 against 104 s under `signoff sim`); the start-up, pushing and mode-change benches at typical read their carriers, amplitudes and currents within 0.1% of Sparse's and t90 within 0.2 ns, the mode-change floor and the pushing bench's tuning gain identically, the tune bench its band edges to four digits, and the stress command the same lv and hv peaks with the substrate dip within 0.2 mV (`signoff sim` of each bench, both ways). ngspice does not run .noise with KLU, so the model bench's operating-point, .ac and .noise decks keep Sparse. The stress command keeps Gear at 5 ps and reltol 1e-4, because it judges peak voltages: with reltol 1e-3 it read the hv peak at the cold crossing 10 mV lower (2.452 against 2.462 V) and the lv peak 4 mV lower, so that setting was not taken (`signoff sim` of the stress bench at fast_hot, both ways). Band 7's run also steps to band 0 and back, in place of a run of its own and a separate run that stepped band 0 to 7 and back: at fast_hot and at the cold crossing the two runs gave the same lv and hv peaks as the three, with the same devices at the same times, and a substrate dip 0.4 mV shallower at fast_hot (0.09406 against 0.09447 V, and 0.1648 V at the cold crossing both ways), in 1280 s of CPU against 2142 s (`signoff sim` of the stress bench at fast_hot, both ways). The ln carrier that it prints for band 7 is read 35 ns after the return to band 7 and is not settled: 690 against 730 mV per side at fast_hot.
 
+The decks that include benches/lavco_bench.inc (start-up, tune, pushing and mode change) skip ngspice's plain Newton solve of the operating point and start from gmin stepping (`.options noopiter`). On the fifth mismatch sample of startup_lp at typical in the CI run of commit 69785cc, the plain solve settled on a false point with band1's filter node at -5.4e14 V behind its rppd, and the transient stopped at its first step. In 26 of that run's 31 deck runs the plain solve had failed and gmin stepping had found the point; in four it had converged. Run again by hand with the option, the four that had converged (the startup_lp and startup_nokick decks at slow_hot, the mode_change deck at slow_cold and the first mismatch sample of startup_lp at typical) read within 0.3 ns of t90, 0.4% of core current and 0.0001 of the floor ratio, and the startup_lp deck at typical wrote the same waveforms to the printed digit; the other decks were not run again by hand. `signoff sim` of startup_lp at typical with five samples then ran all five.
+
 CPU times are user time from `/usr/bin/time`. On the circuits and benches of commit c84a13e, with KLU on every transient and one bench at one corner at a time beside up to seven other runs on 8 cores (`signoff sim`), one 205 ns start-up run (S), startup_ln at typical on the extracted core, took 61 s. startup_lp took 63 s at typical and startup_nokick 58 s at slow_hot; pushing's four 205 ns transients 229 s at slow_cold; mode_change's one 380 ns transient 112 s at typical; the model command 426 s at typical and the stress command 799 s for fast_hot and the cold crossing together, each command running its ngspice decks one at a time. In the CI run of commit c84a13e (`.ci/run` on a fresh clone with an empty HOME, 29.7 minutes of wall time and 130 minutes of CPU on 8 cores) the specification rows of signoff/lavco.toml took 1248 s of wall time and its two planted faults 379 s; each deck took from its deck to its last output: tune 477 to 530 s per corner, pushing 220 to 249 s, mode_change 95 to 106 s, startup_ln 55 to 73 s, startup_lp 49 to 58 s, the ten mismatch samples 54 to 66 s each and startup_nokick 56 s, and the model command's decks 397 to 421 s of CPU per corner and the stress command's 365 s at fast_hot and 484 s at the cold crossing (the ngspice logs' analysis times). The model command's fourth transient per mode, for the gate-bias gain, adds about a third to its decks. That is within the 200 minutes of CPU that CI's 120 minutes allow on a 2-core machine (Design failures, section CI over its CPU budget).
 
 ## Layout

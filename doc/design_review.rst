@@ -133,7 +133,7 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - At ff, -40 C and 1.32 V: 1.335 V in the load divider's latch at disable and a bank switch source 0.133 V below the substrate on the band step.
      - blocks a row
      - The divider's latch rail carries 200 uA and 2.4 pF. The lp tail switch's gate line is still kicked above vdd at start-up (Design failures, section Control nodes kicked past the rails).
-     - Rows stress_lv_fast_cold, stress_hv_fast_cold and stress_substrate_fast_cold (the stress command at fast_hot and -40 C). stress_lv and stress_lv_fast_cold are on signoff/pending.
+     - Rows stress_lv_fast_cold, stress_hv_fast_cold and stress_substrate_fast_cold (the stress command at fast_hot and -40 C). stress_lv_fast_cold is on signoff/pending.
    * - 19. Stress judged below the largest carrier
      - At ff, -40 C and 1.32 V with vtune 0.9 V, band 7 in ln ran 970 mV per side and put an lv varactor at 1.515 V from gate to substrate, where the stress runs at vtune 0.55 V read 1.411 V.
      - blocks a row

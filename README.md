@@ -49,7 +49,7 @@ The core is drawn and clean in DRC and LVS, and every row of signoff/lavco.toml 
 | lavco_buffer | Differential pair with rppd loads, AC-coupled through a cap_cmim divider |
 | lavco_div2 | CML divide-by-2 with its own 50 uA reference |
 
-The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.438 V over the substrate in the start-up overshoot at ff, -40 C, band 7 and vtune 0.9 V on the extracted core (stress_lv_fast_cold).
+The kit's hv NMOS model raises its gate resistance with ng at a fixed width: a 184 um device in 32 fingers has a Q of 5 at 2.4 GHz, while 32 single fingers of the same width give 89. The layout extracts one device per finger, so the pair and the bank switches are written as single fingers through the kit's m, which also scales their mismatch with the whole area. The varactor is an lv NMOS device, whose capacitance ratio is larger in less area. Its coupling capacitor and its gate load pass at most 0.65 of the drain swing to its gate, which still takes the gate 1.443 V over the substrate in the start-up overshoot at ff, -40 C, band 7 and vtune 0.9 V on the extracted core (stress_lv_fast_cold).
 
 The pair's gate bias (vbias) is a replica of pair fingers at the lp current density above a resistor drop, fed by a PMOS copy of iref. It does not follow vdd while the PMOS is saturated. At the slow corners on 1.08 V the PMOS leaves saturation and vbias stops about 80 mV under vdd, which keeps the tail's drain near 0.2 V at start-up. The gate bias moves the carrier by up to 95 MHz/V in ln, so the replica reaches the feeds through 100 kohm with 10 pF of thick-oxide gate capacitance, which with the gates' own capacitance filters its noise near 110 kHz. The varactor bias (vvar) is an lv diode above a resistor drop, so the varactor's C-V curve keeps its place on the vtune range over process and temperature.
 
@@ -57,56 +57,56 @@ The tail switches' gates are driven from the switch level, a diode-connected cop
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit c84a13e (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 29.7 minutes of wall time and 130 minutes of CPU on 8 cores (user and system time from `/usr/bin/time`). Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 41 of 46 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise, with the slow noise at the running bias and every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
+Every figure below comes from the CI run of 2026-12-25 on a fresh clone of commit e401e51 (`.ci/run`, which calls `make test`, with an empty HOME), whose circuits and benches are those of this commit. It exited 0 after 30.0 minutes of wall time and 130 minutes of CPU on 8 cores (user and system time from `/usr/bin/time`). Its verdicts were SIGNOFF OPEN for signoff/lavco.toml, 41 of 46 rows met, every item that failed on signoff/pending and both planted faults caught, and SIGNOFF PASS for signoff/lavco_core.toml. Each cell gives the worst figure at that corner (✗ where it misses), and the mismatch rows give the worst of five fixed-seed samples at typical. The rows whose names end in fast_cold were run at fast_hot with the temperature at -40 C. In every run of signoff/lavco.toml the core is the drawn core's extraction (build/extracted/lavco_core_fingers.spice), and the coils, the buffer and the divider are schematics. signoff's own tables label such a run "schematic", since some of its cells are; its report names the cells that were simulated from their SPICE netlists, and the Source column names the extracted cell from it. The rows whose figure is the model bench's are estimates of the phase-noise model (section Phase-noise model) from .noise, with the slow noise at the running bias and every input simulated on the same netlists. The table was written by `python3 -m lavco.results` from that run's build/signoff/lavco/spec/values.csv, report.json and post logs, and doc/datasheet.md by `make datasheet` from the same run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Met | Source |
 |---|---|---|---|---|---|---|---|
 | tune_low | ≤ 2.36 GHz | 2.229 | 2.171 | 2.131 | 2.289 | yes | extracted lavco_core |
 | tune_high | ≥ 2.52 GHz | 2.714 | 2.651 | 2.66 | 2.781 | yes | extracted lavco_core |
-| tune_overlap | ≥ 0 MHz | 63.85 | 53.23 | 53.67 | 66.93 | yes | extracted lavco_core |
-| startup_ln | ≤ 100 ns | 12.51 | 16.21 | 23.78 | 12.8 | yes | extracted lavco_core |
-| startup_lp | ≤ 100 ns | 13.12 | 15.6 | 26.78 | 14.03 | yes | extracted lavco_core |
-| startup_ln_mismatch | ≤ 100 ns | 13.1 (5 samples) |  |  |  | yes | extracted lavco_core |
-| startup_lp_mismatch | ≤ 100 ns | 13.71 (5 samples) |  |  |  | yes | extracted lavco_core |
-| stress_lv | ≤ 1.32 V |  |  |  | 1.32 | yes | extracted lavco_core |
+| tune_overlap | ≥ 0 MHz | 63.85 | 52.63 | 53.68 | 66.93 | yes | extracted lavco_core |
+| startup_ln | ≤ 100 ns | 12.73 | 16.08 | 23.94 | 12.81 | yes | extracted lavco_core |
+| startup_lp | ≤ 100 ns | 13.12 | 15.7 | 26.83 | 14.04 | yes | extracted lavco_core |
+| startup_ln_mismatch | ≤ 100 ns | 12.67 (5 samples) |  |  |  | yes | extracted lavco_core |
+| startup_lp_mismatch | ≤ 100 ns | 13.3 (5 samples) |  |  |  | yes | extracted lavco_core |
+| stress_lv | ≤ 1.32 V |  |  |  | 1.309 | yes | extracted lavco_core |
 | stress_hv | ≤ 3.6 V |  |  |  | 2.215 | yes | extracted lavco_core |
-| stress_substrate | ≤ 0.3 V |  |  |  | 0.09475 | yes | extracted lavco_core |
-| buffer_ln | ≥ 300 mV | 1124 | 1046 | 994.1 | 1106 | yes | extracted lavco_core |
-| buffer_lp | ≥ 300 mV | 666.3 | 643.4 | 567.3 | 636.4 | yes | extracted lavco_core |
+| stress_substrate | ≤ 0.3 V |  |  |  | 0.09465 | yes | extracted lavco_core |
+| buffer_ln | ≥ 300 mV | 1124 | 1046 | 994.1 | 1108 | yes | extracted lavco_core |
+| buffer_lp | ≥ 300 mV | 666.3 | 643.4 | 567.3 | 637.1 | yes | extracted lavco_core |
 | pn_ln | ≤ -110 dBc/Hz | -112.4 | -112.3 | -111.4 | -111.7 | yes | model, inputs from extracted lavco_core |
 | pn_lp | ≤ -102 dBc/Hz | -111.3 | -113.4 | -108.9 | -109.1 | yes | model, inputs from extracted lavco_core |
-| power_ln | ≤ 9 mW | 4.812 |  |  |  | yes | extracted lavco_core |
+| power_ln | ≤ 9 mW | 4.8 |  |  |  | yes | extracted lavco_core |
 | power_lp | ≤ 3.6 mW | 3.266 |  |  |  | yes | extracted lavco_core |
-| model_amplitude_ln | ≤ 15 % | 2.634 | 3.315 | 2.75 | 1.771 | yes | model, inputs from extracted lavco_core |
-| model_amplitude_lp | ≤ 15 % | 3.609 | 6.063 | 2.369 | 1.659 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_ln | ≤ 15 % | 2.638 | 3.309 | 2.749 | 1.768 | yes | model, inputs from extracted lavco_core |
+| model_amplitude_lp | ≤ 15 % | 3.609 | 6.061 | 2.366 | 1.648 | yes | model, inputs from extracted lavco_core |
 | function_typical | ≥ 2.36 and ≤ 2.52 GHz | 2.481 |  |  |  | yes | extracted lavco_core |
 | function_divider | ≥ 1.99 and ≤ 2.01 | 2 | 2 | 2 | 2 | yes | extracted lavco_core |
 | pn_ln_stretch (stretch) | ≤ -117 dBc/Hz | -112.4 ✗ | -112.3 ✗ | -111.4 ✗ | -111.7 ✗ | no | model, inputs from extracted lavco_core |
-| pushing_stretch (stretch) | ≤ 20 MHz/V | 1.245 | 76.01 ✗ | 58.81 ✗ | 25.37 ✗ | no | extracted lavco_core |
+| pushing_stretch (stretch) | ≤ 20 MHz/V | 1.212 | 76.58 ✗ | 58.81 ✗ | 25.36 ✗ | no | extracted lavco_core |
 | iref_pin_ln | ≤ 0.8 V | 0.3661 | 0.4197 | 0.3896 | 0.3099 | yes | extracted lavco_core |
 | iref_pin_lp | ≤ 0.8 V | 0.3659 | 0.4196 | 0.3894 | 0.3098 | yes | extracted lavco_core |
-| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 2.984 | 2.951 | 2.91 | 3.053 | yes | extracted lavco_core |
-| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.002 | 1.98 | 1.97 | 2.056 | yes | extracted lavco_core |
-| triode_margin_ln | ≥ 0.2 V | 0.1722 ✗ | 0.0862 ✗ | 0.4443 | 0.3578 | no | extracted lavco_core |
-| triode_margin_lp | ≥ 0.2 V | 0.379 | 0.2728 | 0.5953 | 0.5643 | yes | extracted lavco_core |
-| triode_margin_tune_ln | ≥ 0.2 V | 0.07177 ✗ | 0.01183 ✗ | 0.2135 | 0.2143 | no | extracted lavco_core |
-| triode_margin_tune_lp | ≥ 0.2 V | 0.2051 | 0.07373 ✗ | 0.3849 | 0.4265 | no | extracted lavco_core |
-| startup_lp_without_kick | ≤ 100 ns |  |  | 27.01 |  | yes | extracted lavco_core |
-| startup_band0_ln | ≤ 100 ns | 14.55 | 19.37 | 34.96 | 15.3 | yes | extracted lavco_core |
-| startup_band0_lp | ≤ 100 ns | 15.68 | 18.78 | 45.64 | 17.53 | yes | extracted lavco_core |
-| buffer_band0_ln | ≥ 300 mV | 1105 | 1030 | 860.9 | 1062 | yes | extracted lavco_core |
-| buffer_band0_lp | ≥ 300 mV | 638.4 | 624.3 | 437.8 | 579.7 | yes | extracted lavco_core |
-| power_band7_ln | ≤ 9 mW | 4.787 |  |  |  | yes | extracted lavco_core |
-| power_band7_lp | ≤ 3.6 mW | 3.292 |  |  |  | yes | extracted lavco_core |
+| core_current_ln | ≥ 2.7 and ≤ 3.3 mA | 2.974 | 2.945 | 2.918 | 3.054 | yes | extracted lavco_core |
+| core_current_lp | ≥ 1.89 and ≤ 2.31 mA | 2.002 | 1.97 | 1.964 | 2.056 | yes | extracted lavco_core |
+| triode_margin_ln | ≥ 0.2 V | 0.1722 ✗ | 0.08614 ✗ | 0.4445 | 0.3579 | no | extracted lavco_core |
+| triode_margin_lp | ≥ 0.2 V | 0.379 | 0.2728 | 0.5953 | 0.5644 | yes | extracted lavco_core |
+| triode_margin_tune_ln | ≥ 0.2 V | 0.07177 ✗ | 0.01183 ✗ | 0.2134 | 0.2143 | no | extracted lavco_core |
+| triode_margin_tune_lp | ≥ 0.2 V | 0.2052 | 0.07359 ✗ | 0.3845 | 0.4264 | no | extracted lavco_core |
+| startup_lp_without_kick | ≤ 100 ns |  |  | 26.84 |  | yes | extracted lavco_core |
+| startup_band0_ln | ≤ 100 ns | 14.55 | 19.75 | 35.51 | 15.3 | yes | extracted lavco_core |
+| startup_band0_lp | ≤ 100 ns | 15.68 | 19.12 | 49.24 | 17.53 | yes | extracted lavco_core |
+| buffer_band0_ln | ≥ 300 mV | 1105 | 1030 | 861 | 1064 | yes | extracted lavco_core |
+| buffer_band0_lp | ≥ 300 mV | 638.4 | 624.3 | 438.1 | 580.3 | yes | extracted lavco_core |
+| power_band7_ln | ≤ 9 mW | 4.788 |  |  |  | yes | extracted lavco_core |
+| power_band7_lp | ≤ 3.6 mW | 3.293 |  |  |  | yes | extracted lavco_core |
 | carrier_floor_ln | ≥ 150 mV | 523.9 | 560.1 | 309.5 | 464.1 | yes | extracted lavco_core |
-| carrier_floor_lp | ≥ 150 mV | 347.4 | 375.9 | 188.1 | 296.1 | yes | extracted lavco_core |
-| pushing_below_kvco | ≤ 1 | 0.006746 | 0.4191 | 0.3253 | 0.1348 | yes | extracted lavco_core |
-| mode_change_floor | ≥ 0.99 | 0.9851 ✗ | 0.9782 ✗ | 0.9643 ✗ | 0.9762 ✗ | no | extracted lavco_core |
-| mode_change_buffer | ≥ 300 mV | 622.7 | 608.2 | 422.6 | 568.5 | yes | extracted lavco_core |
+| carrier_floor_lp | ≥ 150 mV | 347.4 | 375.8 | 188.2 | 296 | yes | extracted lavco_core |
+| pushing_below_kvco | ≤ 1 | 0.00657 | 0.4222 | 0.3253 | 0.1347 | yes | extracted lavco_core |
+| mode_change_floor | ≥ 0.99 | 0.9851 ✗ | 0.978 ✗ | 0.9639 ✗ | 0.9762 ✗ | no | extracted lavco_core |
+| mode_change_buffer | ≥ 300 mV | 622.8 | 608.5 | 422.6 | 569.4 | yes | extracted lavco_core |
 | stress_lv_fast_cold | ≤ 1.32 V |  |  |  | 1.443 ✗ | no | extracted lavco_core |
-| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.476 | yes | extracted lavco_core |
-| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1686 | yes | extracted lavco_core |
-| model_amplitude_ln_typical | ≤ 15 % | 2.634 |  |  |  | yes | model, inputs from extracted lavco_core |
+| stress_hv_fast_cold | ≤ 3.6 V |  |  |  | 2.475 | yes | extracted lavco_core |
+| stress_substrate_fast_cold | ≤ 0.3 V |  |  |  | 0.1689 | yes | extracted lavco_core |
+| model_amplitude_ln_typical | ≤ 15 % | 2.638 |  |  |  | yes | model, inputs from extracted lavco_core |
 | core_noise_ln | ≤ 90 pA/rtHz | 73.58 | 72.6 | 59.89 | 70.27 | yes | model, inputs from extracted lavco_core |
 | core_noise_lp | ≤ 90 pA/rtHz | 62.85 | 63.52 | 50.33 | 58.44 | yes | model, inputs from extracted lavco_core |
 
@@ -114,11 +114,11 @@ The mode_change bench read a floor ratio of 0.985 at typical, 0.978 at slow_cold
 
 In the same run the sources' lowest level in oscillation was 0.20 to 0.40 V in the start-up benches and 0.16 to 0.36 V over the sixteen tune states, so the sources stay above ground (signoff/pending, sources_below_ground). The largest carrier over the sixteen tune states was 813 mV per side in ln and 645 mV in lp, both at slow_cold, and the smallest 309 mV in ln and 188 mV in lp, both at slow_hot. The model bench's local current pushing in ln was 24.6, 35.5, 1.5 and 5.1 MHz/mA in magnitude at typical, slow_cold, slow_hot and fast_hot, against 3.1, 13.2, 11.7 and 8.6 MHz/mA in lp, with tuning gains of 212 to 302 MHz/V in ln and 279 to 396 MHz/V in lp at vtune 0.55 V. Its gate-bias gain was 17 to 93 MHz/V in magnitude in ln and 0.8 to 17 MHz/V in lp, and the gates' common noise at 1 MHz 5.8 to 10.3 nV/rtHz.
 
-The enable-to-core-current delay (tail_delay_ns) is 5.2 to 5.7 ns at fast_hot, 6.5 to 7.3 ns at typical with the mismatch samples and up to 14.8 ns at the slow corners, where the switch gate lines charge from the switch level.
+The enable-to-core-current delay (tail_delay_ns) is 5.2 to 5.7 ns at fast_hot, 6.6 to 7.2 ns at typical with the mismatch samples and up to 14.7 ns at the slow corners, where the switch gate lines charge from the switch level.
 
 ![Start-up in ln at typical](doc/plots/startup_ln_typical.png)
 
-The plot is the start-up in ln at typical from `make sim` on a fresh clone of commit c84a13e (2026-12-24, with an empty HOME, whose circuits and benches are those of this commit), on the extracted core: the tank, the buffer output and the first divider's output. That `make sim` built the extraction, printed its figures, drew the plot and exited with status 2, because triode_margin_ln misses at typical; `make noise MODE=lp` on the same clone printed both modes' estimates and each contributor, drew its plot and exited 0. The carrier overshoots after enable and settles over about 100 ns while the tail's lines recover from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
+The plot is the start-up in ln at typical from `make sim` on a fresh clone of commit e401e51 (2026-12-25, with an empty HOME, whose circuits and benches are those of this commit), on the extracted core: the tank, the buffer output and the first divider's output. That `make sim` built the extraction, printed its figures, drew the plot and exited with status 2, because triode_margin_ln misses at typical; `make noise MODE=lp` on the same clone printed both modes' estimates and each contributor, drew its plot and exited 0. The carrier overshoots after enable and settles over about 100 ns while the tail's lines recover from the drain switches' edge (Design failures, section Carrier settling after enable and at a mode change).
 
 ## Ports
 
@@ -154,7 +154,7 @@ make datasheet        # doc/datasheet.md from the last make test
 
 `make tables` writes gm/ID, fT and intrinsic-delay tables for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at each corner under build/tables. `make noise MODE=lp CORNER=slow_hot` runs the model bench at that corner and prints the model's phase noise at 100 kHz, 1 MHz and 10 MHz with each contributor's share, with a plot under build/noise; its 1 MHz figure is the model bench's pn_lp_dbc. `make datasheet` writes doc/datasheet.md and its plots from the last `make test` (build/signoff, with the commit that build/signoff/run.txt names).
 
-`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit c84a13e with an empty HOME, `make sim` ran startup_ln at typical on the extraction it built, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses, and `make noise MODE=lp` on the same clone printed lp at typical (-111.3 dBc/Hz at 1 MHz), drew its plot and exited 0.
+`make sim` and `make noise` exit non-zero when a row of their bench misses at that corner, after writing their figures and plot. On a fresh clone of commit e401e51 with an empty HOME, `make sim` ran startup_ln at typical on the extraction it built, drew build/sim/startup_ln_typical.png and exited with status 2 because triode_margin_ln misses, and `make noise MODE=lp` on the same clone printed lp at typical (-111.3 dBc/Hz at 1 MHz), drew its plot and exited 0.
 
 `signoff` is the project's sign-off. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `make test` prints after the verdicts.
 
@@ -192,7 +192,7 @@ The start-up, tune, pushing and mode-change decks integrate with the trapezoidal
 
 The decks that include benches/lavco_bench.inc (start-up, tune, pushing and mode change) skip ngspice's plain Newton solve of the operating point and start from gmin stepping (`.options noopiter`). On the fifth mismatch sample of startup_lp at typical in the CI run of commit 69785cc, the plain solve settled on a false point with band1's filter node at -5.4e14 V behind its rppd, and the transient stopped at its first step. In 26 of that run's 31 deck runs the plain solve had failed and gmin stepping had found the point; in four it had converged. Run again by hand with the option, the four that had converged (the startup_lp and startup_nokick decks at slow_hot, the mode_change deck at slow_cold and the first mismatch sample of startup_lp at typical) read within 0.3 ns of t90, 0.4% of core current and 0.0001 of the floor ratio, and the startup_lp deck at typical wrote the same waveforms to the printed digit; the other decks were not run again by hand. `signoff sim` of startup_lp at typical with five samples then ran all five.
 
-CPU times are user time from `/usr/bin/time`. On the circuits and benches of commit c84a13e, with KLU on every transient and one bench at one corner at a time beside up to seven other runs on 8 cores (`signoff sim`), one 205 ns start-up run (S), startup_ln at typical on the extracted core, took 61 s. startup_lp took 63 s at typical and startup_nokick 58 s at slow_hot; pushing's four 205 ns transients 229 s at slow_cold; mode_change's one 380 ns transient 112 s at typical; the model command 426 s at typical and the stress command 799 s for fast_hot and the cold crossing together, each command running its ngspice decks one at a time. In the CI run of commit c84a13e (`.ci/run` on a fresh clone with an empty HOME, 29.7 minutes of wall time and 130 minutes of CPU on 8 cores) the specification rows of signoff/lavco.toml took 1248 s of wall time and its two planted faults 379 s; each deck took from its deck to its last output: tune 477 to 530 s per corner, pushing 220 to 249 s, mode_change 95 to 106 s, startup_ln 55 to 73 s, startup_lp 49 to 58 s, the ten mismatch samples 54 to 66 s each and startup_nokick 56 s, and the model command's decks 397 to 421 s of CPU per corner and the stress command's 365 s at fast_hot and 484 s at the cold crossing (the ngspice logs' analysis times). The model command's fourth transient per mode, for the gate-bias gain, adds about a third to its decks. That is within the 200 minutes of CPU that CI's 120 minutes allow on a 2-core machine (Design failures, section CI over its CPU budget).
+CPU times are user time from `/usr/bin/time`. On the circuits and benches of commit c84a13e, with KLU on every transient and one bench at one corner at a time beside up to seven other runs on 8 cores (`signoff sim`), one 205 ns start-up run (S), startup_ln at typical on the extracted core, took 61 s. startup_lp took 63 s at typical and startup_nokick 58 s at slow_hot; pushing's four 205 ns transients 229 s at slow_cold; mode_change's one 380 ns transient 112 s at typical; the model command 426 s at typical and the stress command 799 s for fast_hot and the cold crossing together, each command running its ngspice decks one at a time. In the CI run of commit e401e51 (`.ci/run` on a fresh clone with an empty HOME, 30.0 minutes of wall time and 130 minutes of CPU on 8 cores) the specification rows of signoff/lavco.toml took 1211 s of wall time and its two planted faults 406 s; each deck took from its deck to its last output: tune 483 to 528 s per corner, pushing 217 to 260 s, mode_change 91 to 102 s, startup_ln 55 to 70 s, startup_lp 56 to 61 s, the ten mismatch samples 49 to 57 s each and startup_nokick 52 s, and the model command's decks 408 to 449 s of CPU per corner and the stress command's 346 s at fast_hot and 451 s at the cold crossing (the ngspice logs' analysis times). The model command's fourth transient per mode, for the gate-bias gain, adds about a third to its decks. That is within the 200 minutes of CPU that CI's 120 minutes allow on a 2-core machine (Design failures, section CI over its CPU budget).
 
 ## Layout
 
@@ -208,4 +208,4 @@ signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 4` (the command of `make crossings` with four simulations at a time) on the extracted core, ran on a clean clone of commit c84a13e. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.331 GHz (ss transistors with bcs passives at -40 C, 1.2% inside the limit) and the high edge at least 2.648 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 24.1 to 28.6 ns, a carrier of 275.8 to 282.5 mV per side and 545.1 to 590.0 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.041 V and triode_margin_lp 0.177 V at ff, -40 C and 1.32 V, triode_margin_ln 0.080 V at ss, -40 C and 1.32 V, and the tune states down to 0.007 V in ln and 0.063 V in lp with bcs passives on ss transistors) and stress_lv at ff, -40 C and 1.32 V (1.443 V); signoff/pending lists them.
+`make crossings` runs each block's shortest bench once outside CI at the crossings that the specification's ranges allow (ss at -40 C and 1.32 V, ff at 105 C and 1.08 V, ff at -40 C and 1.32 V, the tune bench with bcs passives on ss transistors and wcs passives on ff transistors, and 20 mismatch samples of startup_lp at slow_hot) and writes doc/crossings.rst, which says which cases were run on which commit. The last run, `python3 -m lavco.crossings -j 4` (the command of `make crossings` with four simulations at a time) on the extracted core, ran on a clean clone of commit e401e51. It held the band edges, start-up, buffer and divider rows at every crossing: the low edge at most 2.331 GHz (ss transistors with bcs passives at -40 C, 1.2% inside the limit) and the high edge at least 2.648 GHz with the passives swapped. The 20 mismatch samples of startup_lp at slow_hot gave t90 from 22.7 to 26.8 ns, a carrier of 275.2 to 280.9 mV per side and 532.7 to 601.1 mVpp from the buffer. The misses are the triode rows (triode_margin_ln 0.041 V and triode_margin_lp 0.177 V at ff, -40 C and 1.32 V, triode_margin_ln 0.080 V at ss, -40 C and 1.32 V, and the tune states down to 0.007 V in ln and 0.063 V in lp with bcs passives on ss transistors) and stress_lv at ff, -40 C and 1.32 V (1.443 V); signoff/pending lists them.

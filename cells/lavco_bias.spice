@@ -135,7 +135,7 @@ xpbuffer_ln buffer_ln pref vdd vdd sg13_lv_pmos w=16u l=1u ng=3 $ 20 uA more in 
 xpbuffer_sw buffer_feed ln_off buffer_ln vdd sg13_lv_pmos w=2u l=0.13u $ static switch
 xpbuffer_en nbuf en_low buffer_feed vdd sg13_lv_pmos w=4u l=0.13u $ static switch
 xbuffer_unit nbuf nbuf vss vss sg13_lv_nmos w=2u l=0.5u $ the buffer's unit
-xdownn nbuf en_low logic_low vss sg13_lv_nmos w=1u l=0.13u $ static switch, gate load only; at 0.1 V the buffer's tail leaks 3 uA at fast_hot
+xdownn nbuf en_low logic_low vss sg13_lv_nmos w=1u l=0.13u $ static switch, gate load only; with en low at fast_hot the nbuf mirrors' leakage at 0.1 V adds 3 uA of supply current
 
 * cross coupling
 xccp dn gp cap_cmim w=31.6u l=31.6u $ 1.5 pF, 0.75 of the drain swing on the gate with its wiring

@@ -13,7 +13,7 @@ xrgp bias gp vss rppd w=0.5u l=19u $ 10 kohm, 30 times the divider impedance at 
 xrgn bias gn vss rppd w=0.5u l=19u $ as xrgp
 
 * bias replica
-xnref pref nbuf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ one nbuf unit, 50 uA, off with nbuf at 0.1 V
+xnref pref nbuf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ one nbuf unit, 50 uA, in weak inversion with nbuf at 0.1 V
 xpref pref pref vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ 50 uA at 3 uA/um, vsg near 0.6 V
 xpout bias pref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 25 uA, still near saturation with 0.15 V vsd
 xnrep bias bias tailrep vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ one pair finger at the pair's current density

@@ -211,7 +211,7 @@ Buffer reference under vss at enable
 
 At fast_hot the stress command read 1.32035 V from drain to n-well on the lv PMOS that switches the buffer's reference feed into nbuf, at 6.59 ns, 1.6 ns after en rose (`signoff sim signoff/lavco.toml stress --corner fast_hot` on commit 50c5c1e). While the block was disabled nbuf rested on vss through its lv NMOS pull-down. As en_low fell at enable, it coupled through the gate-drain capacitance of both switches into nbuf while the pull-down was still on and the PMOS not yet, and nbuf dipped 0.6 mV from its rest, to 0.4 mV under vss, while vdd stood at 1.31995 V behind the supply's 0.2 ohm. At this corner every lv device whose terminals span the rails sits at the limit in steady state, so any dip under vss on such a node passes it. The command printed its figures with four significant digits, so 1.32035 was printed as 1.32 and judged met; it now prints six.
 
-The pull-down's source now sits on logic_low, 0.1 V over vss, the rail that the hv stages driving lv gates already run from, so nbuf rests there while disabled and the same dip leaves the PMOS 1.22 V from drain to n-well. At fast_hot the largest lv figure is now 1.30949 V, the buffer's input NMOS from drain to substrate at the end of the run, and no lv pair came within 10 mV of the limit at any edge of en, mode or the band bits (the same command on the extraction of the rerouted core, and the same run's raw files read for every lv pair over 1.305 V). At 0.1 V on nbuf the buffer's tail leaks 3 uA: an .op of the stress deck at fast_hot with en low read 257.4 uA of supply current against 254.3 uA with nbuf on vss. The pull-down's gate-source capacitance now couples en_low's fall into logic_low, 1.4 mV at typical, which lowers en_low's low level by as much for some tens of nanoseconds. At 200 ns after enable in ln at typical the switch gate line sat 5 mV lower and the core current 10 uA lower (2.974 against 2.984 mA), and t90 read 12.73 against 12.51 ns (`signoff sim` of startup_ln at typical on this circuit and on commit 50c5c1e, and the same decks run again with the bias nodes saved). triode_margin_ln read 0.0861 V at slow_cold against 0.0862, and mode_change_floor 0.9851 at typical and 0.9639 at slow_hot against 0.9851 and 0.9643 (`signoff sim` of each bench). The core's area did not change, and it is clean in DRC and LVS.
+The pull-down's source now sits on logic_low, 0.1 V over vss, the rail that the hv stages driving lv gates already run from, so nbuf rests there while disabled and the same dip leaves the PMOS 1.22 V from drain to n-well. At fast_hot the largest lv figure is now 1.30949 V, the buffer's input NMOS from drain to substrate at the end of the run, and no lv pair came within 10 mV of the limit at any edge of en, mode or the band bits (the same command on the extraction of the rerouted core, and the same run's raw files read for every lv pair over 1.305 V). With en low at fast_hot the block now draws 3 uA more, the leakage of the devices that nbuf drives at 0.1 V of gate: an .op of the stress deck read 257.4 uA of supply current against 254.3 uA with nbuf on vss. The pull-down's gate-source capacitance now couples en_low's fall into logic_low, 1.4 mV at typical, which lowers en_low's low level by as much for some tens of nanoseconds. At 200 ns after enable in ln at typical the switch gate line sat 5 mV lower and the core current 10 uA lower (2.974 against 2.984 mA), and t90 read 12.73 against 12.51 ns (`signoff sim` of startup_ln at typical on this circuit and on commit 50c5c1e, and the same decks run again with the bias nodes saved). triode_margin_ln read 0.0861 V at slow_cold against 0.0862, and mode_change_floor 0.9851 at typical and 0.9639 at slow_hot against 0.9851 and 0.9643 (`signoff sim` of each bench). The core's area did not change, and it is clean in DRC and LVS.
 
 False operating point on a mismatch sample
 ------------------------------------------

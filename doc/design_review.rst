@@ -179,3 +179,8 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - blocks a row
      - nbuf rests on logic_low, 0.1 V over vss.
      - stress_lv, printed to six digits.
+   * - 28. Enable soon after power-up
+     - Enabled 1 us after vdd and iref, lp did not start at slow_cold.
+     - blocks a row
+     - en is held low for 2 us after vdd and iref (README, section Ports).
+     - Power-up runs of startup_lp at slow_cold.

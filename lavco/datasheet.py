@@ -30,6 +30,17 @@ VTUNE_LOW = 0.2
 VTUNE_HIGH = 0.9
 IREF_UA = 50
 ENABLE_NS = 5.0
+# the power-up rule and the hand runs behind it, which are not part of a signoff run; the
+# start-up benches themselves enable from the DC operating point, with the bias settled
+POWER_UP_RULE = ("en must be held low while vdd and iref come up and for at least 2 us after both are present, and the "
+                 "specification's start-up time holds from such an enable. An enable sooner than that, or en held high "
+                 "through power-up, starts late: an enable 1 us after the supply came up did not start at slow_cold in lp.")
+POWER_UP_RUNS = ("The 2 us comes from power-up runs of the startup_lp deck at slow_cold on the extracted core of commit "
+                 "a89e7b5, outside the run above: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns "
+                 "with en low and vtune at 0.55 V, and en and the kick rose 1, 1.5, 2, 3 or 5 us after the ramp. From 2 us "
+                 "the carrier per side reached 90% of its settled 482 mV in 26.9 ns, and from 5 us in 15.8 ns, where the "
+                 "bench from the operating point gives 15.7 ns. From 1.5 us it was at 169 mV 200 ns after enable, and "
+                 "from 1 us there was no carrier.")
 OFFSET_HZ = 1e6
 SLOW_GAINS = ("core_noise_pa", "pushing_mhz_per_ma", "gate_gain_mhz_per_v", "kvco_mhz_per_v")
 TUNE_PLOT_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
@@ -484,7 +495,7 @@ def pin_rows(run):
     described = {
         "vdd": ("supply", f"{min(supply):g} to {max(supply):g} V", "Core, bias and buffer supply"),
         "vss": ("ground", "0 V", "Ground and substrate"),
-        "en": ("input", "CMOS, 0 V or vdd", "Enable, active high"),
+        "en": ("input", "CMOS, 0 V or vdd", f"Enable, active high. {POWER_UP_RULE}"),
         "mode": ("input", "CMOS, 0 V or vdd", "High selects ln, low selects lp"),
         "band2": ("input", "CMOS, 0 V or vdd", "Band code, most significant bit"),
         "band1": ("input", "CMOS, 0 V or vdd", "Band code"),
@@ -645,7 +656,9 @@ def render(run, out, plots):
               f"The start-up benches enable the IP at {ENABLE_NS:g} ns at band 4 and vtune 0.55 V, with a small differential "
               "kick through a source impedance at the same moment. The plots show the carrier per side (a quarter of the "
               "differential peak-to-peak envelope of dp and dn, from lavco.measure) against time from enable, at every corner. "
-              "The rows startup_ln and startup_lp above give the time to 90% of the final amplitude.", ""]
+              "The rows startup_ln and startup_lp above give the time to 90% of the final amplitude. The benches start "
+              "from the DC operating point with en low, so the bias has settled before enable.", "",
+              POWER_UP_RULE + " " + POWER_UP_RUNS, ""]
     for mode in MODES:
         missing = plot_startup(run, mode, plots / f"startup_envelope_{mode}.png")
         lines += [f"![Start-up envelope in {mode}]({link(f'startup_envelope_{mode}.png')})", ""]

@@ -40,7 +40,8 @@ POWER_UP_RUNS = ("The 2 us comes from power-up runs of the startup_lp deck at sl
                  "with en low and vtune at 0.55 V, and en and the kick rose 1, 1.5, 2, 3 or 5 us after the ramp. From 2 us "
                  "the carrier per side reached 90% of its settled 482 mV in 26.9 ns, and from 5 us in 15.8 ns, where the "
                  "bench from the operating point gives 15.7 ns. From 1.5 us it was at 169 mV 200 ns after enable, and "
-                 "from 1 us there was no carrier.")
+                 "from 1 us there was no carrier. With en rising with the pin drivers' supply through the ramp there was "
+                 "no carrier 1 us after it.")
 OFFSET_HZ = 1e6
 SLOW_GAINS = ("core_noise_pa", "pushing_mhz_per_ma", "gate_gain_mhz_per_v", "kvco_mhz_per_v")
 TUNE_PLOT_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]

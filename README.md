@@ -133,7 +133,7 @@ The plot is the start-up in ln at typical from `make sim` on a fresh clone of co
 | iref | input | 50 uA into the pin, pin at most 0.8 V | Bias reference, sunk in every state of en and mode |
 | outp, outn | output | at least 300 mVpp differential | Buffer output into lavco_div2 |
 
-The 2 us of the en row comes from power-up runs of the startup_lp deck at slow_cold on the extracted core of commit a89e7b5 (2026-12-25), which are not part of CI or a make target: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns with en low, and en rose 1, 1.5, 2, 3 or 5 us after the ramp. From 2 us the carrier reached 90% of its settled amplitude in 26.9 ns, from 5 us in 15.8 ns against 15.7 ns from the operating point; from 1.5 us it was at a third of that amplitude 200 ns after enable, and from 1 us there was no carrier. In a 20 us run of the same deck with en held low, the lp segments' gate line, which charges through its 300 kohm filter, was at 0.24 V 1 us after the ramp and at 0.40 V after 2 us, against 0.42 V settled.
+The 2 us of the en row comes from power-up runs of the startup_lp deck at slow_cold on the extracted core of commit a89e7b5 (2026-12-25), which are not part of CI or a make target: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns with en low, and en rose 1, 1.5, 2, 3 or 5 us after the ramp. From 2 us the carrier reached 90% of its settled amplitude in 26.9 ns, from 5 us in 15.8 ns against 15.7 ns from the operating point; from 1.5 us it was at a third of that amplitude 200 ns after enable, and from 1 us there was no carrier. With en rising with the pin drivers' supply through the ramp there was no carrier 1 us after it. In a 20 us run of the same deck with en held low, the lp segments' gate line, which charges through its 300 kohm filter, was at 0.24 V 1 us after the ramp and at 0.40 V after 2 us, against 0.42 V settled.
 
 The iref pin is the gate of the tail's diode unit, at one lv gate-source voltage, so a PMOS current source on a 1.08 V supply keeps its headroom. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin at or under 0.8 V at every corner.
 

@@ -182,5 +182,5 @@ The first landing was reviewed again after it landed, with probe runs at the cor
    * - 28. Enable soon after power-up
      - Enabled 1 us after vdd and iref, lp did not start at slow_cold.
      - blocks a row
-     - en is held low for 2 us after vdd and iref (README, section Ports).
+     - README and datasheet require en low for 2 us after vdd and iref.
      - Power-up runs of startup_lp at slow_cold.

@@ -180,7 +180,7 @@ The first landing was reviewed again after it landed, with probe runs at the cor
      - nbuf rests on logic_low, 0.1 V over vss.
      - stress_lv, printed to six digits.
    * - 28. Enable soon after power-up
-     - Enabled 1 us after vdd and iref, lp did not start at slow_cold.
+     - Enabled 2 us after power-up, both modes started late at slow_hot; 1 us after, lp failed at slow_cold.
      - blocks a row
-     - README and datasheet require en low for 2 us after vdd and iref.
-     - Power-up runs of startup_lp at slow_cold.
+     - README and datasheet require en low for 4 us.
+     - Power-up runs, slow_hot and slow_cold.

@@ -133,7 +133,7 @@ The plot is the start-up in ln at typical from `make sim` on a fresh clone of co
 | iref | input | 50 uA into the pin, pin at most 0.8 V | Bias reference, sunk in every state of en and mode |
 | outp, outn | output | at least 300 mVpp differential | Buffer output into lavco_div2 |
 
-The 4 us of the en row comes from power-up runs of the startup_lp and startup_ln decks, which are not part of CI or a make target: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns with en low, and en and the kick rose a set wait after the ramp. At slow_hot at band 0 and vtune 0.2 V, on the extracted core of commit 6a83ee5 (2026-12-25) with iref from a PMOS mirror on a supply ramped with vdd, the carrier settles from the operating point at 185 mV per side in lp and 300 mV in ln. In lp it reached 90% of that in 58.5 ns from 4 us and in 51.3 ns from 5 us; from 2.5 and 3 us it did not within 400 ns, and from 2 us there was no carrier for 250 ns. In ln it took 57.1 ns from 3 us, 43.6 ns from 4 us and 39.7 ns from 5 us, and from 2 us it did not reach 90% within 400 ns. From 4 us the buffer gave 404 mVpp in lp and 816 mVpp in ln 400 ns after enable; from 2 us, 265 mVpp in lp. In a 10 us run of that slow_hot deck with en held low, the switch level and vbias, each behind a 100 kohm filter, were at 0.673 and 0.850 V 2 us after the ramp and at 0.808 and 0.958 V after 4 us, against 0.871 and 1.004 V after 10 us, while the lp segments' gate line had settled by 2 us. At slow_cold in lp at band 4, on the extracted core of commit a89e7b5, whose circuits are the same, the carrier reached 90% of its settled amplitude in 26.9, 18.3 and 15.8 ns from 2, 3 and 5 us, against 15.7 ns from the operating point; from 1.5 us it was at a third of that amplitude 200 ns after enable, and from 1 us there was no carrier. With en rising with the pin drivers' supply through the ramp there was no carrier 1 us after it. In a 20 us run of that slow_cold deck with en held low, the lp segments' gate line, which charges through its 300 kohm filter, was at 0.24 V 1 us after the ramp and at 0.40 V after 2 us, against 0.42 V settled.
+The 4 us of the en row comes from power-up runs of the startup_lp and startup_ln decks, which are not part of CI or a make target: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns with en low, and en and the kick rose a set wait after the ramp. At slow_hot at band 0 and vtune 0.2 V, on the extracted core of commit 6a83ee5 (2026-12-25) with iref from a PMOS mirror on a supply ramped with vdd, the carrier settles from the operating point at 185 mV per side in lp and 300 mV in ln. In lp it reached 90% of that in 58.5 ns from 4 us and in 51.3 ns from 5 us; from 2.5 and 3 us it did not within 400 ns, and from 2 us the carrier stayed under 10 mV per side for 270 ns. In ln it took 57.1 ns from 3 us, 43.6 ns from 4 us and 39.7 ns from 5 us, and from 2 us it did not reach 90% within 400 ns. From 4 us the buffer gave 404 mVpp in lp and 816 mVpp in ln 400 ns after enable; from 2 us, 265 mVpp in lp. In a 10 us run of that slow_hot deck with en held low, the switch level and vbias, each behind a 100 kohm filter, were at 0.673 and 0.850 V 2 us after the ramp and at 0.808 and 0.958 V after 4 us, against 0.871 and 1.004 V after 10 us, while the lp segments' gate line had settled by 2 us. At slow_cold in lp at band 4, on the extracted core of commit a89e7b5, whose circuits are the same, the carrier reached 90% of its settled amplitude in 26.9, 18.3 and 15.8 ns from 2, 3 and 5 us, against 15.7 ns from the operating point; from 1.5 us it was at a third of that amplitude 200 ns after enable, and from 1 us there was no carrier. With en rising with the pin drivers' supply through the ramp there was no carrier 1 us after it. In a 20 us run of that slow_cold deck with en held low, the lp segments' gate line, which charges through its 300 kohm filter, was at 0.24 V 1 us after the ramp and at 0.40 V after 2 us, against 0.42 V settled. The power-up was not run at typical, at the fast corners or with mismatch.
 
 The iref pin is the gate of the tail's diode unit, at one lv gate-source voltage, so a PMOS current source on a 1.08 V supply keeps its headroom. The rows iref_pin_ln and iref_pin_lp of signoff/lavco.toml hold the pin at or under 0.8 V at every corner.
 

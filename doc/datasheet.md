@@ -219,7 +219,7 @@ Each line joins the two carriers of one band measured at vtune 0.2 and 0.9 V. Th
 
 The start-up benches enable the IP at 5 ns at band 4 and vtune 0.55 V, with a small differential kick through a source impedance at the same moment. The plots show the carrier per side (a quarter of the differential peak-to-peak envelope of dp and dn, from lavco.measure) against time from enable, at every corner. The rows startup_ln and startup_lp above give the time to 90% of the final amplitude. The benches start from the DC operating point with en low, so the bias has settled before enable.
 
-en must be held low while vdd and iref come up and for at least 4 us after both are present, and the specification's start-up time holds from such an enable. An enable sooner than that, or en held high through power-up, starts late: an enable 2 us after the supply came up started late at slow_hot at band 0 in both modes, and one 1 us after it did not start at slow_cold in lp. The 4 us comes from power-up runs of the startup_lp and startup_ln decks on the extracted core of commits 6a83ee5 (slow_hot) and a89e7b5 (slow_cold), whose circuits are the same, outside the run above: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns with en low, and en and the kick rose a set wait after the ramp. At slow_hot at band 0 and vtune 0.2 V the carrier settles from the operating point at 185 mV per side in lp and 300 mV in ln. In lp, from 4 us it reached 90% of that in 58.5 ns with 404 mVpp at the buffer, and from 5 us in 51.3 ns; from 2.5 and 3 us it did not reach 90% within 400 ns, and from 2 us there was no carrier for 250 ns and the buffer gave 265 mVpp 400 ns after enable. In ln, from 3 us it took 57.1 ns, from 4 us 43.6 ns with 816 mVpp and from 5 us 39.7 ns; from 2 us it did not reach 90% within 400 ns. The slow nodes there are the switch level and vbias, each behind a 100 kohm filter: with en held low they were at 0.673 and 0.850 V 2 us after the ramp and at 0.808 and 0.958 V after 4 us, against 0.871 and 1.004 V after 10 us. At slow_cold in lp at band 4 and vtune 0.55 V the slow node is the lp segments' gate line: from 2, 3 and 5 us the carrier reached 90% of its settled 482 mV in 26.9, 18.3 and 15.8 ns, where the bench from the operating point gives 15.7 ns, from 1.5 us it was at 169 mV 200 ns after enable, and from 1 us there was no carrier. With en rising with the pin drivers' supply through the ramp there was no carrier 1 us after it.
+en must be held low while vdd and iref come up and for at least 4 us after both are present, and the specification's start-up time holds from such an enable. An enable sooner than that, or en held high through power-up, starts late: an enable 2 us after the supply came up started late at slow_hot at band 0 in both modes, and one 1 us after it did not start at slow_cold in lp. The 4 us comes from power-up runs of the startup_lp and startup_ln decks on the extracted core of commits 6a83ee5 (slow_hot) and a89e7b5 (slow_cold), whose circuits are the same, outside the run above: vdd, the divider's supply, the pin drivers and iref ramped from 0 in 10 ns with en low, and en and the kick rose a set wait after the ramp. At slow_hot at band 0 and vtune 0.2 V the carrier settles from the operating point at 185 mV per side in lp and 300 mV in ln. In lp, from 4 us it reached 90% of that in 58.5 ns with 404 mVpp at the buffer, and from 5 us in 51.3 ns; from 2.5 and 3 us it did not reach 90% within 400 ns, and from 2 us the carrier stayed under 10 mV per side for 270 ns and the buffer gave 265 mVpp 400 ns after enable. In ln, from 3 us it took 57.1 ns, from 4 us 43.6 ns with 816 mVpp and from 5 us 39.7 ns; from 2 us it did not reach 90% within 400 ns. The slow nodes there are the switch level and vbias, each behind a 100 kohm filter: with en held low they were at 0.673 and 0.850 V 2 us after the ramp and at 0.808 and 0.958 V after 4 us, against 0.871 and 1.004 V after 10 us. At slow_cold in lp at band 4 and vtune 0.55 V the slow node is the lp segments' gate line: from 2, 3 and 5 us the carrier reached 90% of its settled 482 mV in 26.9, 18.3 and 15.8 ns, where the bench from the operating point gives 15.7 ns, from 1.5 us it was at 169 mV 200 ns after enable, and from 1 us there was no carrier. With en rising with the pin drivers' supply through the ramp there was no carrier 1 us after it.
 
 ![Start-up envelope in ln](plots/startup_envelope_ln.png)
 

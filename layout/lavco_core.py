@@ -625,13 +625,16 @@ class BankItem(Item):
     below it. Every unit's topmetal1 runs in to the bus."""
 
     def __init__(self):
+        # rows of one plate 1.6 um apart; columns 1.8 um apart, so that two bits' plates, each
+        # wider than 10 um and enclosing its units by 0.6 um, stand 0.6 um apart (M5.f)
         self.pitch = BANK_UNIT + 1.6
+        self.column_pitch = BANK_UNIT + 1.8
         self.blocks = []
         column = 0
         for bit in sorted(range(len(BANK_UNITS)), key=lambda b: -BANK_UNITS[b]):
             self.blocks.append((bit, column, BANK_UNITS[bit]))
             column += -(-BANK_UNITS[bit] // BANK_ROWS)
-        self.half = CAP_INNER + column * self.pitch
+        self.half = CAP_INNER + column * self.column_pitch
         self.width = 2 * self.half
         self.height = 2.6 + BANK_ROWS * self.pitch - 1.6 + 1.2
 
@@ -662,7 +665,7 @@ class BankItem(Item):
                 slots = [(first + k // BANK_ROWS, k % BANK_ROWS) for k in range(units)]
                 reach = []
                 for column, row in slots:
-                    inner = CAP_INNER + column * self.pitch
+                    inner = CAP_INNER + column * self.column_pitch
                     outer = inner + BANK_UNIT
                     bottom = base + row * self.pitch
                     left = axis + (inner if side > 0 else -outer)
@@ -1021,9 +1024,29 @@ def tail_rows():
         items.append(DummyItem("nmos", TAIL_FINGER, TAIL_LENGTH))
         rows.append(items)
     for items, net in zip(rows, TAIL_ROW_CAPS):
-        items.insert(0, MosItem("nmosHV", *GATE_CAP, "vss", net, "vss"))
-        items.append(MosItem("nmosHV", *GATE_CAP, "vss", net, "vss"))
+        items.insert(0, GateCapItem(net))
+        items.append(GateCapItem(net))
     return rows
+
+
+class GateCapItem(MosItem):
+    """A thick-oxide gate capacitor with drain and source on vss, and a substrate tie strip
+    along its top edge joined to its drain bar: its fingers are 32 um tall, and with the
+    row's strip below as their only tie their upper part lay more than 20 um from a tie
+    (LU.b)."""
+
+    def __init__(self, net):
+        super().__init__("nmosHV", *GATE_CAP, "vss", net, "vss")
+        # the strip 0.8 um above the thick oxide, as the row's strip stands below it
+        self.strip = 0.85 + self.bar + self.finger + 0.65 + 0.8
+        self.height = self.strip + TAP
+
+    def draw(self, drawing, x, y):
+        pins = super().draw(drawing, x, y)
+        drain_y = y + 0.85 + self.bar + self.finger + 0.3 + self.bar / 2
+        ptap_strip(drawing, x, x + self.device, y + self.strip)
+        drawing.box("metal1", x + 0.2, drain_y, x + self.device - 0.2, y + self.strip + TAP / 2)
+        return pins
 
 
 def tail_switch_items():

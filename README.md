@@ -198,13 +198,13 @@ CPU times are user time from `/usr/bin/time`. On the circuits and benches of com
 
 ## Layout
 
-layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring and a tie strip under every row tie the substrate to vss. Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 427.3 by 581.5 um (248,500 um2). The filters of the switch level and of vbias, whose thick-oxide gate capacitors close the two tail rows at both ends, grew it from 422.5 by 522.9 um.
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring, a tie strip under every row and one along the top of each thick-oxide gate capacitor, whose 32 um fingers the strip below alone would leave more than 20 um from a tie, tie the substrate to vss, so that every part of an N+ active area lies within 20 um of a tie (LU.b). The bank's bottom plates, each wider than 10 um, stand 0.6 um apart (M5.f). Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 427.3 by 584.2 um (249,600 um2). The filters of the switch level and of vbias, whose thick-oxide gate capacitors close the two tail rows at both ends, grew it from 422.5 by 522.9 um.
 
-`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 939 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 79 MOS instances and the extraction's 6.13 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. tests/test_fingers.py checks the merge on a small netlist.
+`make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 939 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 79 MOS instances and the extraction's 6.14 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. tests/test_fingers.py checks the merge on a small netlist.
 
-The extraction gives 95 fF on each drain, 91 fF on each gate, 74 fF on each source and 165 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
+The extraction gives 96 fF on each drain, 91 fF on each gate, 74 fF on each source and 165 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
 
-signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. `make layout` also renders the plot below with layout/render.py.
+signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. The kit's deck does not report two of the kit's rules on this core, M5.f and LU.b. Its M5.f check measures metal5 against the wide part of metal5, and the edge that the two share shields it: on a drawing with two bank plates 0.4 um apart, each 11.4 um wide, it reported nothing, and the same check with shielding off reported both pairs (KLayout runs of the deck's two lines on that GDS). Its LU.b check flags only an N+ active area with no tie within 20 um at all. layout/rules.py checks both rules on the GDS, and tests/test_layout_rules.py runs it on the drawn core and on small drawings that break or keep each rule. `make layout` also renders the plot below with layout/render.py.
 
 ![Layout of lavco_core](doc/plots/lavco_core_layout.png)
 

@@ -1000,6 +1000,25 @@ def half_row(halves, chunk):
     return runs
 
 
+class GateCapItem(MosItem):
+    """A thick-oxide gate capacitor with drain and source on vss, and a substrate tie strip
+    along its top edge joined to its drain bar: its fingers are 32 um tall, and the row's
+    strip below alone would leave their upper part more than 20 um from a tie (LU.b)."""
+
+    def __init__(self, net):
+        super().__init__("nmosHV", *GATE_CAP, "vss", net, "vss")
+        # the strip 0.8 um above the thick oxide, as the row's strip stands below it
+        self.strip = 0.85 + self.bar + self.finger + 0.65 + 0.8
+        self.height = self.strip + TAP
+
+    def draw(self, drawing, x, y):
+        pins = super().draw(drawing, x, y)
+        drain_y = y + 0.85 + self.bar + self.finger + 0.3 + self.bar / 2
+        ptap_strip(drawing, x, x + self.device, y + self.strip)
+        drawing.box("metal1", x + 0.2, drain_y, x + self.device - 0.2, y + self.strip + TAP / 2)
+        return pins
+
+
 def tail_rows():
     """Two rows of tail units about the axis, each with half of both segments, the
     reference in the middle of the first, and the copy and the ln reference in the middle
@@ -1027,26 +1046,6 @@ def tail_rows():
         items.insert(0, GateCapItem(net))
         items.append(GateCapItem(net))
     return rows
-
-
-class GateCapItem(MosItem):
-    """A thick-oxide gate capacitor with drain and source on vss, and a substrate tie strip
-    along its top edge joined to its drain bar: its fingers are 32 um tall, and with the
-    row's strip below as their only tie their upper part lay more than 20 um from a tie
-    (LU.b)."""
-
-    def __init__(self, net):
-        super().__init__("nmosHV", *GATE_CAP, "vss", net, "vss")
-        # the strip 0.8 um above the thick oxide, as the row's strip stands below it
-        self.strip = 0.85 + self.bar + self.finger + 0.65 + 0.8
-        self.height = self.strip + TAP
-
-    def draw(self, drawing, x, y):
-        pins = super().draw(drawing, x, y)
-        drain_y = y + 0.85 + self.bar + self.finger + 0.3 + self.bar / 2
-        ptap_strip(drawing, x, x + self.device, y + self.strip)
-        drawing.box("metal1", x + 0.2, drain_y, x + self.device - 0.2, y + self.strip + TAP / 2)
-        return pins
 
 
 def tail_switch_items():

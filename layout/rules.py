@@ -1,5 +1,5 @@
 # Two of the kit's layout rules that the kit's KLayout deck, which signoff runs as the core's
-# DRC, does not report on this drawing (README, section Layout):
+# DRC, does not catch (README, section Layout):
 #   M5.f  metal5 lines at least 0.6 um apart where one of them is wider than 10 um and the two
 #         run side by side for more than 10 um
 #   LU.b  every part of an N+ active area outside an n-well within 20 um of a substrate tie
@@ -20,6 +20,7 @@ RUN = 10.0           # M5.f: over a parallel run longer than this
 WIDE_SPACE = 0.6     # M5.f: needs this space
 TIE_REACH = 20.0     # LU.b
 STEP = 0.5           # ties are grown in octagonal steps of this size, as the kit's deck grows them
+OCTAGON = 1          # KLayout's sizing mode that cuts corners at 45 degrees (the deck's octagon_limit)
 
 
 def main(path):
@@ -59,7 +60,7 @@ def main(path):
     n_active = activ - psd - nwell
     reach = (activ & psd) - nwell
     for _ in range(int(round(TIE_REACH / STEP))):
-        reach = reach.sized(um(STEP), um(STEP), 2)
+        reach = reach.sized(um(STEP), um(STEP), OCTAGON)
     for part in (n_active - reach).each():
         markers.append(f"LU.b {where(part.bbox())}: N+ active more than {TIE_REACH:g} um from a substrate tie")
 

@@ -204,7 +204,7 @@ layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its o
 
 The extraction gives 96 fF on each drain, 91 fF on each gate, 74 fF on each source and 165 fF on ct (totals with coupling). Its tank sat about 5.5% higher in frequency than the schematic's, because the kit's device cards add estimated overlap and fringe capacitance in the schematic (pre_layout=1) that the extracted devices leave to the extraction. A fixed 0.24 pF on each drain centres the bands on the extraction, and the schematic now reads about 5% low (Design failures, section Bands higher on the extracted core).
 
-signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. The kit's deck does not report two of the kit's rules on this core, M5.f and LU.b. Its M5.f check measures metal5 against the wide part of metal5, and the edge that the two share shields it: on a drawing with two bank plates 0.4 um apart, each 11.4 um wide, it reported nothing, and the same check with shielding off reported both pairs (KLayout runs of the deck's two lines on that GDS). Its LU.b check flags only an N+ active area with no tie within 20 um at all. layout/rules.py checks both rules on the GDS, and tests/test_layout_rules.py runs it on the drawn core and on small drawings that break or keep each rule. `make layout` also renders the plot below with layout/render.py.
+signoff/lavco_core.toml checks the core alone: zero DRC errors in the kit's deck, an LVS match with netgen against cells/, and a 30 ns start-up of Magic's unmerged extraction on the lumped coils with the buffer as its load at typical, slow_hot and fast_hot. Its fault, tests/faults/crossing_stack_too_deep.patch, starts one via stack of the cross-quads a metal too low, which joins the pair's gates and the varactors' gates, and LVS must fail on it. The kit's deck does not catch two of the kit's rules, M5.f and LU.b. Its M5.f check measures metal5 against the wide part of metal5, and the edge that the two share shields it: on the GDS of commit bfd4672, whose bank plates, each 11.4 um wide, stood 0.4 um apart at four places, it reported nothing, and the same check with shielding off reported all four (KLayout runs of the deck's two lines on that GDS). Its LU.b check, as the deck reads, flags only an N+ active area with no tie within 20 um at all. layout/rules.py checks both rules on the GDS, and tests/test_layout_rules.py runs it on the drawn core and on small drawings that break or keep each rule. `make layout` also renders the plot below with layout/render.py.
 
 ![Layout of lavco_core](doc/plots/lavco_core_layout.png)
 

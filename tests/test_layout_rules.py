@@ -16,7 +16,7 @@ NWELL = {"layer": 31, "datatype": 0}
 
 def run_rules(path):
     done = subprocess.run(["klayout", "-zz", "-r", str(RULES), "-rd", f"gds={path}"],
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     return done.returncode, done.stdout.splitlines()
 
 

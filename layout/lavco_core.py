@@ -1002,8 +1002,9 @@ def half_row(halves, chunk):
 
 class GateCapItem(MosItem):
     """A thick-oxide gate capacitor with drain and source on vss, and a substrate tie strip
-    along its top edge joined to its drain bar: its fingers are 32 um tall, and the row's
-    strip below alone would leave their upper part more than 20 um from a tie (LU.b)."""
+    along its top edge joined to its drain bar: its fingers are 32 um tall, and without that
+    strip the middle of its active area lies more than 20 um from the strips under its row
+    and the next (LU.b)."""
 
     def __init__(self, net):
         super().__init__("nmosHV", *GATE_CAP, "vss", net, "vss")

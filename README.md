@@ -198,7 +198,7 @@ CPU times are user time from `/usr/bin/time`. On the circuits and benches of com
 
 ## Layout
 
-layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring, a tie strip under every row and one along the top of each thick-oxide gate capacitor, whose 32 um fingers the strip below alone would leave more than 20 um from a tie, tie the substrate to vss, so that every part of an N+ active area lies within 20 um of a tie (LU.b). The bank's bottom plates, each wider than 10 um, stand 0.6 um apart (M5.f). Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 427.3 by 584.2 um (249,600 um2). The filters of the switch level and of vbias, whose thick-oxide gate capacitors close the two tail rows at both ends, grew it from 422.5 by 522.9 um.
+layout/lavco_core.py draws lavco_core with the kit's PCells in KLayout, by its own coordinates, into build/gds/lavco_core.gds. The pair and the varactors are cross-quads with dummy fingers, the tail segments, their two references and the bias copy are two mirrored rows with dummies, and every tank capacitor sits against a short topmetal1 tank bus on the differential axis. One ptap ring, a tie strip under every row and one along the top of each thick-oxide gate capacitor, without which the middle of its 32 um fingers lies more than 20 um from the strips under its row and the next, tie the substrate to vss, so that every part of an N+ active area lies within 20 um of a tie (LU.b). The bank's bottom plates, each wider than 10 um, stand 0.6 um apart (M5.f). Nets run on metal2 tracks in the channel above or below each row and on metal4 spines in the gutters; the pins come first from the outside and their filtered nets last, with nets held at DC between them, so that no wire carries a pin's edge past its filter (Design failures, section Pin filters bypassed by the wiring). The core measures 427.3 by 584.2 um (249,600 um2). The filters of the switch level and of vbias, whose thick-oxide gate capacitors close the two tail rows at both ends, grew it from 422.5 by 522.9 um.
 
 `make extracted` draws the core, runs `signoff extract` on it (Magic, capacitance only, 939 devices, one per drawn finger or element) into build/extracted/lavco_core.spice, and writes build/extracted/lavco_core_fingers.spice with lavco/fingers.py: the fingers that share their four nets, model, width and length become one instance with the kit's m, with their junction areas and perimeters summed and shared evenly, and every other line is copied. That netlist, 79 MOS instances and the extraction's 6.14 pF of wiring capacitance, is the lavco_core that signoff/lavco.toml simulates (its `extracted` key), so every row there is judged on the drawn core. tests/test_fingers.py checks the merge on a small netlist.
 
